@@ -1,0 +1,1 @@
+"""Dauro optical receiver front end: bench stimuli, measurements and the budget model."""

@@ -1,0 +1,91 @@
+"""Figures of the transient benches, from the files their decks write in the run folder.
+
+    python3 -m dauro.post prbs|func|thd [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .stimulus import PATTERNS, UI
+
+# Two pattern periods are checked, ending this long before the record does so that any
+# latency up to the search limit still finds its sent bits.
+CHECK_BITS = 2 * 127
+CHECK_MARGIN = 10e-9
+
+
+def check_window(pattern):
+    start = pattern.stop - CHECK_MARGIN - CHECK_BITS * UI
+    return start, start + CHECK_BITS * UI
+
+
+def data_figures(time, difference, pattern):
+    start, stop = check_window(pattern)
+    errors, latency, phase = measure.bit_errors(time, difference, pattern.bits(), UI, pattern.t_on, start, CHECK_BITS)
+    pp = measure.swing(time, difference, start, stop)
+    _, part = measure.window(time, difference, start, stop)
+    return {
+        "errors": errors,
+        "latency_ui": latency,
+        "pwd_pct": measure.pwd_percent(time, difference, UI, start, stop),
+        "swing_mv": pp * 1e3,
+        # slice position: mean of the output over the check, as a share of half its swing
+        "slice_pct": 100 * part.mean() / (pp / 2),
+    }
+
+
+def power_mw(time, supply, current, start, stop):
+    part_time, volts = measure.window(time, supply, start, stop)
+    _, amps = measure.window(time, current, start, stop)
+    return float(-(volts * amps).mean() * 1e3)
+
+
+def prbs(folder):
+    pattern = PATTERNS["prbs_1p5ma"]
+    time, (difference, control, supply, current) = measure.read_wrdata(folder / "prbs.txt", 4)
+    figures = data_figures(time, difference, pattern)
+    figures["settle_us"] = measure.settle_time(time, control, pattern.t_on) * 1e6
+    figures["vc_step_mv"] = (control[-1] - control[0]) * 1e3
+    start, stop = check_window(pattern)
+    dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
+    light = power_mw(time, supply, current, start, stop)
+    figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
+    return figures
+
+
+def func(folder):
+    time, (difference,) = measure.read_wrdata(folder / "func.txt", 1)
+    return data_figures(time, difference, PATTERNS["prbs_10ua"])
+
+
+THD_FREQUENCY = 50e6
+THD_PERIODS = 10
+
+
+def thd(folder):
+    time, (output,) = measure.read_wrdata(folder / "thd.txt", 1)
+    start = time[-1] - THD_PERIODS / THD_FREQUENCY
+    return {"thd_dbc": measure.thd_dbc(time, output, THD_FREQUENCY, start, THD_PERIODS)}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        figures = globals()[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

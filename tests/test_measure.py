@@ -1,0 +1,217 @@
+import math
+
+import numpy as np
+import pytest
+
+from dauro import measure, post
+from dauro.stimulus import PATTERNS, UI
+
+STEP = 5e-12
+
+
+def nrz(bits, delay, amplitude=0.2, edge=100e-12, stop=None, stretch=0.0):
+    """A differential NRZ record: bits from `delay`, linear edges, runs of ones widened by `stretch` UI."""
+    stop = stop if stop is not None else delay + len(bits) * UI
+    time = np.arange(0, stop, STEP)
+    value = np.full_like(time, -amplitude)
+    index = 0
+    while index < len(bits):
+        run = 1
+        while index + run < len(bits) and bits[index + run] == bits[index]:
+            run += 1
+        if bits[index]:
+            begin = delay + index * UI - stretch * UI / 2
+            end = delay + (index + run) * UI + stretch * UI / 2
+            value[(time >= begin) & (time < end)] = amplitude
+        index += run
+    kernel = np.ones(int(edge / STEP)) / int(edge / STEP)
+    return time, np.convolve(value, kernel, mode="same")
+
+
+# bit errors
+
+def test_clean_pattern_has_no_errors_and_finds_latency():
+    bits = measure.prbs7(300)
+    time, value = nrz(bits, delay=3.3 * UI)
+    errors, latency, _ = measure.bit_errors(time, value, bits, UI, 0.0, 20 * UI, 254)
+    assert errors == 0
+    assert latency == 3
+
+
+def test_flipped_bits_are_counted():
+    bits = measure.prbs7(300)
+    sent = bits.copy()
+    received = bits.copy()
+    received[100] ^= 1
+    received[150] ^= 1
+    time, value = nrz(received, delay=2.4 * UI)
+    errors, _, _ = measure.bit_errors(time, value, sent, UI, 0.0, 20 * UI, 254)
+    assert errors == 2
+
+
+def test_inverted_output_is_not_forgiven():
+    bits = measure.prbs7(300)
+    time, value = nrz(bits, delay=2.0 * UI)
+    errors, _, _ = measure.bit_errors(time, -value, bits, UI, 0.0, 20 * UI, 254)
+    assert errors > 50
+    assert measure.bit_errors(time, -value, bits, UI, 0.0, 20 * UI, 254, polarity=-1)[0] == 0
+
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+
+
+# pulse width and swing
+
+@pytest.mark.parametrize("stretch", [0.1, -0.1])
+def test_pulse_width_distortion_of_stretched_ones(stretch):
+    bits = measure.prbs7(300)
+    time, value = nrz(bits, delay=1.5 * UI, stretch=stretch)
+    pwd = measure.pwd_percent(time, value, UI, 20 * UI, 270 * UI)
+    assert pwd == pytest.approx(10, abs=0.6)
+
+
+def test_swing_is_peak_to_peak():
+    time = np.linspace(0, 1e-6, 10001)
+    value = 0.15 * np.sin(2 * math.pi * 10e6 * time) + 0.05
+    assert measure.swing(time, value, 0, 1e-6) == pytest.approx(0.30, rel=1e-3)
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_exponential_step(sign):
+    time = np.arange(0, 2e-6, 1e-9)
+    tau, t_on = 100e-9, 100e-9
+    value = 0.8 + sign * 0.3 * np.where(time > t_on, 1 - np.exp(-(time - t_on) / tau), 0)
+    expected = tau * math.log(50)
+    assert measure.settle_time(time, value, t_on) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_needs_a_step():
+    time = np.arange(0, 2e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full_like(time, 0.9), 100e-9)
+
+
+def test_still_moving_at_the_end_is_an_error():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 0.5 * time / 1e-6, 100e-9)
+
+
+# distortion
+
+@pytest.mark.parametrize("second, third, expected", [(0.01, 0.0, -40.0), (0.0, 0.0316, -30.0), (0.02, 0.0, -33.98)])
+def test_thd_of_known_harmonics(second, third, expected):
+    f0 = 50e6
+    time = np.arange(0, 400e-9, 2e-12)
+    value = 0.6 + 0.2 * np.sin(2 * math.pi * f0 * time) + 0.2 * second * np.sin(4 * math.pi * f0 * time + 0.3)
+    value += 0.2 * third * np.cos(6 * math.pi * f0 * time)
+    assert measure.thd_dbc(time, value, f0, 100e-9, 10) == pytest.approx(expected, abs=0.05)
+
+
+# loops
+
+def loop_responses(frequency, g, y_in, y_out):
+    """The probe quantities of a transconductance loop whose return ratio is g / (y_in + y_out)."""
+    total = y_in + y_out + g
+    v_in = y_out / total
+    v_out = -(y_in + g) / total
+    i_probe = -y_in / total
+    return v_in, v_out, i_probe
+
+
+def test_tian_recovers_a_known_loop_gain():
+    frequency = np.logspace(3, 10, 200)
+    s = 2j * math.pi * frequency
+    g = 0.05 / (1 + s / (2 * math.pi * 3e9))
+    y_in, y_out = 1e-4 + s * 1e-12, 2e-3 + s * 0.2e-12
+    expected = g / (y_in + y_out)
+    found = measure.tian_loop_gain(*loop_responses(frequency, g, y_in, y_out))
+    assert np.allclose(found, expected, rtol=1e-9)
+
+
+def two_pole(frequency, dc, p1, p2):
+    s = 2j * math.pi * frequency
+    return dc / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(3, 11, 4000)
+    p1, p2, dc = 2 * math.pi * 1e6, 2 * math.pi * 300e6, 300
+    gain = two_pole(frequency, dc, p1, p2)
+    unity = frequency[np.argmin(abs(abs(gain) - 1))]
+    expected = 180 - math.degrees(math.atan(2 * math.pi * unity / p1) + math.atan(2 * math.pi * unity / p2))
+    assert measure.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.5)
+    assert 40 < expected < 60
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_takes_the_worst_crossing(order):
+    # a loop gain that crosses unity twice: the worse margin must be reported wherever it lies
+    frequency = np.logspace(3, 10, 3000)
+    bump = 1 + 30 * np.exp(-((np.log10(frequency) - 8) ** 2) / 0.02)
+    magnitude = 10 / (frequency / 1e6) * bump
+    phase = np.where(frequency < 1e8, -100.0, -150.0) if order == 1 else np.where(frequency < 1e8, -150.0, -100.0)
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    crossings = frequency[np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]]
+    assert len(crossings) >= 2
+    margins = [180 + (-100 if (c < 1e8) == (order == 1) else -150) for c in crossings]
+    assert len(set(margins)) == 2
+    assert measure.phase_margin(frequency, gain) == pytest.approx(min(margins), abs=1)
+
+
+def test_no_unity_crossing_is_an_error():
+    frequency = np.logspace(3, 9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(100, 0.5 + 0j))
+
+
+@pytest.mark.parametrize("values, lowest, expected", [([50, 40], True, 40), ([40, 50], True, 40), ([3, 7], False, 7), ([7, 3], False, 7)])
+def test_worst_in_both_orders(values, lowest, expected):
+    assert measure.worst(values, lowest) == expected
+
+
+def test_worst_refuses_a_missing_point():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([50, float("nan")])
+
+
+# records
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "func.txt"
+    path.write_text(" 0.0 0.1\n 1e-9 0.2\n 2e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "func.txt"
+    path.write_text(" 0.0 0.1 0.0 0.3\n 1e-9 0.2 1e-9 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+
+
+def test_post_fails_on_an_empty_folder(tmp_path, capsys):
+    assert post.main(["post", "func", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().out
+
+
+def test_post_func_on_a_clean_record(tmp_path, capsys):
+    pattern = PATTERNS["prbs_10ua"]
+    time, value = nrz(pattern.bits(), delay=pattern.t_on + 2.3 * UI, stop=pattern.stop)
+    rows = "\n".join(f" {t:.6e} {v:.6e}" for t, v in zip(time[::4], value[::4]))
+    (tmp_path / "func.txt").write_text(rows + "\n")
+    assert post.main(["post", "func", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out
+    assert "latency_ui = 2" in out
