@@ -9,9 +9,28 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all netlist prbs test signoff clean
+.PHONY: all setup netlist stimulus prbs test signoff clean
 
-all: netlist
+all: setup netlist stimulus
+
+# Python packages of the measurements and the model
+setup: build/.setup
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+stimulus:
+	$(PYTHON) -m dauro.stimulus build/stimulus
+
+# the main job: the light-on PRBS bench at typical
+prbs: all
+	signoff sim $(CONFIG) prbs --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)

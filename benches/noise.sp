@@ -1,0 +1,17 @@
+Dauro noise: equaliser output noise 10 kHz to 1 GHz over the 100 MHz transimpedance
+.include $ROOT/benches/lib/channel.spice
+
+vlight light 0 dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 100meg 100meg
+let zt = mag(v(xdut.eqp) - v(xdut.eqn))
+let zt100 = zt[0]
+noise v(xdut.eqp, xdut.eqn) vlight dec 40 10k 1g
+print onoise_total
+let in_rms_na = onoise_total / ac1.zt100 * 1e9
+let zt100_kohm = ac1.zt100 / 1e3
+print in_rms_na zt100_kohm
+.endc
+.end

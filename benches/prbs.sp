@@ -1,0 +1,11 @@
+Dauro prbs: light-on to a 1.5 mA pp PRBS7 at 1 Gb/s, loop settling and the received data
+.include $ROOT/benches/lib/channel.spice
+.include $ROOT/build/stimulus/prbs_1p5ma.spice
+
+.control
+set num_threads=1
+save outp outn xdut.vc vdd vsupply#branch
+tran 10p 1.3u 0 10p
+wrdata prbs.txt v(outp)-v(outn) v(xdut.vc) v(vdd) i(vsupply)
+.endc
+.end
