@@ -5,9 +5,9 @@ vlight light 0 dc 0 ac 1
 
 .control
 set num_threads=1
-ac lin 1 100meg 100meg
+ac dec 10 10meg 1g
 let zt = mag(v(xdut.eqp) - v(xdut.eqn))
-let zt100 = zt[0]
+meas ac zt100 find zt at=100meg
 noise v(xdut.eqp, xdut.eqn) vlight dec 40 10k 1g
 print onoise_total
 let in_rms_na = onoise_total / ac1.zt100 * 1e9

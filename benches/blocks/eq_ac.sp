@@ -1,0 +1,96 @@
+* eq: shelf, bandwidth, tail flatness and input noise, loaded by the la
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /work/main/build/netlist/bias.spice
+.include /work/main/build/netlist/eq.spice
+.include /work/main/build/netlist/la_stage.spice
+.include /work/main/build/netlist/la_dcoc.spice
+.include /work/main/spice/la.spice
+.include /work/main/benches/lib/photodiode.spice
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+ibias vdd nb 100u
+rbias vdd nb 1meg
+xbias nb vbn vbp vdd 0 bias
+
+* dark level of the TIA, an NMOS diode at 80 uA/um, filtered so its noise stays out
+idk vdd dk 80u
+xdk dk dk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+rdkf dk dkf 1meg noisy=0
+cdkf dkf 0 1n
+edk s0 0 dkf 0 1
+vac s1 s0 dc 0 ac 1
+rsrc s1 inp 200 noisy=0
+* ref_f: the same level through 50 kOhm and 20 pF
+eref r0 0 dkf 0 1
+rref r0 inn 50k noisy=0
+cref inn 0 20p
+
+xeq inp inn eqp eqn vbn vdd 0 eq
+xla eqp eqn outp outn vbn vbp vdd 0 la
+cload outp outn 50f
+
+* photodiode shape alone, into 1 Ohm
+vlight light 0 dc 0 ac 1
+vpd pdc 0 0
+xpd pdc pda light photodiode
+rpd pda 0 1 noisy=0
+
+.control
+set num_threads=1
+let fail = 0
+op
+let eq_idd_ma = @n.xeq.xma.nsg13_lv_nmos[ids]*2000 + @n.xeq.xm1.nsg13_lv_nmos[ids]*2000 + 3000*@n.xeq.xmt0.nsg13_lv_nmos[ids]
+let pair_gm_ms = @n.xeq.xm1.nsg13_lv_nmos[gm]*1000
+let pre_gm_ms = @n.xeq.xma.nsg13_lv_nmos[gm]*1000
+print eq_idd_ma pair_gm_ms pre_gm_ms
+
+ac dec 40 10k 20g
+let h = v(eqp)-v(eqn)
+let hdb = db(h)
+meas ac g100k find hdb at=100k
+meas ac g1m find hdb at=1meg
+meas ac g100m find hdb at=100meg
+let shelf_db = g100m - g100k
+let mid = (g100m + g100k)/2
+meas ac f_zero when hdb=mid rise=1
+let ref3 = g100m - 3
+meas ac f3 when hdb=ref3 fall=last
+* photodiode with the tail, through the eq
+let t = db(h*i(vpd))
+meas ac t1m find t at=1meg
+meas ac tmax max t from=1meg to=500meg
+meas ac tmin min t from=1meg to=500meg
+let eq_bw_mhz = f3/1e6
+let eq_fzero_mhz = f_zero/1e6
+let flat_db = tmax - tmin
+if f3 < 1 or f_zero < 1
+  let fail = 1
+end
+print g100k g1m g100m shelf_db eq_fzero_mhz eq_bw_mhz flat_db
+
+noise v(eqp,eqn) vac dec 20 10k 1g 1000
+setplot noise2
+let vn_uv = inoise_total*1e6
+let na = "inoise_total_n.xeq.xma.nsg13_lv_nmos "
+let nb = "inoise_total_n.xeq.xmb.nsg13_lv_nmos "
+let pre_uv = 1e6*sqrt(na^2 + nb^2)
+let na = "inoise_total_n.xeq.xra.nr1 "
+let nb = "inoise_total_n.xeq.xrb.nr1 "
+let preload_uv = 1e6*sqrt(na^2 + nb^2)
+let na = "inoise_total_n.xeq.xm1.nsg13_lv_nmos "
+let nb = "inoise_total_n.xeq.xm2.nsg13_lv_nmos "
+let pair_uv = 1e6*sqrt(na^2 + nb^2)
+let na = "inoise_total_n.xeq.xrlp.nr1 "
+let nb = "inoise_total_n.xeq.xrln.nr1 "
+let load_uv = 1e6*sqrt(na^2 + nb^2)
+* as photocurrent through 2 kOhm of Rf at the 0.6 fast share
+let in_eq_na = inoise_total/1.2e3*1e9
+print vn_uv pre_uv preload_uv pair_uv load_uv in_eq_na
+if fail > 0
+  echo "bench_error = 1"
+end
+.endc
+.end
