@@ -1,6 +1,6 @@
 """Figures of the transient benches, from the files their decks write in the run folder.
 
-    python3 -m dauro.post prbs|func|thd [FOLDER]
+    python3 -m dauro.post prbs|func|thd|dc [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
 """
@@ -72,8 +72,59 @@ def thd(folder):
     return {"thd_dbc": measure.thd_dbc(time, output, THD_FREQUENCY, start, THD_PERIODS)}
 
 
+# Devices carrying less than this are off by design (the shunt in the dark, start-up legs).
+MIN_CURRENT = 1e-6
+
+
+def saturation_margins(log):
+    """{section: {device: vds - vdss}} of every conducting MOS in an ngspice `show all` listing."""
+    sections, names, current = {}, [], None
+    table = {}
+    for line in log.splitlines():
+        if line.startswith("operating point: "):
+            current = line.removeprefix("operating point: ").strip()
+            sections[current] = table = {}
+            continue
+        words = line.split()
+        if not words or current is None:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+            continue
+        if words[0] in ("vds", "vdss", "ids") and len(words) == len(names) + 1:
+            for name, word in zip(names, words[1:]):
+                try:
+                    table.setdefault(name, {})[words[0]] = float(word)
+                except ValueError:
+                    raise measure.MeasureError(f"unreadable {words[0]} of {name}: {word}") from None
+    found = {}
+    for section, devices in sections.items():
+        margins = {name: values["vds"] - values["vdss"] for name, values in devices.items()
+                   if {"vds", "vdss", "ids"} <= values.keys() and abs(values["ids"]) >= MIN_CURRENT}
+        if not margins:
+            raise measure.MeasureError(f"no MOS operating point in section {section!r}")
+        found[section] = margins
+    if not found:
+        raise measure.MeasureError("no operating point listing in the log")
+    return found
+
+
+def dc(folder):
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the run log: {error}") from None
+    figures = {}
+    for section, margins in saturation_margins(log).items():
+        device = min(margins, key=margins.get)
+        key = "dark" if section == "dark" else "light"
+        print(f"worst saturation margin, {section}: {device}")
+        figures[f"margin_{key}_mv"] = margins[device] * 1e3
+    return figures
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd"):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

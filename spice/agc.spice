@@ -25,7 +25,7 @@ XC1 vc vss cparasitic C=20f
 XMDR dr ref sdr vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XRDR sdr vss vss rppd w=1e-6 l=4.65e-6 m=1 b=0
 * Mu/8 made 20% narrower: at V(dr) Mu gives about 1.25 x Md's dark current,
-* which RG in the shunt still absorbs, so MS stays off with vc 50-70 mV above its turn-on
+* which RG in the shunt still absorbs, so MS stays off with vc 45-80 mV above its turn-on
 XMUR dr dr vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 m=1
 
 * rest clamp

@@ -4,7 +4,7 @@
 .include $ROOT/spice/la.spice
 .include $ROOT/spice/dauro_rx.spice
 .param vdd=1.2
-.param ith_amps=20u
+.param ith_amps=10u
 
 vsupply vdd 0 {vdd}
 

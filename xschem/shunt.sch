@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {shunt: compression shunt MS and its inverting drive from out} 0 -260 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -200 0 0 {name=p1 lab=in}
+C {iopin.sym} 0 -180 0 0 {name=p2 lab=out}
+C {iopin.sym} 0 -160 0 0 {name=p3 lab=vc}
+C {iopin.sym} 0 -140 0 0 {name=p4 lab=g}
+C {iopin.sym} 0 -120 0 0 {name=p5 lab=vbn}
+C {iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
+T {pull-up, vc sets the MS threshold} 120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MU l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 30 0 1 {name=l1 lab=g}
+C {lab_pin.sym} 140 0 0 0 {name=l2 lab=vc}
+C {lab_pin.sym} 180 -30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 180 0 0 1 {name=l4 lab=vdd}
+T {L 0.5 for low V_T, still on 250 mV below dark} 320 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MD l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=g}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=out}
+C {lab_pin.sym} 380 30 0 1 {name=l7 lab=sd}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
+T {160 Ohm, linearises MD} 520 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD w=1.25u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -30 0 0 {name=l9 lab=sd}
+C {lab_pin.sym} 560 30 0 0 {name=l10 lab=vss}
+T {diode, MS mirrors it 1:1} 720 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MG l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 1 {name=l11 lab=g}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=g}
+C {lab_pin.sym} 780 30 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 780 0 0 1 {name=l14 lab=vss}
+T {sinks up to 1.5 mA} 920 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MS l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=in}
+C {lab_pin.sym} 940 0 0 0 {name=l16 lab=g}
+C {lab_pin.sym} 980 30 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 980 0 0 1 {name=l18 lab=vss}
+T {1 kOhm, low drive gain near turn-on} 1120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -30 0 0 {name=l19 lab=g}
+C {lab_pin.sym} 1160 30 0 0 {name=l20 lab=vss}
+T {half copy of the pull-up} 120 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MU2 l=0.3u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 290 0 1 {name=l21 lab=h}
+C {lab_pin.sym} 140 260 0 0 {name=l22 lab=vc}
+C {lab_pin.sym} 180 230 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 180 260 0 1 {name=l24 lab=vdd}
+T {diode, sets the ML ratio} 320 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MH l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 230 0 1 {name=l25 lab=h}
+C {lab_pin.sym} 340 260 0 0 {name=l26 lab=h}
+C {lab_pin.sym} 380 290 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 380 260 0 1 {name=l28 lab=vss}
+T {2 kOhm, keeps ML off near rest} 520 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 260 0 0 {name=RH w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 230 0 0 {name=l29 lab=h}
+C {lab_pin.sym} 560 290 0 0 {name=l30 lab=vss}
+T {0.6 pF, h stays slow} 720 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 260 0 0 {name=CH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 760 230 0 0 {name=l31 lab=h}
+C {lab_pin.sym} 760 290 0 0 {name=l32 lab=vss}
+T {6 x MH, takes M1 current as vc falls} 920 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=ML l=0.13u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 230 0 1 {name=l33 lab=out}
+C {lab_pin.sym} 940 260 0 0 {name=l34 lab=h}
+C {lab_pin.sym} 980 290 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 980 260 0 1 {name=l36 lab=vss}
+T {wire load} 1120 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 260 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1160 230 0 0 {name=l37 lab=g}
+C {lab_pin.sym} 1160 290 0 0 {name=l38 lab=vss}
