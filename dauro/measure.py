@@ -161,31 +161,30 @@ def swing(time, value, start, stop):
     return float(part.max() - part.min())
 
 
-def settle_time(time, value, t_on, band=0.02, tail=20e-9):
+def settle_time(time, value, t_on, band=0.02, period=127e-9):
     """Time after t_on when value last leaves band x its step from the start value to the final value.
 
-    The final value is the mean of the last `tail` seconds. A step smaller than 1 mV is an error,
-    because the loop did not act.
+    The final value is the mean of the last `period` (one pattern period, so that pattern ripple
+    averages out). If that mean differs from the one before by more than the band, the value is
+    still moving and there is no settling time. A step under 1 mV is an error: the loop did not act.
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if not time[0] <= t_on < time[-1] - tail:
-        raise MeasureError("light-on time outside the record")
-    ending = value[time >= time[-1] - tail]
-    final = ending.mean()
+    if not time[0] <= t_on < time[-1] - 2 * period:
+        raise MeasureError("light-on time outside the record, or the record is too short")
+    last = value[time >= time[-1] - period]
+    before = value[(time >= time[-1] - 2 * period) & (time < time[-1] - period)]
+    final = last.mean()
     start = float(np.interp(t_on, time, value))
     step = final - start
     if abs(step) < 1e-3:
         raise MeasureError(f"the control voltage moved only {step * 1e3:.3g} mV after light-on")
-    if ending.max() - ending.min() > band * abs(step):
+    if abs(final - before.mean()) > band * abs(step):
         raise MeasureError("the control voltage is still moving at the end of the record")
     after = time >= t_on
     outside = np.nonzero(after & (np.abs(value - final) > band * abs(step)))[0]
     if len(outside) == 0:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= len(time):
-        raise MeasureError("the control voltage is still moving at the end of the record")
-    return float(time[last + 1] - t_on)
+    return float(time[min(outside[-1] + 1, len(time) - 1)] - t_on)
 
 
 def thd_dbc(time, value, frequency, start, periods, harmonics=9):

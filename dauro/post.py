@@ -75,6 +75,10 @@ def thd(folder):
 # Devices carrying less than this are off by design (the shunt in the dark, start-up legs).
 MIN_CURRENT = 1e-6
 
+# Switches, which sit in triode by design: the drive input holds the shunt's gate at ground in
+# the dark, and the clamp's short mirror pulls its node to ground below the clamp level.
+SWITCHES = ("xdut.xshunt.xmd.", "xdut.xagc.xmnz.")
+
 
 def saturation_margins(log):
     """{section: {device: vds - vdss}} of every conducting MOS in an ngspice `show all` listing."""
@@ -100,7 +104,8 @@ def saturation_margins(log):
     found = {}
     for section, devices in sections.items():
         margins = {name: values["vds"] - values["vdss"] for name, values in devices.items()
-                   if {"vds", "vdss", "ids"} <= values.keys() and abs(values["ids"]) >= MIN_CURRENT}
+                   if {"vds", "vdss", "ids"} <= values.keys() and abs(values["ids"]) >= MIN_CURRENT
+                   and not any(switch in name for switch in SWITCHES)}
         if not margins:
             raise measure.MeasureError(f"no MOS operating point in section {section!r}")
         found[section] = margins

@@ -102,6 +102,14 @@ def test_still_moving_at_the_end_is_an_error():
         measure.settle_time(time, 0.5 * time / 1e-6, 100e-9)
 
 
+def test_pattern_ripple_does_not_count_as_moving():
+    # a settled level with 4 mV of ripple at the pattern rate, against a 190 mV step
+    time = np.arange(0, 1.3e-6, 1e-9)
+    value = np.where(time > 35e-9, 0.266, 0.456) + 0.002 * np.sin(2 * math.pi * time / 127e-9)
+    settle = measure.settle_time(time, value, 30e-9)
+    assert 5e-9 < settle < 7e-9
+
+
 # distortion
 
 @pytest.mark.parametrize("second, third, expected", [(0.01, 0.0, -40.0), (0.0, 0.0316, -30.0), (0.02, 0.0, -33.98)])
@@ -215,3 +223,31 @@ def test_post_func_on_a_clean_record(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "errors = 0" in out
     assert "latency_ui = 2" in out
+
+
+SHOW = """operating point: dark
+     device   n.x1.nsg13_lv_nmos   n.x2.nsg13_lv_pmos   n.x3.nsg13_lv_nmos
+        ids           0.0004                5e-05             1e-12
+        vds                   0.30                  0.50              0.01
+       vdss              0.20                  0.45                0.3
+operating point: 750 uA
+     device   n.x1.nsg13_lv_nmos   n.x2.nsg13_lv_pmos
+        ids           0.0004                5e-05
+        vds                   0.25                  0.60
+       vdss              0.20                  0.45
+"""
+
+
+def test_saturation_margins_pick_the_worst_conducting_device():
+    margins = post.saturation_margins(SHOW)
+    assert min(margins["dark"], key=margins["dark"].get) == "n.x2.nsg13_lv_pmos"
+    assert margins["dark"]["n.x2.nsg13_lv_pmos"] == pytest.approx(0.05)
+    assert "n.x3.nsg13_lv_nmos" not in margins["dark"]
+    assert min(margins["750 uA"], key=margins["750 uA"].get) == "n.x1.nsg13_lv_nmos"
+
+
+def test_saturation_margins_refuse_a_garbled_listing():
+    with pytest.raises(measure.MeasureError):
+        post.saturation_margins(SHOW.replace("0.45 ", "abc ", 1))
+    with pytest.raises(measure.MeasureError):
+        post.saturation_margins("no listing here\n")

@@ -3,11 +3,11 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/peakdet.spice
-.include /work/main/build/netlist/ota5t.spice
-.include /work/main/build/netlist/shunt.spice
-.include /work/main/spice/agc.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/peakdet.spice
+.include ../../build/netlist/ota5t.spice
+.include ../../build/netlist/shunt.spice
+.include ../../spice/agc.spice
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

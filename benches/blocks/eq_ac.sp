@@ -2,12 +2,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/eq.spice
-.include /work/main/build/netlist/la_stage.spice
-.include /work/main/build/netlist/la_dcoc.spice
-.include /work/main/spice/la.spice
-.include /work/main/benches/lib/photodiode.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/eq.spice
+.include ../../build/netlist/la_stage.spice
+.include ../../build/netlist/la_dcoc.spice
+.include ../../spice/la.spice
+.include ../../benches/lib/photodiode.spice
 .param vdd=1.2
 
 vdd vdd 0 {vdd}

@@ -3,8 +3,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/ota5t.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/ota5t.spice
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -4,10 +4,10 @@ TIA small-signal bench: transimpedance, bandwidth, peaking, noise, supply curren
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/benches/lib/photodiode.spice
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/tia.spice
-.include /work/main/build/netlist/shunt.spice
+.include ../../benches/lib/photodiode.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/tia.spice
+.include ../../build/netlist/shunt.spice
 
 * supplies, split so the TIA and drive currents can be read
 vdd vdd 0 {vdd}

@@ -5,11 +5,11 @@ TIA DC bench: out and MS current against mean photocurrent, headroom, MS turn-on
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/benches/lib/photodiode.spice
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/tia.spice
-.include /work/main/build/netlist/shunt.spice
-.include /work/main/build/netlist/tia_rep.spice
+.include ../../benches/lib/photodiode.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/tia.spice
+.include ../../build/netlist/shunt.spice
+.include ../../build/netlist/tia_rep.spice
 
 vdd vdd 0 {vdd}
 ibias vdd nb 100u

@@ -6,10 +6,10 @@ TIA stability bench: loop gain by Tian's method, dark and with MS conducting
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/benches/lib/photodiode.spice
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/tia.spice
-.include /work/main/build/netlist/shunt.spice
+.include ../../benches/lib/photodiode.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/tia.spice
+.include ../../build/netlist/shunt.spice
 
 * Copy of tia with the M1 gate on its own pin, so the probe can break the loop there.
 * The bench checks below that it matches the drawn cell.

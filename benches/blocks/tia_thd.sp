@@ -4,10 +4,10 @@ TIA distortion bench: 50 MHz 400 uA pp sine on 200 uA, vc where the loop holds i
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /work/main/benches/lib/photodiode.spice
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/tia.spice
-.include /work/main/build/netlist/shunt.spice
+.include ../../benches/lib/photodiode.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/tia.spice
+.include ../../build/netlist/shunt.spice
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

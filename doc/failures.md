@@ -2,6 +2,60 @@
 
 Each entry is a failure met while designing, with its cause and the fix that was made.
 
+## Front end
+
+**First cut reached only 499 MHz.** With M1 at 240 um and Rf at 1.67 kOhm, M1's gate-drain
+capacitance across Rf set the bandwidth. M1 is now 160 um and Rf 1.35 kOhm.
+
+**A high-gain shunt drive left 28 degrees of margin near MS turn-on.** The drive multiplied the loop
+gain by up to 4.4 and its mirror pole sat near crossover. The drive now has source degeneration
+(RD), a 1:1 mirror into MS and RG at its output.
+
+**The drive's transadmittance collapsed 250 mV below the dark level.** MD at L = 0.13 um switched
+off there. MD is now L = 0.5 um, whose lower threshold keeps it on.
+
+**More drive gain cost phase margin.** ML was added to steer current away from M1 as VC falls. At
+8 times MH or more, M1 ran out of current at ss_cold and the loop gain fell to about 1, so ML is 6
+times MH.
+
+**THD fell to -21.7 dBc at ff_cold** after the drive gain was raised, because MS carried the AC on
+its turn-on knee. RG of 1 kOhm at the drive's output brought it back to -30.8 dBc.
+
+**The replica was 9 mV off the TIA's dark level.** MP's fingers differed from the replica's
+(1520/76 against 190/10). Both now use 20 um fingers and the offset is below 1 mV.
+
+**A fixed VC in the TIA bench turned MS on at ff_cold.** The bench now finds the VC at which MS
+turns on and rests 50 mV above it.
+
+**The cathode resistor of the bench photodiode added noise.** Its noise reaches `in` through the
+1 pF junction and added about 82 uV at `out`. The bench resistor is noiseless.
+
+## Compression loop
+
+**A plain PMOS follower detected the wrong level.** In weak inversion it reports the minimum plus
+n U_T ln(1/duty), a 50 to 60 mV error on PRBS with a 35 to 45 ns attack. An NMOS pull-down driven
+from the follower's drain makes the attack 3 to 7 ns and the error 17 to 35 mV.
+
+**An NMOS buffer after the hold node followed the ripple.** Its weak pull-down tracked the peaks of
+the hold ripple. The hold node now drives the OTA directly.
+
+**A PMOS-input OTA could not reach the rest level at ff_cold**, where VC_on is 0.80 V against a
+0.76 V ceiling, so MS drew 153 uA in the dark. The OTA has an NMOS input pair.
+
+**The threshold divider had a 5 to 6% scale error** without a matching resistor on the signal side.
+RD equal to R_TH, bypassed by a capacitor, now sits ahead of the signal detector.
+
+**A diode-loaded clamp comparator loaded VC** 50 to 100 mV below the clamp and cut the loop's DC gain
+to about 7. The comparator has no diode load now, so its output swings rail to rail.
+
+**A Miller capacitor from the clamp to VC made VC overshoot** its rest level by 60 to 80 mV after
+light-off, for 250 to 400 ns. With the capacitor removed the overshoot is 10 to 14 mV, back in 60 to
+80 ns.
+
+**The loop latches with ML.** With VC low, ML pulls `out` down, the detectors see a large
+excursion and VC stays low. The closed loop's operating point lands there at ff_cold, and a supply
+ramp at tt stays latched. Open, see the pending list.
+
 ## Limiting amplifier
 
 **Shunt sources on vbp starved the diode loads at ss.** At 1.08 V the stage tails dropped into
@@ -26,3 +80,18 @@ with the bottom plate on the driven side.
 **A dark-level stand-in added noise to one input only.** In the equaliser bench the noise of the
 source that sets the dark level reached `inp` but not the filtered `inn`, so the input noise read
 225 uV instead of 126 uV. The stand-in is now filtered by a noiseless RC.
+
+**ngspice read `<` and `>` in `let` and `if` as redirections,** so a bench's failure flag was never
+computed. The benches use `lt` and `gt`.
+
+**A block bench put the load shunt's `out` on the agc's `out`.** ML then closed a positive loop
+through the 300 Ohm source and VC latched at 0.14 V. The load shunt's `out` sits on its own
+dark-level node.
+
+## Integration
+
+**The first whole-channel run counted 126 errors in 254 bits.** `out` falls with light, so the
+channel was inverted. `out` now drives the equaliser's inverting input.
+
+**The offset loop had a 0 V source in the LA as a break point.** An ideal source has no place in
+the IP, so it was removed, and the loop-gain bench cuts the loop in a copy of the netlist.
