@@ -4,8 +4,8 @@ Dauro prbs: light-on to a 1.5 mA pp PRBS7 at 1 Gb/s, loop settling and the recei
 
 .control
 set num_threads=1
-save outp outn xdut.vc vdd vsupply#branch
+save outp outn xdut.vc vdd vsupply#branch xdut.out xdut.ref xdut.g
 tran 10p 1.3u 0 10p
-wrdata prbs.txt v(outp)-v(outn) v(xdut.vc) v(vdd) i(vsupply)
+wrdata prbs.txt v(outp)-v(outn) v(xdut.vc) v(vdd) i(vsupply) v(xdut.out) v(xdut.ref) v(xdut.g)
 .endc
 .end

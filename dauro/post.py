@@ -46,11 +46,17 @@ def power_mw(time, supply, current, start, stop):
 
 def prbs(folder):
     pattern = PATTERNS["prbs_1p5ma"]
-    time, (difference, control, supply, current) = measure.read_wrdata(folder / "prbs.txt", 4)
+    time, (difference, control, supply, current, output, reference, gate) = measure.read_wrdata(folder / "prbs.txt", 7)
     figures = data_figures(time, difference, pattern)
     figures["settle_us"] = measure.settle_time(time, control, pattern.t_on) * 1e6
     figures["vc_step_mv"] = (control[-1] - control[0]) * 1e3
     start, stop = check_window(pattern)
+
+    # compression at work: the shunt's gate opens and out stays near the dark level
+    _, excursion = measure.window(time, output - reference, start, stop)
+    _, shunt_gate = measure.window(time, gate, start, stop)
+    figures.update(out_below_mv=-excursion.min() * 1e3, out_above_mv=excursion.max() * 1e3,
+                   shunt_gate_mv=shunt_gate.max() * 1e3, shunt_gate_dark_mv=gate[time < pattern.t_on].max() * 1e3)
     dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
     light = power_mw(time, supply, current, start, stop)
     figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))

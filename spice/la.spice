@@ -11,11 +11,11 @@ XRBN ln vcm vss rppd w=0.5e-6 l=77.6e-6 m=1 b=0
 XCPP inp vss cparasitic C=80f
 XCPN inn vss cparasitic C=80f
 
-* bias level for stage 1, a self-biased sixth of one half stage
-* gate tied to drain, so vcm is the fixed point of the chain
-XMRN vcm vcm rt vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-XMRT rt vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
-XMRP vcm vcm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 m=1
+* stage 1 bias from the output mean
+* Every stage has the same output level, so the LA's own output mean is the right input level
+* for stage 1. 10 kOhm keeps the injector's 1.4 uA from pulling vcm more than 7 mV low.
+XRVP outp vcm vss rppd w=0.5e-6 l=19.46e-6 m=1 b=0
+XRVN outn vcm vss rppd w=0.5e-6 l=19.46e-6 m=1 b=0
 XCVCM vcm vss cap_cmim w=40e-6 l=40e-6 m=1
 
 * gain stages

@@ -251,3 +251,27 @@ def test_saturation_margins_refuse_a_garbled_listing():
         post.saturation_margins(SHOW.replace("0.45 ", "abc ", 1))
     with pytest.raises(measure.MeasureError):
         post.saturation_margins("no listing here\n")
+
+
+def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
+    pattern = PATTERNS["prbs_1p5ma"]
+    time, value = nrz(pattern.bits(), delay=pattern.t_on + 1.6 * UI, stop=pattern.stop)
+    time, value = time[::4], value[::4]
+    on = time > pattern.t_on
+    control = np.where(on, 0.42 + 0.2 * np.exp(-(time - pattern.t_on) / 80e-9), 0.62)
+    reference = np.full_like(time, 0.63)
+    output = reference - np.where(on, 0.1 + 0.05 * np.sign(value), 0.0)
+    gate = np.where(on, 0.45, 0.0)
+    supply, current = np.full_like(time, 1.2), np.where(on, -14e-3, -11e-3)
+    columns = [value, control, supply, current, output, reference, gate]
+    rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
+    (tmp_path / "prbs.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "prbs", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["errors"]) == 0
+    assert float(figures["settle_us"]) == pytest.approx(80e-3 * math.log(50), rel=0.05)
+    assert float(figures["out_below_mv"]) == pytest.approx(150, abs=1)
+    assert float(figures["out_above_mv"]) == pytest.approx(-50, abs=1)
+    assert float(figures["shunt_gate_mv"]) == pytest.approx(450, abs=1)
+    assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
+    assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)

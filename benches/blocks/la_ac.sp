@@ -30,6 +30,7 @@ let fail = 0
 op
 * supply includes the bias cell
 let la_idd_ma = -i(vdd)*1000
+print la_idd_ma
 print v(xla.vcm) v(xla.a1p) v(xla.a2p) v(outp) v(outn)
 
 ac dec 40 1k 20g
@@ -67,7 +68,6 @@ let s3_bw_mhz = s3_bw/1e6
 let s4_bw_mhz = s4_bw/1e6
 print la_gain_db la_bw_mhz la_hp_khz s1_db s2_db s3_db s4_db s1_bw_mhz s2_bw_mhz s3_bw_mhz s4_bw_mhz
 
-print la_idd_ma
 if fail > 0
   echo "bench_error = 1"
 end
