@@ -11,8 +11,8 @@ xrep ref ref_f vc vbp vdd vss tia_rep
 xagc out ref vc ith vbn vbp vdd vss agc
 
 * equaliser and limiting amplifier
-* out falls with light, so it drives the inverting input and outp rises with light
-xeq ref_f out eqp eqn vbn vdd vss eq
+* out falls with light, and the equaliser inverts, so outp rises with light
+xeq out eqp eqn vbn vdd vss eq
 xla eqp eqn outp outn vbn vbp vdd vss la
 
 .ends dauro_rx

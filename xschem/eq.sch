@@ -4,137 +4,199 @@ K {}
 V {}
 S {}
 E {}
-T {eq: matched pre-stages, degenerated pair with constant-gm tails} 0 -260 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -200 0 0 {name=p1 lab=inp}
-C {iopin.sym} 0 -180 0 0 {name=p2 lab=inn}
+T {eq: AC-coupled cascode pre-stage, degenerated pair with constant-gm tails} 0 -260 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -180 0 0 {name=p2 lab=in}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=outp}
 C {iopin.sym} 0 -140 0 0 {name=p4 lab=outn}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
-T {pre-stage on out, about 1.1 mA, gm 7 mS} 160 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MA l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=pa}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=inp}
+T {signal pre-stage, 1.2 mA, gm 19 mS at gm/Id 16} 160 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MB l=0.13u w=240u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=cb}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=gb}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {pre-stage on ref_f, matched to MA} 380 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MB l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, MB size, keeps Miller off out} 380 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MC l=0.13u w=240u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=pb}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vcas}
+C {lab_pin.sym} 440 30 0 1 {name=l7 lab=cb}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-T {420 Ohm, gain 2.3, drop 0.36 V} 600 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RA w=4e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load 293 Ohm, drop 0.35 V, gain 5} 600 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RB w=8e-6 l=8.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 640 30 0 0 {name=l10 lab=pa}
-T {matched to RA} 820 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 0 0 0 {name=RB w=4e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 860 30 0 0 {name=l12 lab=pb}
-T {pair, 200 uA, gm 2.2 mS} 1040 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M1 l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=pa}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=sa}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
-T {pair, matched to M1} 1260 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M2 l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l17 lab=outn}
-C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=pb}
-C {lab_pin.sym} 1320 30 0 1 {name=l19 lab=sb}
-C {lab_pin.sym} 1320 0 0 1 {name=l20 lab=vss}
-T {Rs 610 Ohm, gm Rs/2 = 0.67} 160 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=RS w=4e-6 l=9.13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 230 0 0 {name=l21 lab=sa}
-C {lab_pin.sym} 200 290 0 0 {name=l22 lab=sb}
-T {Cs 270 pF, Rs Cs = 159 ns, zero 1.0 MHz} 380 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=CS model=cap_cmim w=141.4e-6 l=141.4e-6 m=9 spiceprefix=X}
-C {lab_pin.sym} 420 230 0 0 {name=l23 lab=sa}
-C {lab_pin.sym} 420 290 0 0 {name=l24 lab=sb}
-T {load 700 Ohm, HF gain 1} 600 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=RLP w=4e-6 l=10.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 230 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 640 290 0 0 {name=l26 lab=outp}
-T {matched to RLP} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 260 0 0 {name=RLN w=4e-6 l=10.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 230 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 860 290 0 0 {name=l28 lab=outn}
-T {tail, 10x MT0} 1040 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=MTA l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 1 {name=l29 lab=sa}
-C {lab_pin.sym} 1060 260 0 0 {name=l30 lab=gt}
-C {lab_pin.sym} 1100 290 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1100 260 0 1 {name=l32 lab=vss}
-T {tail, 10x MT0} 1260 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MTB l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 1 {name=l33 lab=sb}
-C {lab_pin.sym} 1280 260 0 0 {name=l34 lab=gt}
-C {lab_pin.sym} 1320 290 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1320 260 0 1 {name=l36 lab=vss}
-T {constant-gm core, pair density, 20 uA} 160 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MG1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 1 {name=l37 lab=g1}
-C {lab_pin.sym} 180 520 0 0 {name=l38 lab=g1}
-C {lab_pin.sym} 220 550 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 220 520 0 1 {name=l40 lab=vss}
-T {K = 4} 380 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MG2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l41 lab=gp}
-C {lab_pin.sym} 400 520 0 0 {name=l42 lab=g1}
-C {lab_pin.sym} 440 550 0 1 {name=l43 lab=rb}
-C {lab_pin.sym} 440 520 0 1 {name=l44 lab=vss}
-T {sets gm of MG1, tracks Rs} 600 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=RG w=1e-6 l=25.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 490 0 0 {name=l45 lab=rb}
-C {lab_pin.sym} 640 550 0 0 {name=l46 lab=vss}
-T {mirror diode, 2 uA/um for headroom} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 520 0 0 {name=MP1 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 490 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 840 520 0 0 {name=l48 lab=gp}
-C {lab_pin.sym} 880 550 0 1 {name=l49 lab=gp}
-C {lab_pin.sym} 880 520 0 1 {name=l50 lab=vdd}
-T {copy into MG1} 1040 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MP2 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 490 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 1060 520 0 0 {name=l52 lab=gp}
-C {lab_pin.sym} 1100 550 0 1 {name=l53 lab=g1}
-C {lab_pin.sym} 1100 520 0 1 {name=l54 lab=vdd}
-T {copy into the tail diode} 1260 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=MP3 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 490 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1280 520 0 0 {name=l56 lab=gp}
-C {lab_pin.sym} 1320 550 0 1 {name=l57 lab=gt}
-C {lab_pin.sym} 1320 520 0 1 {name=l58 lab=vdd}
-T {tail mirror diode, 20 uA} 160 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=MT0 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 750 0 1 {name=l59 lab=gt}
-C {lab_pin.sym} 180 780 0 0 {name=l60 lab=gt}
-C {lab_pin.sym} 220 810 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 220 780 0 1 {name=l62 lab=vss}
-T {start-up bleed, about 1 uA, never zero} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=MSU l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 750 0 1 {name=l63 lab=gp}
-C {lab_pin.sym} 400 780 0 0 {name=l64 lab=vbn}
-C {lab_pin.sym} 440 810 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 440 780 0 1 {name=l66 lab=vss}
-T {wire loads} 600 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 780 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 750 0 0 {name=l67 lab=pa}
-C {lab_pin.sym} 640 810 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 780 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 860 750 0 0 {name=l69 lab=pb}
-C {lab_pin.sym} 860 810 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 780 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1080 750 0 0 {name=l71 lab=outp}
-C {lab_pin.sym} 1080 810 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 0 {name=l73 lab=outn}
-C {lab_pin.sym} 1300 810 0 0 {name=l74 lab=vss}
-T {Cs plate to substrate, half each side} 160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1040 0 0 {name=CW5 model=cparasitic C=1p spiceprefix=X}
-C {lab_pin.sym} 200 1010 0 0 {name=l75 lab=sa}
-C {lab_pin.sym} 200 1070 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=CW6 model=cparasitic C=1p spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 0 {name=l77 lab=sb}
-C {lab_pin.sym} 420 1070 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 640 30 0 0 {name=l10 lab=pb}
+T {coupling 10 pF, plate 50 fF on out} 820 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 0 0 0 {name=CCB model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=gb}
+C {lab_pin.sym} 860 30 0 0 {name=l12 lab=in}
+T {gate bias 1 MOhm, corner 16 kHz} 1040 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=RGB w=0.5e-6 l=1975e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=vga}
+C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=gb}
+T {reference pre-stage, MB/8, 150 uA} 160 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MA l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 1 {name=l15 lab=ca}
+C {lab_pin.sym} 180 260 0 0 {name=l16 lab=vga}
+C {lab_pin.sym} 220 290 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 220 260 0 1 {name=l18 lab=vss}
+T {cascode, MC/8} 380 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MCA l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 230 0 1 {name=l19 lab=pa}
+C {lab_pin.sym} 400 260 0 0 {name=l20 lab=vcas}
+C {lab_pin.sym} 440 290 0 1 {name=l21 lab=ca}
+C {lab_pin.sym} 440 260 0 1 {name=l22 lab=vss}
+T {8 RB, same drop as RB} 600 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=RA w=1e-6 l=8.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 230 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 640 290 0 0 {name=l24 lab=pa}
+T {1 MOhm, same RC as the gate bias} 820 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 260 0 0 {name=RFA w=0.5e-6 l=1975e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 230 0 0 {name=l25 lab=pa}
+C {lab_pin.sym} 860 290 0 0 {name=l26 lab=paf}
+T {10 pF, bias noise common to both sides} 1040 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 260 0 0 {name=CFA model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 230 0 0 {name=l27 lab=paf}
+C {lab_pin.sym} 1080 290 0 0 {name=l28 lab=vss}
+T {bias diode, MB/15 at 80 uA} 160 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MD l=0.13u w=16u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 1 {name=l29 lab=cd}
+C {lab_pin.sym} 180 520 0 0 {name=l30 lab=vga}
+C {lab_pin.sym} 220 550 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 220 520 0 1 {name=l32 lab=vss}
+T {its cascode, so MD sees the V_DS of MB} 380 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=MCD l=0.13u w=16u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 490 0 1 {name=l33 lab=vga}
+C {lab_pin.sym} 400 520 0 0 {name=l34 lab=vcas}
+C {lab_pin.sym} 440 550 0 1 {name=l35 lab=cd}
+C {lab_pin.sym} 440 520 0 1 {name=l36 lab=vss}
+T {cascode bias 0.26 V above vga} 600 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=RCAS w=1e-6 l=12.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 490 0 0 {name=l37 lab=vcas}
+C {lab_pin.sym} 640 550 0 0 {name=l38 lab=vga}
+T {holds the cascode gate at high frequency} 820 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 520 0 0 {name=CCAS model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 490 0 0 {name=l39 lab=vcas}
+C {lab_pin.sym} 860 550 0 0 {name=l40 lab=vss}
+T {80 uA, 4x MP1} 1040 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MP4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp}
+C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
+C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
+T {pair, 400 uA, gm 4.5 mS, core density} 160 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 750 0 1 {name=l45 lab=outp}
+C {lab_pin.sym} 180 780 0 0 {name=l46 lab=paf}
+C {lab_pin.sym} 220 810 0 1 {name=l47 lab=sa}
+C {lab_pin.sym} 220 780 0 1 {name=l48 lab=vss}
+T {pair, matched to M1} 380 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 750 0 1 {name=l49 lab=outn}
+C {lab_pin.sym} 400 780 0 0 {name=l50 lab=pb}
+C {lab_pin.sym} 440 810 0 1 {name=l51 lab=sb}
+C {lab_pin.sym} 440 780 0 1 {name=l52 lab=vss}
+T {Rs 446 Ohm, shelf 1.67, zero 1.0 MHz} 600 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=13.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 750 0 0 {name=l53 lab=sa}
+C {lab_pin.sym} 640 810 0 0 {name=l54 lab=sm}
+T {Cs 356 pF, Rs Cs = 159 ns} 820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=114.8e-6 l=114.8e-6 m=18 spiceprefix=X}
+C {lab_pin.sym} 860 750 0 0 {name=l55 lab=sa}
+C {lab_pin.sym} 860 810 0 0 {name=l56 lab=sm}
+T {RD 222 Ohm, 3.5 dB peak above 300 MHz} 1040 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RD w=16e-6 l=13.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 750 0 0 {name=l57 lab=sm}
+C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=sb}
+T {CD 2.4 pF, zero 300 MHz} 160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CD model=cap_cmim w=39.9e-6 l=39.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1010 0 0 {name=l59 lab=sm}
+C {lab_pin.sym} 200 1070 0 0 {name=l60 lab=sb}
+T {load 350 Ohm, pole near 2.7 GHz} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1010 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 420 1070 0 0 {name=l62 lab=outp}
+T {matched to RLP} 600 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=outn}
+T {tail, 20x MT0, 400 uA} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MTA l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1010 0 1 {name=l65 lab=sa}
+C {lab_pin.sym} 840 1040 0 0 {name=l66 lab=gt}
+C {lab_pin.sym} 880 1070 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 880 1040 0 1 {name=l68 lab=vss}
+T {tail, 20x MT0, 400 uA} 1040 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MTB l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 1 {name=l69 lab=sb}
+C {lab_pin.sym} 1060 1040 0 0 {name=l70 lab=gt}
+C {lab_pin.sym} 1100 1070 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1100 1040 0 1 {name=l72 lab=vss}
+T {tail mirror diode, 20 uA} 160 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MT0 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 1 {name=l73 lab=gt}
+C {lab_pin.sym} 180 1300 0 0 {name=l74 lab=gt}
+C {lab_pin.sym} 220 1330 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 220 1300 0 1 {name=l76 lab=vss}
+T {constant-gm core, pair density, 20 uA} 380 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=MG1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1270 0 1 {name=l77 lab=g1}
+C {lab_pin.sym} 400 1300 0 0 {name=l78 lab=g1}
+C {lab_pin.sym} 440 1330 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 440 1300 0 1 {name=l80 lab=vss}
+T {K = 4} 600 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MG2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1270 0 1 {name=l81 lab=gp}
+C {lab_pin.sym} 620 1300 0 0 {name=l82 lab=g1}
+C {lab_pin.sym} 660 1330 0 1 {name=l83 lab=rb}
+C {lab_pin.sym} 660 1300 0 1 {name=l84 lab=vss}
+T {sets gm of MG1, tracks Rs} 820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RG w=1e-6 l=25.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1270 0 0 {name=l85 lab=rb}
+C {lab_pin.sym} 860 1330 0 0 {name=l86 lab=vss}
+T {mirror diode, 2 uA/um} 1040 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1300 0 0 {name=MP1 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1270 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 1060 1300 0 0 {name=l88 lab=gp}
+C {lab_pin.sym} 1100 1330 0 1 {name=l89 lab=gp}
+C {lab_pin.sym} 1100 1300 0 1 {name=l90 lab=vdd}
+T {copy into MG1} 160 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1560 0 0 {name=MP2 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 180 1560 0 0 {name=l92 lab=gp}
+C {lab_pin.sym} 220 1590 0 1 {name=l93 lab=g1}
+C {lab_pin.sym} 220 1560 0 1 {name=l94 lab=vdd}
+T {copy into the tail diode} 380 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=MP3 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1530 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 400 1560 0 0 {name=l96 lab=gp}
+C {lab_pin.sym} 440 1590 0 1 {name=l97 lab=gt}
+C {lab_pin.sym} 440 1560 0 1 {name=l98 lab=vdd}
+T {start-up bleed, about 1 uA} 600 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1560 0 0 {name=MSU l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1530 0 1 {name=l99 lab=gp}
+C {lab_pin.sym} 620 1560 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 660 1590 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 660 1560 0 1 {name=l102 lab=vss}
+T {CCB bottom plate on out} 820 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 860 1560 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 860 1530 0 0 {name=l103 lab=in}
+C {lab_pin.sym} 860 1590 0 0 {name=l104 lab=vss}
+T {wire loads} 1040 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 1560 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1080 1530 0 0 {name=l105 lab=pb}
+C {lab_pin.sym} 1080 1590 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1820 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 200 1790 0 0 {name=l107 lab=gb}
+C {lab_pin.sym} 200 1850 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 1820 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 420 1790 0 0 {name=l109 lab=outp}
+C {lab_pin.sym} 420 1850 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l111 lab=outn}
+C {lab_pin.sym} 640 1850 0 0 {name=l112 lab=vss}
+T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.71p spiceprefix=X}
+C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=sm}
+C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}

@@ -22,13 +22,11 @@ rdkf dk dkf 1meg noisy=0
 cdkf dkf 0 1n
 edk s0 0 dkf 0 1
 vac s1 s0 dc 0 ac 1
-rsrc s1 inp 200 noisy=0
-* ref_f: the same level through 50 kOhm and 20 pF
-eref r0 0 dkf 0 1
-rref r0 inn 50k noisy=0
-cref inn 0 20p
+rsrc s1 inn 200 noisy=0
 
-xeq inp inn eqp eqn vbn vdd 0 eq
+* own supply so the equaliser current can be read
+veq vdd vdde 0
+xeq inn eqp eqn vbn vdde 0 eq
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
 
@@ -42,10 +40,13 @@ rpd pda 0 1 noisy=0
 set num_threads=1
 let fail = 0
 op
-let eq_idd_ma = @n.xeq.xma.nsg13_lv_nmos[ids]*2000 + @n.xeq.xm1.nsg13_lv_nmos[ids]*2000 + 3000*@n.xeq.xmt0.nsg13_lv_nmos[ids]
-let pair_gm_ms = @n.xeq.xm1.nsg13_lv_nmos[gm]*1000
-let pre_gm_ms = @n.xeq.xma.nsg13_lv_nmos[gm]*1000
-print eq_idd_ma pair_gm_ms pre_gm_ms
+let eq_idd_ma = 1000*i(veq)
+let pre_gm_ms = @n.xeq.xmb.nsg13_lv_nmos[gm]*1000
+let pre_gm_id = @n.xeq.xmb.nsg13_lv_nmos[gm]/@n.xeq.xmb.nsg13_lv_nmos[ids]
+let pair_gm_ms = @n.xeq.xm2.nsg13_lv_nmos[gm]*1000
+let pre_out_v = v(xeq.pb)
+let pair_src_v = v(xeq.sb)
+print eq_idd_ma pre_gm_ms pre_gm_id pair_gm_ms pre_out_v pair_src_v
 
 ac dec 40 10k 20g
 let h = v(eqp)-v(eqn)
@@ -74,21 +75,29 @@ print g100k g1m g100m shelf_db eq_fzero_mhz eq_bw_mhz flat_db
 noise v(eqp,eqn) vac dec 20 10k 1g 1000
 setplot noise2
 let vn_uv = inoise_total*1e6
+let na = "inoise_total_n.xeq.xmb.nsg13_lv_nmos "
+let pre_uv = 1e6*na
+let na = "inoise_total_n.xeq.xrb.nr1 "
+let preload_uv = 1e6*na
+let na = "inoise_total_n.xeq.xrgb.nr1 "
+let bias_uv = 1e6*na
 let na = "inoise_total_n.xeq.xma.nsg13_lv_nmos "
-let nb = "inoise_total_n.xeq.xmb.nsg13_lv_nmos "
-let pre_uv = 1e6*sqrt(na^2 + nb^2)
-let na = "inoise_total_n.xeq.xra.nr1 "
-let nb = "inoise_total_n.xeq.xrb.nr1 "
-let preload_uv = 1e6*sqrt(na^2 + nb^2)
+let nb = "inoise_total_n.xeq.xra.nr1 "
+let nc = "inoise_total_n.xeq.xrfa.nr1 "
+let ref_uv = 1e6*sqrt(na^2 + nb^2 + nc^2)
 let na = "inoise_total_n.xeq.xm1.nsg13_lv_nmos "
 let nb = "inoise_total_n.xeq.xm2.nsg13_lv_nmos "
 let pair_uv = 1e6*sqrt(na^2 + nb^2)
 let na = "inoise_total_n.xeq.xrlp.nr1 "
 let nb = "inoise_total_n.xeq.xrln.nr1 "
 let load_uv = 1e6*sqrt(na^2 + nb^2)
+let na = "inoise_total_n.xeq.xmta.nsg13_lv_nmos "
+let nb = "inoise_total_n.xeq.xmtb.nsg13_lv_nmos "
+let nc = "inoise_total_n.xeq.xrs.nr1 "
+let tail_uv = 1e6*sqrt(na^2 + nb^2 + nc^2)
 * as photocurrent through 2 kOhm of Rf at the 0.6 fast share
 let in_eq_na = inoise_total/1.2e3*1e9
-print vn_uv pre_uv preload_uv pair_uv load_uv in_eq_na
+print vn_uv pre_uv preload_uv bias_uv ref_uv pair_uv load_uv tail_uv in_eq_na
 if fail > 0
   echo "bench_error = 1"
 end

@@ -8,8 +8,9 @@
 
 vsupply vdd 0 {vdd}
 
-* photodiode cathode on the supply through its bond wire
+* photodiode cathode on the supply through its bond wire, decoupled at the cathode
 rpd vdd vpd 10
+cpd vpd 0 1n
 xpd vpd in light photodiode
 
 * bench reference currents, each with its own output resistance

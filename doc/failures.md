@@ -64,6 +64,23 @@ carried almost nothing, the stage gain rose to 23 dB and the bandwidth fell to 1
 The shunt sources now take their gates from the stage's output mean (two 20 kOhm rppd), so the
 current split follows the width ratio at every corner.
 
+**The stage tails sat in triode at 1.08 V.** V_SG of the diode load plus V_GS of the next pair left
+the tail -41 mV short of saturation at tt and about -150 mV at ss, so a pair device carried 96 uA at
+ss_cold against 275 uA at tt and the LA fell to 411 MHz. Each diode's gate is now fed from its drain
+through 13 kOhm and pulled down by a 27 uA sink, so the gate sits about 0.35 V below the drain and
+the output level rises by that shift. The tails run at 2.9 uA/um from their own diode.
+
+**A 10 uA/um tail from vbn still missed at ss_cold** (-74 mV) with the 0.2 V shift, since its
+V_DSsat is 0.15 to 0.19 V. The tails now run at low density from a local reference.
+
+**Narrow L = 0.5 um sinks moved the wrong way over corners.** Their current fell 26% at ss_cold and
+rose 17% at ff_cold, so the shift put the loads in triode at tt and ff and the tail in triode at ss.
+The sinks are L = 1 um, mirrored from a long-L local reference, and the rppd corner now gives the
+useful tracking.
+
+**Stage 1's input level from the output mean through 2 x 200 kOhm** was pulled 150 to 200 mV low by
+the injector's 1.4 uA and starved stage 1's tail. The resistors are 10 kOhm.
+
 **Offset loop wound up at light-on.** With a 225 kHz crossover the loop sensed a limiting LA during
 the light-on step and left about 9 mV at the LA input. The loop's low-pass pole was moved to 3.4 kHz
 (crossover 34 to 82 kHz), since the coupling capacitors now remove the signal mean.
