@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff clean
+.PHONY: all setup netlist stimulus prbs test signoff plots clean
 
 all: setup netlist stimulus
 
@@ -31,6 +31,11 @@ test: setup
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet plots from fresh runs at typical; the PNGs are committed
+plots: all
+	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
+	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)

@@ -15,8 +15,8 @@ class MeasureError(ValueError):
 
 # wrdata files
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file of `columns` vectors against one scale: (scale, [vector, ...])."""
+def _rows(path, width):
+    """The number rows of a wrdata file, each `width` wide, as an array."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -30,12 +30,17 @@ def read_wrdata(path, columns):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number row: {line[:80]!r}") from None
-        if len(values) != 2 * columns:
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * columns}")
+        if len(values) != width:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors against one scale: (scale, [vector, ...])."""
+    data = _rows(path, 2 * columns)
     scale = data[:, 0]
     if np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path}: scale is not monotonic")
@@ -44,25 +49,7 @@ def read_wrdata(path, columns):
 
 def read_complex(path, columns):
     """An AC wrdata file: (frequency, [complex vector, ...]). ngspice writes real and imaginary parts."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number row: {line[:80]!r}") from None
-        if len(values) != 3 * columns:
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {3 * columns}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
+    data = _rows(path, 3 * columns)
     return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
 
 
