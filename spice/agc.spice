@@ -16,17 +16,19 @@ xpdt ith pkt vbn vbp vdd vss peakdet
 * integrator
 * vc falls when pko is below pkt
 xota pko pkt vc vbn vdd vss ota5t
-* 26.5 pF: 1.1 MHz unity from out to vc at tt, crossover about 2.5x that through the shunt
-XCL vc vss cap_cmim w=133e-6 l=133e-6 m=1
+* 53 pF keeps the PRBS pattern ripple on vc inside the 2% settling band.
+* Returned to vdd so that vc starts at the supply with MU off during a supply ramp, because
+* from vc = 0 the loop can come up with the shunt open and out near 0.2 V.
+XCL vc vdd cap_cmim w=188e-6 l=188e-6 m=1
 XC1 vc vss cparasitic C=20f
 
 * replica of the shunt drive at the dark level
 * Md/8 with 8 x its source resistor
 XMDR dr ref sdr vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XRDR sdr vss vss rppd w=1e-6 l=4.65e-6 m=1 b=0
-* Mu/8 made 20% narrower: at V(dr) Mu gives about 1.25 x Md's dark current,
+* Mu/8 made 20% narrower (150u/8 x 0.8): at V(dr) Mu gives about 1.25 x Md's dark current,
 * which RG in the shunt still absorbs, so MS stays off with vc 45-80 mV above its turn-on
-XMUR dr dr vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 m=1
+XMUR dr dr vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 m=1
 
 * rest clamp
 * MCV against MCR: z rises when vc passes V(dr), and MSK sinks the OTA current.

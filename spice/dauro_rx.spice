@@ -7,7 +7,7 @@ xbias ibias vbn vbp vdd vss bias
 * front end with compression
 xtia in out vbp vdd vss tia
 xshunt in out vc g vbn vdd vss shunt
-xrep ref ref_f vc vbp vdd vss tia_rep
+xrep ref vc vbp vdd vss tia_rep
 xagc out ref vc ith vbn vbp vdd vss agc
 
 * equaliser and limiting amplifier

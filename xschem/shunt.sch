@@ -12,8 +12,8 @@ C {iopin.sym} 0 -140 0 0 {name=p4 lab=g}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
-T {pull-up, vc sets the MS threshold} 120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MU l=0.3u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up from vc, 150u holds vc near 0.35 V at ss full compression} 120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MU l=0.3u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l1 lab=g}
 C {lab_pin.sym} 140 0 0 0 {name=l2 lab=vc}
 C {lab_pin.sym} 180 -30 0 1 {name=l3 lab=vdd}
@@ -44,8 +44,8 @@ T {1 kOhm, low drive gain near turn-on} 1120 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 0 {name=l19 lab=g}
 C {lab_pin.sym} 1160 30 0 0 {name=l20 lab=vss}
-T {half copy of the pull-up} 120 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MU2 l=0.3u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half copy of the pull-up, MU/2} 120 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MU2 l=0.3u w=75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 290 0 1 {name=l21 lab=h}
 C {lab_pin.sym} 140 260 0 0 {name=l22 lab=vc}
 C {lab_pin.sym} 180 230 0 1 {name=l23 lab=vdd}

@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {tia_rep: dark replica of the TIA at 1/8 scale, with a low-passed copy} 0 -260 0 0 0.3 0.3 {}
+T {tia_rep: dark replica of the TIA at 1/8 scale} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=ref}
-C {iopin.sym} 0 -180 0 0 {name=p2 lab=ref_f}
 C {iopin.sym} 0 -160 0 0 {name=p6 lab=vc}
 C {iopin.sym} 0 -140 0 0 {name=p3 lab=vbp}
 C {iopin.sym} 0 -120 0 0 {name=p4 lab=vdd}
@@ -31,21 +30,13 @@ T {2.4 pF, dominant pole keeps the replica loop stable} 720 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=ref}
 C {lab_pin.sym} 760 30 0 0 {name=l12 lab=vss}
-T {50 kOhm} 920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=ref}
-C {lab_pin.sym} 960 30 0 0 {name=l14 lab=ref_f}
-T {9.6 pF, corner 330 kHz} 1120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 0 0 0 {name=C2 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 -30 0 0 {name=l15 lab=ref_f}
-C {lab_pin.sym} 1160 30 0 0 {name=l16 lab=vss}
 T {wire load} 120 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 160 260 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 160 230 0 0 {name=l17 lab=ref}
 C {lab_pin.sym} 160 290 0 0 {name=l18 lab=vss}
 T {ML branch of the shunt at 1/8, so ref follows the dark level that ML sets and no latch forms} 120 340 0 0 0.2 0.2 {}
-T {MU2/8} 120 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=MU2 l=0.3u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MU2/8, 9.4u} 120 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=MU2 l=0.3u w=9.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 430 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 140 460 0 0 {name=l20 lab=vc}
 C {lab_pin.sym} 180 490 0 1 {name=l21 lab=h}

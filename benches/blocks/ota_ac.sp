@@ -19,8 +19,8 @@ vinp sp 0 dc 0.6 ac 1 pulse(0.45 0.75 200n 150p 150p 400n 2u)
 rinp sp inp 10k
 
 xota inp inn out vbn vdd 0 ota5t
-* C_LOOP with the clamp's compensation cap, 26.5 pF
-xcl out 0 cap_cmim w=133e-6 l=133e-6 m=1
+* C_LOOP, 53 pF
+xcl out 0 cap_cmim w=188e-6 l=188e-6 m=1
 
 .control
 set num_threads=1
@@ -63,7 +63,7 @@ meas ac f_unity when mag=1
 set f_unity_s = $&f_unity
 meas ac phase_unity_deg find phase at=$f_unity_s
 let f_unity_mhz = f_unity/1e6
-let gm_us = 2*pi*f_unity*26.5e-12*1e6
+let gm_us = 2*pi*f_unity*53e-12*1e6
 let offset_mv = ($vin_bal_s - 0.6)*1e3
 let bad = $bad_tran + $bad_dc + (gain_db lt 0) + (f_unity lt 0)
 if bad gt 0

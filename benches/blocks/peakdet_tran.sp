@@ -113,7 +113,7 @@ xpd sig pk vbn vbp vdd 0 peakdet
 vthr thr 0 0.55
 rthr thr inn 10k
 xota pk inn vc vbn vdd 0 ota5t
-xcl vc 0 cap_cmim w=133e-6 l=133e-6 m=1
+xcl vc 0 cap_cmim w=188e-6 l=188e-6 m=1
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ xpd vpd in light photodiode
 xtia in out vbp vdd 0 tia
 xshunt in out vc g vbn vdd 0 shunt
 vrep vdd vdd_rep 0
-xrep ref ref_f vbp vdd_rep 0 tia_rep
+xrep ref vc vbp vdd_rep 0 tia_rep
 * peak detector input on ref
 xpkr vdd ref 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 
@@ -36,7 +36,7 @@ xpk vdd out 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 .control
 set num_threads=1
 set bench_error = 0
-save v(out) v(in) v(g) v(ref) v(ref_f) v(vcs) i(vrep) @n.xshunt.xms.nsg13_lv_nmos[ids]
+save v(out) v(in) v(g) v(ref) v(vcs) i(vrep) @n.xshunt.xms.nsg13_lv_nmos[ids]
 + @n.xtia.xm1.nsg13_lv_nmos[vds] @n.xtia.xm1.nsg13_lv_nmos[vdss]
 + @n.xtia.xmp.nsg13_lv_pmos[vds] @n.xtia.xmp.nsg13_lv_pmos[vdss]
 
@@ -47,7 +47,6 @@ let vc_on = -999
 meas dc vc_on find v(vcs) when ims=1e-6
 meas dc out_dark find v(out) at=1.0
 meas dc ref_dark find v(ref) at=1.0
-meas dc ref_f_dark find v(ref_f) at=1.0
 meas dc irep find i(vrep) at=1.0
 let irep_ma = irep*1e3
 if vc_on < 0.05 or vc_on > 0.99
@@ -58,7 +57,6 @@ echo "vc_on = $&vc_on"
 echo "out_dark = $&out_dark"
 echo "ref_dark = $&ref_dark"
 echo "dark_offset_mv = $&dark_offset_mv"
-echo "ref_f_dark = $&ref_f_dark"
 echo "irep_ma = $&irep_ma"
 set vcon = "$&vc_on"
 set vout0 = "$&out_dark"
