@@ -146,13 +146,12 @@ LOOPS = [
 
 SOURCES = {"agc": "spice/agc.spice", "la": "spice/la.spice", "dauro_rx": "spice/dauro_rx.spice",
            "photodiode": "benches/lib/photodiode.spice"}
-FIXTURE = "benches/lib/channel.spice"
+FIXTURE = ["benches/lib/fixture.spice", "benches/lib/references.spice"]
 
 
 def fixture(root):
-    """The channel bench without its includes and default supply, which the texts and header give."""
-    lines = (root / FIXTURE).read_text().split("\n")
-    return "\n".join(line for line in lines if not re.match(r"(?i)\.(include|param\s+vdd\b)", line))
+    """The bench parts around the channel and a steady supply; the header sets vdd."""
+    return "\n".join((root / path).read_text() for path in FIXTURE) + "\nvsupply vdd 0 {vdd}\n"
 
 
 def main():
