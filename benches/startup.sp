@@ -20,13 +20,14 @@ let vc_rest = v(xdut.vc)
 let offset_rest = v(xdut.out) - v(xdut.ref)
 
 save xdut.vc xdut.out xdut.ref
-tran 10p 1.3u 0 10p
-meas tran vc_end avg v(xdut.vc) from=1.25u to=1.3u
-meas tran out_end avg v(xdut.out) from=1.25u to=1.3u
-meas tran ref_end avg v(xdut.ref) from=1.25u to=1.3u
+tran 10p 3u 0 10p
+meas tran vc_end avg v(xdut.vc) from=2.95u to=3u
+meas tran out_end avg v(xdut.out) from=2.95u to=3u
+meas tran ref_end avg v(xdut.ref) from=2.95u to=3u
 
-* A latch holds vc and out near 0.2 V, hundreds of mV from rest. At tt vc is still coming back
-* from the clamp's undershoot when the record ends, by some tens of mV.
+* A latch holds vc and out near 0.2 V, hundreds of mV from rest. The record runs 3 us, longer
+* than the other transients, because at ss_cold the detectors' hold capacitors come back from the
+* ramp's minimum only at their droop rate, and the loop rests about 2 us after the ramp.
 let vc_error_mv = abs(vc_end - op1.vc_rest) * 1e3
 let out_error_mv = abs(out_end - ref_end - op1.offset_rest) * 1e3
 print vc_error_mv out_error_mv

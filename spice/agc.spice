@@ -25,7 +25,7 @@ XC1 vc vss cparasitic C=20f
 * replica of the shunt drive at the dark level
 * Md/8 with 8 x its source resistor
 XMDR dr ref sdr vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XRDR sdr vss vss rppd w=1e-6 l=4.65e-6 m=1 b=0
+XRDR sdr vss vss rppd w=1e-6 l=11.1e-6 m=1 b=0
 * Mu/8 made 20% narrower (150u/8 x 0.8): at V(dr) Mu gives about 1.25 x Md's dark current,
 * which RG in the shunt still absorbs, so MS stays off with vc 45-80 mV above its turn-on
 XMUR dr dr vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 m=1

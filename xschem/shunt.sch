@@ -24,8 +24,8 @@ C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=g}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=sd}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {160 Ohm, linearises MD} 520 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD w=1.25u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {370 Ohm, linearises MD and holds the TIA margin at partial compression} 520 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD w=1.25u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l9 lab=sd}
 C {lab_pin.sym} 560 30 0 0 {name=l10 lab=vss}
 T {diode, MS mirrors it 1:1} 720 -90 0 0 0.2 0.2 {}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 980 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l18 lab=vss}
-T {1 kOhm, low drive gain near turn-on} 1120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.85 kOhm, low drive gain near turn-on} 1120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=3.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 0 {name=l19 lab=g}
 C {lab_pin.sym} 1160 30 0 0 {name=l20 lab=vss}
 T {half copy of the pull-up, MU/2} 120 170 0 0 0.2 0.2 {}

@@ -56,6 +56,55 @@ light-off, for 250 to 400 ns. With the capacitor removed the overshoot is 10 to 
 excursion and VC stays low. The closed loop's operating point lands there at ff_cold, and a supply
 ramp at tt stays latched. Open, see the pending list.
 
+**A wider pull-up made the loop's settling worse at ff_cold.** MU at twice its width shrank vc's
+light-on step to 114 mV, so the 5 to 7 mV of pattern ripple on vc kept it outside the 2% band
+until the end of the record (1.23 us). C_LOOP was doubled to 53 pF, which settles in 0.47 to 0.57 us.
+MU at twice its width also cut the TIA's margin at ss_cold to 45.1 degrees, so MU is 1.5 times
+its first width.
+
+**The loop started latched after a supply ramp.** With C_LOOP to vss, vc started at 0 V, MS and
+the replica's ML copy were fully on, and `out` and `ref` moved down together, so the OTA saw little
+error and vc ended at 0.19 V. C_LOOP now returns to vdd, so vc starts at the supply with the shunt
+off.
+
+**The replica's low-pass lost its load.** Once the equaliser took its reference from its own bias
+line, `ref_f` drove nothing, so its 50 kOhm and 9.6 pF were removed from `tia_rep`.
+
+**The start-up bench dragged `ref` below ground.** Its I_TH source forced 10 uA into the unpowered
+chip during the supply ramp and pulled `ref` to -0.47 V. The bench references now ramp with the
+supply.
+
+**Cascodes on M1 did not fit.** A cascode with Rf of 2.16 kOhm cut the channel noise to 249 nA at tt
+but left M1 at -37 to +94 mV of saturation margin with `out` at 0.63 V in the dark, and in triode at
+ss_hot. It is kept as a recorded attempt of the noise row, not in the design.
+
+## Equaliser
+
+**The pre-stages at the TIA's level were noisy.** With their gates at about 0.63 V their gm/Id was
+only 6, and they made 97 nA of the channel's noise at tt. The signal pre-stage is now AC-coupled
+(10 pF, 1 MOhm) with its own cascoded bias, runs at gm/Id 16 and makes 47 nA at tt. Its reference
+side is a 1/8 copy biased from the same line and low-passed, so neither its noise nor the replica's
+reaches the pair.
+
+**The cascode gate moved with the signal.** Fed through 3.3 kOhm only, MC's gate capacitance let the
+cascode gate follow the signal and the pre-stage lost 1 dB by 500 MHz. The cascode bias has 10 pF.
+
+**The bias diode ran at a different V_DS from the pre-stage.** At gm/Id 16 drain-induced barrier
+lowering left MB at 0.58 mA instead of 1.2 mA. The diode has its own cascode, so it sees MB's V_DS.
+
+**An AC-coupled pre-stage at 2 mA rectified under light** and took the PRBS power to 20.4 mW. It runs
+at 1.2 mA.
+
+**The pair's source capacitor has a bottom plate.** 1 to 2 pF of plate capacitance on a pair source
+cost about 40 MHz at ss_hot. It is now modelled, and the high-frequency peaking (RD with CD in series
+with Rs and Cs) was designed with it in place.
+
+**The constant-gm core still drifts.** The pair's gm falls 24% at ss_hot and the shelf drops from 4.46
+to 4.07 dB. The peaking hides it in the flatness row, but the cause is open.
+
+**The larger pre-stage loaded the TIA.** Its 0.49 pF at `out` took the TIA's lowest margin from 47 to
+38.7 degrees at ss_cold.
+
 ## Limiting amplifier
 
 **Shunt sources on vbp starved the diode loads at ss.** At 1.08 V the stage tails dropped into
