@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design by reviewers who had no part in it and who got
 only the requirements and the plan. They worked each case by hand and reported only faults they
-could show. A second review of the plan added cases S1 to S6. The table keeps each failing case,
+could show. A second review of the plan added cases S1 to S6, and the changes made to the plan while
+designing were reviewed in the same way as C1 to C3. The table keeps each failing case,
 its severity, what was done about it and the bench or run that covers it. Where a fix is not yet
 built or a case still fails, the status says so and the item stands in ``signoff/pending``.
 
@@ -22,7 +23,8 @@ built or a case still fails, the status says so and the item stands in ``signoff
      - serious
      - MS sits from ``in`` to vss. A fast inverting drive from ``out`` (MD with source
        degeneration, MG and RG at the gate node) turns it on, and VC sets the drive's pull-up.
-     - ``prbs`` at every corner, ``benches/blocks/tia_dc.sp`` (DC transfer with MS)
+     - ``prbs`` at every corner, ``benches/blocks/tia_dc.sp``, the loop-closed DC transfer kept
+       as a plot (``transfer`` bench, ``doc/img/transfer_tt.png``)
    * - R2
      - At ss_cold ``out`` lies between 0.55 and 0.8 V, too low for a short-L NMOS pair and too
        high for a PMOS pair. The LA's diode-loaded chain has the same stack.
@@ -38,12 +40,15 @@ built or a case still fails, the status says so and the item stands in ``signoff
      - serious
      - M1 160/0.13 um at 6 mA with MP 1600/0.5 um, Rf 1.35 kOhm. The open-loop gain is 8 at tt
        and 4.9 at ss_hot, short of the planned 10, because M1's gate-drain capacitance across Rf
-       limits the width. Still open: bandwidth and noise miss their rows.
+       limits the width. Bandwidth is met (739 MHz at ss_hot). Noise is still open at 267 nA, with
+       eight attempts recorded, among them two cascodes that did not fit at 1.08 V.
      - ``ac`` and ``noise`` at ss_hot
    * - R4
      - ``ref`` from the replica carries twice the TIA's output noise into the EQ, about 340 nA.
      - serious
-     - ``ref_f`` is ``ref`` through 49 kOhm and 9.6 pF, a 335 kHz low-pass.
+     - First built as ``ref_f``, ``ref`` through 49 kOhm and 9.6 pF. The equaliser now couples
+       ``out`` through 10 pF and biases its reference side from its own line through a 1 MOhm,
+       10 pF low-pass, so no replica noise reaches it and ``ref_f`` was removed (see C1).
      - ``noise`` at every corner
    * - R5
      - The EQ output is unipolar, so at 1.5 mA pp its mean clips LA stage 1 when the correction is
@@ -58,8 +63,9 @@ built or a case still fails, the status says so and the item stands in ``signoff
        holds the saturated excursion. Settling takes 1.2 to 3.9 us.
      - serious
      - VC rests 44 to 80 mV above the point where MS turns on, set by a scaled replica of the
-       drive with its input on ``ref``. Detector droop 22 to 32 ns. The VC slew is 1.0 to 2.1 V/us
-       against the planned 3 V/us, limited by the detector gain ahead of the OTA.
+       drive with its input on ``ref``. Detector droop 22 to 32 ns. With C_LOOP at 53 pF the VC
+       slew is about 0.75 V/us against the planned 3 V/us, yet the loop settles in 0.41 to
+       0.51 us, because the rest clamp leaves no dead travel.
      - ``prbs`` settle_us at every corner, ``stab`` agc_pm_deg
    * - R7
      - The TIA's margin is lowest at partial compression, where a dark and full-compression
@@ -77,8 +83,9 @@ built or a case still fails, the status says so and the item stands in ``signoff
    * - R9
      - With the pair at 10 to 17 mS, Cs would need 1.2 to 2.1 nF, and a drifting zero ripples.
      - moderate
-     - Pre-stage gain 2.5 lets the pair run at 2.2 mS with Cs 270 pF, sized by S6. The tails come
-       from a constant-gm core whose resistor tracks Rs.
+     - The pre-stage gain of about 5 lets the pair run at 4.5 mS with Rs 446 Ohm and Cs 356 pF
+       (0.24 mm^2), sized by S6. The tails come from a constant-gm core whose resistor tracks Rs.
+       Its gm still falls 24% at ss_hot, and HF peaking keeps the flatness at 1.76 dB at worst.
      - ``ac`` flat_db at every corner
    * - R10
      - At 400 uA pp and 50 MHz, MS on its square-law knee gives -6 to -23 dBc.
@@ -98,9 +105,10 @@ built or a case still fails, the status says so and the item stands in ``signoff
        to 30 degrees or less.
      - serious
      - As VC falls, a second pull-up (MU2 into MH) turns on ML, which steers current away from M1
-       and lowers its gm. The drive is degenerated. Open: ML can hold the loop in a latched state
-       (``out`` and VC near 0.2 V) at ff_cold and after a supply ramp at tt.
-     - ``stab`` tia_pm_deg; start-up bench not built yet
+       and lowers its gm, and the drive is degenerated (RD 370 Ohm). ML lowered the dark level as
+       VC fell, which latched the loop at ff_cold, so the replica carries a 1/8 ML branch on the
+       same VC and ``ref`` follows. C_LOOP returns to vdd so that VC starts high after power-up.
+     - ``stab`` tia_pm_deg (47.6 degrees at worst), ``startup`` at every corner
    * - S3
      - Injecting the offset correction at the EQ output puts the loop's high-pass where flatness
        is measured and costs 2.6 to 3 dB at 1 MHz.
@@ -125,6 +133,32 @@ built or a case still fails, the status says so and the item stands in ``signoff
    * - S6
      - The EQ makes about twice its budgeted noise, which alone breaks the 250 nA row.
      - serious
-     - Pair gm raised to 2.2 mS with Cs 270 pF, and the EQ noise budgeted per part. The
-       pre-stages still dominate (97 nA at tt against 60), so the noise row is open.
+     - Pair gm raised to 4.5 mS with Cs 356 pF, the signal pre-stage AC-coupled and run at
+       gm/Id 16, and the EQ noise budgeted per part (``benches/blocks/eq_ac.sp``). The EQ makes
+       47 nA at tt and 57 nA at ss_hot, near its budget. The noise row stays open on the TIA.
      - ``noise`` at every corner, ``benches/blocks/eq_ac.sp``
+   * - C1
+     - Change: the equaliser's input is AC-coupled (10 pF, 1 MOhm, 16 kHz). At light-on the step
+       of ``out`` passes the coupling and shifts the pre-stage's operating point for the whole
+       1.3 us record, and a stage that draws more current under light rectifies the signal.
+     - moderate
+     - Reviewed by simulation: the pre-stage runs at 1.2 mA so that its PRBS power stays within
+       the row, and the LA limits whatever the pre-stage compresses. ``ref_f`` and its low-pass
+       were removed from ``tia_rep``, whose ports are now ref vc vbp vdd vss.
+     - ``prbs`` pwd and errors at every corner, ``power`` at tt
+   * - C2
+     - Change: the equaliser's larger input device loads ``out`` with 0.49 pF, which took the TIA's
+       lowest margin to 38.7 degrees at ss_cold.
+     - serious
+     - More drive degeneration (RD 370 Ohm) and a smaller RG (0.85 kOhm) bring it back to 47.6
+       degrees. A capacitor across Rf also helps but costs bandwidth, and was not kept.
+     - ``stab`` tia_pm_deg at every corner
+   * - C3
+     - Change: the LA's diode loads have their gates shifted 0.35 V below their drains and the
+       tails run at low density. If the shift tracked the wrong way over corners, the loads or the
+       tails would leave saturation.
+     - moderate
+     - The shift sinks are L = 1 um from a long-L local reference, so the rppd corner moves the
+       shift in the direction the headroom needs. Stage 1 takes its input level from the LA's
+       output mean.
+     - ``dc`` margins, ``prbs`` pwd at every corner
