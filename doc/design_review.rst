@@ -3,8 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design by reviewers who had no part in it and who got
 only the requirements and the plan. They worked each case by hand and reported only faults they
-could show. A second review of the plan added cases S1 to S6, and the changes made to the plan while
-designing were reviewed in the same way as C1 to C3. The table keeps each failing case,
+could show. A second review of the plan added cases S1 to S6. Changes made to the plan while designing are
+entered as C1 to C3, each checked by the simulation that it names. The table keeps each failing case,
 its severity, what was done about it and the bench or run that covers it. Where a fix is not yet
 built or a case still fails, the status says so and the item stands in ``signoff/pending``.
 
