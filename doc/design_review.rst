@@ -6,7 +6,9 @@ only the requirements and the plan. They worked each case by hand and reported o
 could show. A second review of the plan added cases S1 to S6. Changes made to the plan while designing are
 entered as C1 to C3, each checked by the simulation that it names. The table keeps each failing case,
 its severity, what was done about it and the bench or run that covers it. Where a fix is not yet
-built or a case still fails, the status says so and the item stands in ``signoff/pending``.
+built or a case still fails, the status says so and the item stands in ``signoff/pending``. Figures
+are from the schematic of the whole channel in the sign-off run named in the README, unless a block
+bench is named.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while designing, with its cause and the fix that was made. The figures
+are from schematic simulations at the time of the failure, in the block benches of `benches/blocks`
+or in the whole-channel benches, at tt unless a corner is named.
 
 ## Front end
 
@@ -103,7 +105,9 @@ with Rs and Cs) was designed with it in place.
 to 4.07 dB. The peaking hides it in the flatness row, but the cause is open.
 
 **The larger pre-stage loaded the TIA.** Its 0.49 pF at `out` took the TIA's lowest margin from 47 to
-38.7 degrees at ss_cold.
+38.7 degrees at ss_cold. More degeneration in the shunt's drive (RD from 160 to 370 Ohm) and a
+smaller RG (0.85 kOhm) brought it back to 47.6 degrees. A capacitor across Rf also raised the margin
+but cost 75 MHz or more of bandwidth at ss_hot.
 
 ## Limiting amplifier
 
