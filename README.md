@@ -153,11 +153,14 @@ with its tests in `tests/`. Block benches used while designing are in `benches/b
 ## Run time
 
 One `prbs` run at tt (1.3 us of the whole channel at 10 ps steps) takes 95 s of CPU time on this
-machine (`signoff sim signoff/dauro.toml prbs --corner tt`). A whole `signoff run` holds 27 long
-transients: `prbs` at four corners and `power` at tt, `thd` at four corners, `func` at four corners
-and ten mismatch samples (0.45 us each), and `startup` at four corners (3 us each). Counted as
-prbs-length runs that is about 23 runs, or 23 x 95 s / 8 cores = 4.6 minutes. The measured
-`signoff run` took 305 s on 8 cores (1804 s of CPU time), well inside the 30 minute aim.
+machine when run alone (`signoff sim signoff/dauro.toml prbs --corner tt`). A whole `signoff run`
+holds 27 long transients: `prbs` at four corners and `power` at tt, `thd` at four corners, `func` at
+four corners and ten mismatch samples (0.45 us each), and `startup` at four corners (3 us each).
+Counted as prbs-length runs that is about 23 runs, or 23 x 95 s / 8 cores = 4.6 minutes. A
+`signoff run` in the work tree took 305 s on 8 cores (1804 s of CPU time). The whole of `.ci/run`
+on a fresh clone with an empty home took 17.4 minutes, 17.2 of them in `signoff run`, where every
+simulation ran about three times slower than alone with all eight cores busy. Both are inside the
+30 minute aim.
 
 ## Documents
 
