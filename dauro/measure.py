@@ -75,6 +75,14 @@ def window(time, value, start, stop):
     return time[keep], value[keep]
 
 
+def time_mean(time, value):
+    """Mean over time of a record with uneven steps, as a simulator writes it (trapezoidal)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time[-1] <= time[0]:
+        raise MeasureError("a mean over no time")
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0]))
+
+
 def sample(time, value, at):
     time = np.asarray(time, float)
     at = np.asarray(at, float)
@@ -158,14 +166,14 @@ def settle_time(time, value, t_on, band=0.02, period=127e-9):
     time, value = np.asarray(time, float), np.asarray(value, float)
     if not time[0] <= t_on < time[-1] - 2 * period:
         raise MeasureError("light-on time outside the record, or the record is too short")
-    last = value[time >= time[-1] - period]
-    before = value[(time >= time[-1] - 2 * period) & (time < time[-1] - period)]
-    final = last.mean()
+    tail = time >= time[-1] - period
+    earlier = (time >= time[-1] - 2 * period) & (time < time[-1] - period)
+    final = time_mean(time[tail], value[tail])
     start = float(np.interp(t_on, time, value))
     step = final - start
     if abs(step) < 1e-3:
         raise MeasureError(f"the control voltage moved only {step * 1e3:.3g} mV after light-on")
-    if abs(final - before.mean()) > band * abs(step):
+    if abs(final - time_mean(time[earlier], value[earlier])) > band * abs(step):
         raise MeasureError("the control voltage is still moving at the end of the record")
     after = time >= t_on
     outside = np.nonzero(after & (np.abs(value - final) > band * abs(step)))[0]

@@ -25,23 +25,23 @@ def check_window(pattern):
 
 def data_figures(time, difference, pattern):
     start, stop = check_window(pattern)
-    errors, latency, phase = measure.bit_errors(time, difference, pattern.bits(), UI, pattern.t_on, start, CHECK_BITS)
+    errors, latency, _ = measure.bit_errors(time, difference, pattern.bits(), UI, pattern.t_on, start, CHECK_BITS)
     pp = measure.swing(time, difference, start, stop)
-    _, part = measure.window(time, difference, start, stop)
+    part_time, part = measure.window(time, difference, start, stop)
     return {
         "errors": errors,
         "latency_ui": latency,
         "pwd_pct": measure.pwd_percent(time, difference, UI, start, stop),
         "swing_mv": pp * 1e3,
         # slice position: mean of the output over the check, as a share of half its swing
-        "slice_pct": 100 * part.mean() / (pp / 2),
+        "slice_pct": 100 * measure.time_mean(part_time, part) / (pp / 2),
     }
 
 
 def power_mw(time, supply, current, start, stop):
     part_time, volts = measure.window(time, supply, start, stop)
     _, amps = measure.window(time, current, start, stop)
-    return float(-(volts * amps).mean() * 1e3)
+    return -measure.time_mean(part_time, volts * amps) * 1e3
 
 
 def prbs(folder):

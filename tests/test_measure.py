@@ -275,3 +275,14 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     assert float(figures["shunt_gate_mv"]) == pytest.approx(450, abs=1)
     assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
     assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_time_mean_weights_uneven_steps(flip):
+    # dense steps on a 1 V half and sparse ones on a 0 V half: the mean over time is 0.5
+    time = np.concatenate([np.linspace(0, 1e-6, 1001), np.linspace(1.1e-6, 2e-6, 10)])
+    value = np.where(time <= 1e-6, 1.0, 0.0)
+    if flip:
+        value = 1 - value
+    assert measure.time_mean(time, value) == pytest.approx(0.5, abs=0.03)
+    assert abs(value.mean() - 0.5) > 0.4
