@@ -53,9 +53,11 @@ The run is `signoff run signoff/dauro.toml` of the design at commit 2592db8, eve
 the schematic. The stretch targets print too: the noise is 267 nA against 180 nA, unmet, and the
 THD of -43.9 dBc meets the -40 dBc stretch. The start-up row is the project's own. The worst
 saturation margin (project rows, informative) is -89 mV at ss_hot, in the peak detectors'
-level-shift sinks. In the PRBS zeros `out` rises 290 to 350 mV above `ref` against the planned
-150 mV, because MS keeps sinking the mean, so the TIA's load leaves saturation in the zeros at
-ss_hot. The data rows pass, and the item stands open in `signoff/pending`.
+level-shift sinks. The compression does not yet keep `out` within its planned window. In the PRBS
+zeros `out` rises 358 to 410 mV above `ref` against the planned 150 mV, because MS keeps sinking
+the mean, and in the ones it falls 228 to 283 mV below against 250 mV (prbs out_above_mv and
+out_below_mv over the four corners). The TIA's load leaves saturation in the zeros at ss_hot. The
+data rows pass, and the item stands open in `signoff/pending`.
 
 ![TIA transfer with the loop closed](doc/img/transfer_tt.png)
 ![Light-on at 1.5 mA pp](doc/img/light_on_tt.png)
