@@ -159,10 +159,10 @@ machine when run alone (`signoff sim signoff/dauro.toml prbs --corner tt`). A wh
 holds 27 long transients: `prbs` at four corners and `power` at tt, `thd` at four corners, `func` at
 four corners and ten mismatch samples (0.45 us each), and `startup` at four corners (3 us each).
 Counted as prbs-length runs that is about 23 runs, or 23 x 95 s / 8 cores = 4.6 minutes. A
-`signoff run` in the work tree took 305 s on 8 cores (1804 s of CPU time). The whole of `.ci/run`
-on a fresh clone with an empty home took 17.4 minutes, 17.2 of them in `signoff run`. There each
-simulation ran about three times slower than in the work-tree run, for a reason not found. Both are
-inside the 30 minute aim.
+`signoff run` in the work tree took 305 s on 8 cores (1804 s of CPU time). Two runs of the whole
+`.ci/run` on fresh clones with an empty home took 17.4 and 13.8 minutes, almost all of it in
+`signoff run`. There each simulation ran two to three times slower than in the work-tree run, for a
+reason not found. All are inside the 30 minute aim.
 
 ## Documents
 
