@@ -40,9 +40,9 @@ bench is named.
      - With A = 6 and C_T = 1.25 pF, Rf near 1 kOhm meets the bandwidth but its noise breaks the
        250 nA row.
      - serious
-     - M1 160/0.13 um at 6 mA with MP 1600/0.5 um, Rf 1.35 kOhm. The open-loop gain is 8 at tt
-       and 4.9 at ss_hot, short of the planned 10, because M1's gate-drain capacitance across Rf
-       limits the width. Bandwidth is met (739 MHz at ss_hot). Noise is still open at 267 nA, with
+     - M1 160/0.13 um at 6 mA with MP 1600/0.5 um, Rf 1.35 kOhm. The lowest low-frequency loop
+       gain is 6.6 at tt (``benches/blocks/tia_stab.sp``, schematic), short of the planned 10,
+       because M1's gate-drain capacitance across Rf limits the width. Bandwidth is met (739 MHz at ss_hot). Noise is still open at 267 nA, with
        eight attempts recorded, among them two cascodes that did not fit at 1.08 V.
      - ``ac`` and ``noise`` at ss_hot
    * - R4
@@ -64,10 +64,11 @@ bench is named.
      - At light-on VC winds up at its rail and must slew through a dead zone, and a slow droop
        holds the saturated excursion. Settling takes 1.2 to 3.9 us.
      - serious
-     - VC rests 44 to 80 mV above the point where MS turns on, set by a scaled replica of the
-       drive with its input on ``ref``. Detector droop 22 to 32 ns. With C_LOOP at 53 pF the VC
-       slew is about 0.75 V/us against the planned 3 V/us, yet the loop settles in 0.41 to
-       0.51 us, because the rest clamp leaves no dead travel.
+     - VC rests 66 mV above the point where MS turns on at tt (``benches/blocks/agc_open.sp``),
+       set by a scaled replica of the drive with its input on ``ref``. Detector droop 26.7 ns at
+       tt (``benches/blocks/peakdet_tran.sp``). With C_LOOP at 53 pF the VC slew is 0.75 V/us at
+       tt (``agc_open.sp``) against the planned 3 V/us, yet the loop settles in 0.41 to 0.51 us,
+       because the rest clamp leaves no dead travel.
      - ``prbs`` settle_us at every corner, ``stab`` agc_pm_deg
    * - R7
      - The TIA's margin is lowest at partial compression, where a dark and full-compression
@@ -129,8 +130,9 @@ bench is named.
      - The compression loop's margin found at steady light hides the detector's droop lag, about
        57 degrees at 2.5 MHz with a 100 ns droop.
      - moderate
-     - Droop reduced to 22 to 32 ns. The check of damping under PRBS with a small I_TH step is not
-       built yet, and the ``stab`` figure (86 degrees at tt) is the steady-light one.
+     - Droop reduced to 26.7 ns at tt (``peakdet_tran.sp``). The check of damping under PRBS with a
+       small I_TH step is not built yet, and the ``stab`` figure (86 degrees at tt) is the
+       steady-light one.
      - open (``signoff/pending``)
    * - S6
      - The EQ makes about twice its budgeted noise, which alone breaks the 250 nA row.
