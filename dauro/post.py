@@ -88,8 +88,7 @@ SWITCHES = ("xdut.xshunt.xmd.", "xdut.xagc.xmnz.")
 
 def saturation_margins(log):
     """{section: {device: vds - vdss}} of every conducting MOS in an ngspice `show all` listing."""
-    sections, names, current = {}, [], None
-    table = {}
+    sections, names, current, table = {}, [], None, None
     for line in log.splitlines():
         if line.startswith("operating point: "):
             current = line.removeprefix("operating point: ").strip()
