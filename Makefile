@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots clean
+.PHONY: all setup netlist stimulus prbs test signoff plots crossings clean
 
 all: setup netlist stimulus
 
@@ -36,6 +36,12 @@ signoff: all
 plots: all
 	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
+
+# the specification's crossings, once outside CI; the README keeps the table
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs
+crossings: all
+	signoff sim benches/crossings/crossings.toml ac noise dc stab transfer thd --samples 0 \
+	  --corner $(CROSSINGS) --out build/crossings
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)

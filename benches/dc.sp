@@ -1,4 +1,4 @@
-Dauro dc: operating points, dark and at the PRBS mean, for the saturation margins
+Dauro dc: operating points, dark, at the PRBS mean and at full light, for the saturation margins
 .include $ROOT/benches/lib/channel.spice
 
 vlight light 0 dc 0
@@ -11,6 +11,10 @@ show all
 alter vlight dc = 750u
 op
 echo "operating point: 750 uA"
+show all
+alter vlight dc = 1.5m
+op
+echo "operating point: 1.5 mA"
 show all
 .endc
 .end

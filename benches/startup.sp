@@ -20,7 +20,7 @@ let vc_rest = v(xdut.vc)
 let offset_rest = v(xdut.out) - v(xdut.ref)
 
 save xdut.vc xdut.out xdut.ref
-tran 10p 3u 0 10p
+tran 1n 3u 0 2n
 meas tran vc_end avg v(xdut.vc) from=2.95u to=3u
 meas tran out_end avg v(xdut.out) from=2.95u to=3u
 meas tran ref_end avg v(xdut.ref) from=2.95u to=3u

@@ -7,6 +7,7 @@ not find. The command line reads what a deck wrote with wrdata and prints `name 
 import math
 
 import numpy as np
+from scipy import optimize, signal
 
 
 class MeasureError(ValueError):
@@ -235,6 +236,61 @@ def phase_margin(frequency, gain):
         crossing = phase[k] + x * (phase[k + 1] - phase[k])
         margins.append(180 + crossing)
     return float(min(margins))
+
+
+def second_order_margin(zeta):
+    """Phase margin in degrees of the loop s^2 + 2 zeta w s + w^2 closes, w^2 / (s (s + 2 zeta w))."""
+    return math.degrees(math.atan2(2 * zeta, math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def moving_mean(time, value, span):
+    """Trailing mean over `span` on a uniform grid of span/64; returns (grid, mean), starting one span in."""
+    grid = np.arange(time[0], time[-1], span / 64)
+    total = np.concatenate(([0.0], np.cumsum(np.interp(grid, time, value))))
+    return grid[64:], (total[65:] - total[1:-64]) / 64
+
+
+def step_damping(time, value, t_step, period, stop=None):
+    """Damping of a loop's small step response under a periodic pattern: (zeta, margin, step).
+
+    The record is averaged over one pattern period, which removes the pattern's ripple exactly,
+    and a second-order step response, averaged the same way, is fitted to it. The margin is the
+    phase margin of the two-pole loop with that damping. The record needs one settled period
+    before t_step.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    stop = time[-1] if stop is None else stop
+    if t_step - period < time[0] or stop - t_step < 2 * period:
+        raise MeasureError("the step needs one period before it and two after it in the record")
+    keep = (time >= t_step - period) & (time <= stop)
+    grid, smooth = moving_mean(time[keep], value[keep], period)
+    start = smooth[0]
+    after = grid - t_step
+
+    def model(parameters):
+        step, zeta, log_omega = parameters
+        fine = np.arange(-period, after[-1] + period / 64, period / 64)
+        omega = math.exp(log_omega)
+        system = signal.lti([omega ** 2], [1.0, 2 * zeta * omega, omega ** 2])
+        response = np.zeros_like(fine)
+        _, response[64:] = system.step(T=fine[64:] - fine[64])
+        total = np.concatenate(([0.0], np.cumsum(response)))
+        averaged = (total[65:] - total[1:-64]) / 64
+        return start + step * np.interp(after, fine[64:], averaged)
+
+    final = float(np.mean(smooth[after > after[-1] - period]))
+    if abs(final - start) < 1e-4:
+        raise MeasureError(f"the step moved the record by only {(final - start) * 1e3:.3g} mV")
+    guess = [final - start, 0.7, math.log(2 * math.pi / (4 * period))]
+    bounds = ([-np.inf, 0.05, math.log(2 * math.pi / (1000 * period))], [np.inf, 5.0, math.log(2 * math.pi / (period / 20))])
+    fit = optimize.least_squares(lambda p: model(p) - smooth, guess, bounds=bounds, x_scale=[abs(guess[0]), 0.5, 1.0])
+    step, zeta, _ = fit.x
+    residual = math.sqrt(np.mean(fit.fun ** 2))
+    if not fit.success or residual > 0.1 * abs(step):
+        raise MeasureError(f"no second-order fit to the step (residual {residual:.3g} of a {step:.3g} step)")
+    if zeta >= 4.99 or zeta <= 0.051:
+        raise MeasureError(f"the fitted damping {zeta:.3g} is at its bound")
+    return float(zeta), second_order_margin(zeta), float(step)
 
 
 def worst(values, lowest=True):

@@ -10,12 +10,13 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .stimulus import PATTERNS, UI
+from .stimulus import PATTERNS, THD, UI
 
-# Two pattern periods are checked, ending this long before the record does so that any
+# Two pattern periods are checked, ending this long before the threshold step so that any
 # latency up to the search limit still finds its sent bits.
 CHECK_BITS = 2 * 127
 CHECK_MARGIN = 10e-9
+PRBS_PERIOD = 127 * UI
 
 
 def check_window(pattern):
@@ -44,11 +45,20 @@ def power_mw(time, supply, current, start, stop):
     return -measure.time_mean(part_time, volts * amps) * 1e3
 
 
+def threshold_step(time, control, stop, end, period):
+    """The compression loop's damping after the threshold step at `stop`, as a phase margin."""
+    if time[-1] < end - 1e-12:
+        raise measure.MeasureError(f"the record ends at {time[-1]:.4g} s, before {end:.4g} s")
+    zeta, margin, step = measure.step_damping(time, control, stop, period)
+    return {"agc_step_zeta": zeta, "agc_step_pm_deg": margin, "agc_step_mv": step * 1e3}
+
+
 def prbs(folder):
     pattern = PATTERNS["prbs_1p5ma"]
     time, (difference, control, supply, current, output, reference, gate) = measure.read_wrdata(folder / "prbs.txt", 7)
     figures = data_figures(time, difference, pattern)
-    figures["settle_us"] = measure.settle_time(time, control, pattern.t_on) * 1e6
+    before = time <= pattern.stop
+    figures["settle_us"] = measure.settle_time(time[before], control[before], pattern.t_on) * 1e6
     figures["vc_step_mv"] = (control[-1] - control[0]) * 1e3
     start, stop = check_window(pattern)
 
@@ -60,6 +70,7 @@ def prbs(folder):
     dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
     light = power_mw(time, supply, current, start, stop)
     figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
+    figures.update(threshold_step(time, control, pattern.stop, pattern.end, PRBS_PERIOD))
     return figures
 
 
@@ -68,14 +79,15 @@ def func(folder):
     return data_figures(time, difference, PATTERNS["prbs_10ua"])
 
 
-THD_FREQUENCY = 50e6
 THD_PERIODS = 10
 
 
 def thd(folder):
-    time, (output,) = measure.read_wrdata(folder / "thd.txt", 1)
-    start = time[-1] - THD_PERIODS / THD_FREQUENCY
-    return {"thd_dbc": measure.thd_dbc(time, output, THD_FREQUENCY, start, THD_PERIODS)}
+    time, (output, control) = measure.read_wrdata(folder / "thd.txt", 2)
+    start = THD.stop - THD_PERIODS / THD.frequency
+    figures = {"thd_dbc": measure.thd_dbc(time, output, THD.frequency, start, THD_PERIODS)}
+    figures.update(threshold_step(time, control, THD.stop, THD.end, 1 / THD.frequency))
+    return figures
 
 
 # Devices carrying less than this are off by design (the shunt in the dark, start-up legs).
@@ -119,17 +131,29 @@ def saturation_margins(log):
     return found
 
 
+# operating points of the dc bench, by the name that its figures carry
+DC_SECTIONS = {"dark": "dark", "750 uA": "light", "1.5 mA": "full"}
+TIA_DEVICES = ("xdut.xtia.xm1.", "xdut.xtia.xmp.")
+
+
 def dc(folder):
     try:
         log = (folder / "run.log").read_text()
     except OSError as error:
         raise measure.MeasureError(f"cannot read the run log: {error}") from None
+    found = saturation_margins(log)
+    if set(found) != set(DC_SECTIONS):
+        raise measure.MeasureError(f"operating points {sorted(found)}, expected {sorted(DC_SECTIONS)}")
     figures = {}
-    for section, margins in saturation_margins(log).items():
+    for section, margins in found.items():
         device = min(margins, key=margins.get)
-        key = "dark" if section == "dark" else "light"
+        key = DC_SECTIONS[section]
         print(f"worst saturation margin, {section}: {device}")
         figures[f"margin_{key}_mv"] = margins[device] * 1e3
+        tia = [margin for name, margin in margins.items() if any(part in name for part in TIA_DEVICES)]
+        if len(tia) != len(TIA_DEVICES):
+            raise measure.MeasureError(f"M1 and MP of the TIA not both conducting at {section}")
+        figures[f"tia_margin_{key}_mv"] = min(tia) * 1e3
     return figures
 
 

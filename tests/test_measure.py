@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from dauro import measure, post
 from dauro.stimulus import PATTERNS, UI
@@ -253,12 +254,52 @@ def test_saturation_margins_refuse_a_garbled_listing():
         post.saturation_margins("no listing here\n")
 
 
+def dc_listing(m1_light, mp_full):
+    """A dc bench log: M1 and MP of the TIA and one other device at the three operating points.
+
+    Names are cut to 21 characters and PMOS values are magnitudes, as ngspice lists PSP devices.
+    """
+    names = "n.xdut.xtia.xm1.nsg13 n.xdut.xtia.xmp.nsg13 n.xdut.xeq.xm1.nsg13_"
+    text = ""
+    for section, m1, mp in (("dark", 0.40, 0.30), ("750 uA", m1_light, 0.25), ("1.5 mA", 0.30, mp_full)):
+        text += (f"operating point: {section}\n     device   {names}\n        ids   0.006  0.006  0.001\n"
+                 f"        vds   {0.2 + m1}  {0.2 + mp}  0.5\n       vdss   0.2  0.2  0.1\n")
+    return text
+
+
+@pytest.mark.parametrize("m1_light, mp_full", [(0.12, 0.05), (0.05, 0.12)])
+def test_post_dc_gives_the_tia_margins_at_each_point(tmp_path, capsys, m1_light, mp_full):
+    (tmp_path / "run.log").write_text(dc_listing(m1_light, mp_full))
+    assert post.main(["post", "dc", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["tia_margin_dark_mv"]) == pytest.approx(300)
+    assert float(figures["tia_margin_light_mv"]) == pytest.approx(min(m1_light, 0.25) * 1e3)
+    assert float(figures["tia_margin_full_mv"]) == pytest.approx(min(0.30, mp_full) * 1e3)
+    assert float(figures["margin_full_mv"]) == pytest.approx(min(0.30, mp_full) * 1e3)
+
+
+def test_post_dc_refuses_a_missing_operating_point(tmp_path):
+    (tmp_path / "run.log").write_text(dc_listing(0.1, 0.1).split("operating point: 1.5 mA")[0])
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
+
+
+def second_order(time, start, zeta, frequency):
+    """Unit step response of a two-pole loop from `start`, zero before it."""
+    omega = 2 * math.pi * frequency
+    system = signal.lti([omega ** 2], [1, 2 * zeta * omega, omega ** 2])
+    response = np.zeros_like(time)
+    after = time >= start
+    _, response[after] = system.step(T=time[after] - time[after][0])
+    return response
+
+
 def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     pattern = PATTERNS["prbs_1p5ma"]
-    time, value = nrz(pattern.bits(), delay=pattern.t_on + 1.6 * UI, stop=pattern.stop)
+    time, value = nrz(pattern.bits(), delay=pattern.t_on + 1.6 * UI, stop=pattern.end)
     time, value = time[::4], value[::4]
     on = time > pattern.t_on
     control = np.where(on, 0.42 + 0.2 * np.exp(-(time - pattern.t_on) / 80e-9), 0.62)
+    control += 0.015 * second_order(time, pattern.stop, 0.5, 3e6)
     reference = np.full_like(time, 0.63)
     output = reference - np.where(on, 0.1 + 0.05 * np.sign(value), 0.0)
     gate = np.where(on, 0.45, 0.0)
@@ -275,6 +316,56 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     assert float(figures["shunt_gate_mv"]) == pytest.approx(450, abs=1)
     assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
     assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
+    assert float(figures["agc_step_pm_deg"]) == pytest.approx(51.8, abs=1)
+    assert float(figures["agc_step_mv"]) == pytest.approx(15, rel=0.02)
+
+
+def test_post_prbs_refuses_a_record_that_stops_at_the_step(tmp_path, capsys):
+    pattern = PATTERNS["prbs_1p5ma"]
+    time = np.arange(0, pattern.stop, 20e-12)
+    rows = [" ".join(f"{t:.7e} 0.1" for _ in range(7)) for t in time]
+    (tmp_path / "prbs.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "prbs", str(tmp_path)]) == 1
+
+
+# threshold step damping
+
+@pytest.mark.parametrize("zeta, margin", [(0.3, 33.27), (0.5, 51.83), (0.7, 65.16), (1.0, 76.35)])
+def test_second_order_margin_of_known_damping(zeta, margin):
+    assert measure.second_order_margin(zeta) == pytest.approx(margin, abs=0.01)
+
+
+# three pattern periods after the step resolve loops of 2 MHz and faster
+@pytest.mark.parametrize("zeta, frequency, sign", [(0.35, 2e6, 1), (0.7, 3e6, -1), (1.5, 3e6, 1)])
+def test_step_damping_under_pattern_ripple(zeta, frequency, sign):
+    period, start = 127e-9, 1.3e-6
+    time = np.arange(0, start + 3 * period, 0.2e-9)
+    ripple = 0.006 * np.sign(np.sin(2 * math.pi * 5 * time / period)) + 0.003 * np.sin(2 * math.pi * 9 * time / period)
+    value = 0.5 + sign * 0.02 * second_order(time, start, zeta, frequency) + ripple
+    found, margin, step = measure.step_damping(time, value, start, period)
+    assert found == pytest.approx(zeta, rel=0.04)
+    assert margin == pytest.approx(measure.second_order_margin(zeta), abs=1.5)
+    assert step == pytest.approx(sign * 0.02, rel=0.03)
+
+
+def test_step_damping_orders_two_loops():
+    period, start = 20e-9, 1.2e-6
+    time = np.arange(0, start + 400e-9, 0.1e-9)
+    margins = [measure.step_damping(time, 0.6 + 0.01 * second_order(time, start, zeta, 4e6), start, period)[1]
+               for zeta in (0.4, 0.9)]
+    assert margins[0] < 50 < margins[1]
+
+
+def test_step_damping_needs_a_step():
+    time = np.arange(0, 1.7e-6, 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping(time, 0.5 + 0.004 * np.sin(2 * math.pi * time / 127e-9), 1.3e-6, 127e-9)
+
+
+def test_step_damping_needs_record_after_the_step():
+    time = np.arange(0, 1.4e-6, 0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_damping(time, 0.5 + 0.02 * second_order(time, 1.3e-6, 0.5, 3e6), 1.3e-6, 127e-9)
 
 
 @pytest.mark.parametrize("flip", [False, True])
