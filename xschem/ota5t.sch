@@ -29,14 +29,6 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {wire load} 760 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 800 30 0 0 {name=l14 lab=vss}
-T {wire load} 960 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=mir}
-C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=vss}
 T {long L for output resistance} 160 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l17 lab=vdd}

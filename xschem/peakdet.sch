@@ -61,11 +61,3 @@ C {lab_pin.sym} 1020 220 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 980 250 0 0 {name=l28 lab=vbp}
 C {lab_pin.sym} 1020 280 0 1 {name=l29 lab=pk}
 C {lab_pin.sym} 1020 250 0 1 {name=l30 lab=vdd}
-T {wire load} 160 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 470 0 0 {name=l31 lab=pk}
-C {lab_pin.sym} 200 530 0 0 {name=l32 lab=vss}
-T {wire load} 360 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 470 0 0 {name=l33 lab=x}
-C {lab_pin.sym} 400 530 0 0 {name=l34 lab=vss}

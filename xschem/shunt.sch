@@ -70,7 +70,3 @@ C {lab_pin.sym} 980 230 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 940 260 0 0 {name=l34 lab=h}
 C {lab_pin.sym} 980 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 980 260 0 1 {name=l36 lab=vss}
-T {wire load} 1120 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 260 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1160 230 0 0 {name=l37 lab=g}
-C {lab_pin.sym} 1160 290 0 0 {name=l38 lab=vss}

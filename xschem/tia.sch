@@ -26,11 +26,3 @@ T {1.35 kOhm, 700 MHz at ss_hot with C_gd of M1 across it} 520 -90 0 0 0.2 0.2 {
 C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=Rf w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 560 30 0 0 {name=l10 lab=in}
-T {wire load} 720 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 760 0 0 0 {name=C1 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 0 {name=l11 lab=in}
-C {lab_pin.sym} 760 30 0 0 {name=l12 lab=vss}
-T {wire load} 920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=C2 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 960 30 0 0 {name=l14 lab=vss}
