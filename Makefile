@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots clean
+.PHONY: all setup netlist stimulus prbs test signoff plots layout clean
 
 all: setup netlist stimulus
 
@@ -36,6 +36,15 @@ signoff: all
 plots: all
 	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
+
+# drawn core; Magic writes no EXTBlock over rppd, so it is added after
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/*.gds
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)

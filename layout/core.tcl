@@ -104,6 +104,12 @@ proc mos {name type x y w l nf dir} {
     }
     set drains {}
     set sources {}
+    # narrow fingers leave too little Metal1 on a contact (M1.d)
+    if {$w < 0.6} {
+        foreach column $columns {
+            rect m1 [expr {$column - 0.24}] [expr {$y - 0.1}] [expr {$column + 0.24}] [expr {$y + 0.1}]
+        }
+    }
     set k 0
     foreach column $columns {
         if {$k % 2 == 0} {lappend drains $column} else {lappend sources $column}
@@ -148,6 +154,41 @@ proc extend {device which y {width 0.3}} {
 # via2 between a metal2 column and a metal3 bus
 proc tap_bus {x y} {
     via_at via2 $x $y
+}
+
+# Via stack from Metal2 up to top (m3 to m6) at a point
+proc stack {x y top} {
+    via_at via2 $x $y 0.3
+    if {$top eq "m3"} return
+    via_at via3 $x $y 0.3
+    if {$top eq "m4"} return
+    via_at via4 $x $y 0.3
+    if {$top eq "m5"} return
+    # TopVia1 needs wide pads on both sides
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+
+# MIM capacitor centred on x y; returns the points (Metal2) of its top and bottom plates.
+# The top plate leaves in TopMetal1 to the left, the bottom plate in Metal5 downwards.
+proc mim {name x y size} {
+    place $name sg13g2::cap_cmim $x $y [list w $size l $size doports 0]
+    set half [expr {$size / 2.0}]
+    set top_x [expr {$x - $half - 1.6}]
+    rect m6 $top_x [expr {$y - 1.0}] [expr {$x - $half + 0.2}] [expr {$y + 1.0}]
+    stack $top_x $y m6
+    set bottom_y [expr {$y - $half - 1.3}]
+    rect m5 [expr {$x - 0.6}] [expr {$bottom_y - 0.2}] [expr {$x + 0.6}] [expr {$y - $half}]
+    stack $x $bottom_y m5
+    return [list $top_x $y $x $bottom_y]
+}
+
+# Straight rppd segment centred on x y; returns the heights of its two end pads
+proc resistor {name x y w l} {
+    place $name sg13g2::rppd $x $y [list w $w l $l m 1 nx 1 guard 0 bar 0 doports 0]
+    set end [expr {$l / 2.0 + 0.24}]
+    return [list [expr {$y - $end}] [expr {$y + $end}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -253,9 +294,186 @@ proc draw_ota5t {} {
 }
 
 # ---------------------------------------------------------------------------
+# peakdet: divider level shift, active diode on the hold cap, droop source
+
+# resistor w l, segments each; capacitor sides; MOS w l
+set peak_r {0.5 192}
+set peak_segments 6
+set peak_c1 7.9
+set peak_c2 7
+set peak_ch 29
+set peak_msh {0.3 0.5}
+set peak_mx {0.3 0.5}
+set peak_m2 {2 0.5}
+set peak_m1 {4 0.5}
+set peak_mr {0.5 0.5}
+
+# Series rppd strips joined alternately at the ends; start is the free end of the first
+proc chain {xs bottom top start} {
+    set side [expr {$start eq "bottom" ? "top" : "bottom"}]
+    for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+        hwire m2 [expr {$side eq "top" ? $top : $bottom}] [lindex $xs $k] [lindex $xs $k+1]
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+    }
+    return $side
+}
+
+proc draw_peakdet {} {
+    global peak_r peak_segments peak_c1 peak_c2 peak_ch peak_msh peak_mx peak_m2 peak_m1 peak_mr
+    cellname create peakdet
+    load peakdet
+
+    # divider: R1 split around R2 so both see the same gradient
+    lassign $peak_r r_w r_l
+    set segment [expr {$r_l / $peak_segments}]
+    set r_mid [expr {4.0 + $segment / 2.0}]
+    set half [expr {$peak_segments / 2}]
+    set xs {}
+    for {set j 0} {$j < 2 * $peak_segments} {incr j} {
+        lappend xs [expr {1.5 + 1.2 * $j}]
+        lassign [resistor xr$j [lindex $xs end] $r_mid $r_w $segment] pad_bottom pad_top
+    }
+    set r1a [lrange $xs 0 [expr {$half - 1}]]
+    set r2 [lrange $xs $half [expr {$half + $peak_segments - 1}]]
+    set r1b [lrange $xs [expr {$half + $peak_segments}] end]
+    chain $r1a $pad_bottom $pad_top bottom
+    chain $r2 $pad_bottom $pad_top bottom
+    chain $r1b $pad_bottom $pad_top top
+    # R1's halves joined over R2
+    set y_jump [expr {$pad_top + 1.0}]
+    foreach x [list [lindex $r1a end] [lindex $r1b 0]] {
+        vwire m2 $x $pad_top $y_jump
+        tap_bus $x $y_jump
+    }
+    hwire m3 $y_jump [lindex $r1a end] [lindex $r1b 0] 0.4
+
+    # rails
+    set y_vss 1.0
+    set x_right [expr {50.0 + $peak_ch + 2.0}]
+    ptap 0.5 [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
+    via via1 0.7 [expr {$y_vss - 0.15}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.15}]
+    hwire m2 $y_vss 0.2 $x_right 0.6
+
+    # capacitors
+    lassign [mim xc2 23.5 9.0 $peak_c2] c2_top_x c2_top_y c2_bottom_x c2_bottom_y
+    set c1_y [expr {9.0 + $peak_c2 / 2.0 + $peak_c1 / 2.0 + 4.5}]
+    lassign [mim xc1 23.0 $c1_y $peak_c1] c1_top_x c1_top_y c1_bottom_x c1_bottom_y
+    set ch_x [expr {50.0 + $peak_ch / 2.0}]
+    set ch_y [expr {4.0 + $peak_ch / 2.0 + 1.5}]
+    lassign [mim xch $ch_x $ch_y $peak_ch] ch_top_x ch_top_y ch_bottom_x ch_bottom_y
+    foreach x [list $c2_bottom_x $ch_bottom_x] y [list $c2_bottom_y $ch_bottom_y] {
+        vwire m2 $x $y_vss $y
+    }
+    # C1's bottom plate meets C2's top plate in Metal5
+    set c1_plate [expr {$c1_y - $peak_c1 / 2.0 - 0.6}]
+    rect m5 [expr {$c2_top_x - 0.3}] $c2_top_y [expr {$c2_top_x + 0.3}] [expr {$c1_plate + 1.0}]
+    rect m5 [expr {$c2_top_x - 0.3}] [expr {$c1_plate + 0.4}] [expr {$c1_bottom_x}] [expr {$c1_plate + 1.0}]
+
+    # transistors: NMOS up, PMOS down, tracks between them
+    set y_n 6.0
+    set track(vbn) 8.5
+    set track(ls) 9.2
+    set track(x) 9.9
+    set track(pk) 10.6
+    set strap_p 11.6
+    foreach net {vbn ls x pk} {set reach($net) {}}
+
+    lassign $peak_msh w l
+    set msh [mos xmsh nmos 30.0 $y_n $w $l 1 up]
+    lassign $peak_mx w l
+    set mx [mos xmx nmos 33.0 $y_n $w $l 1 up]
+    lassign $peak_m2 w l
+    set m2 [mos xm2 nmos 36.0 [expr {$y_n + $w / 2.0 - 0.15}] $w $l 1 up]
+    foreach device [list $msh $mx $m2] drain {ls x pk} gate {vbn vbn x} {
+        extend $device sources $y_vss
+        extend $device drains [expr {$track($drain) + 0.2}]
+        tap_bus [dict get $device drains] $track($drain)
+        set pin [gate_pin $device right]
+        vwire m2 $pin [dict get $device strap] [expr {$track($gate) + 0.2}]
+        tap_bus $pin $track($gate)
+        lappend reach($drain) [dict get $device drains]
+        lappend reach($gate) $pin
+    }
+
+    lassign $peak_m1 w l
+    set m1 [mos xm1 pmos 39.5 [expr {$strap_p + 0.22 + $w / 2.0}] $w $l 1 down]
+    lassign $peak_mr w l
+    set mr [mos xmr pmos 44.5 [expr {$strap_p + 0.22 + $w / 2.0}] $w $l 1 down]
+
+    # M1 in its own well on pk
+    set m1_top [dict get $m1 top]
+    rect nwell 37.9 [expr {$strap_p - 0.6}] 42.0 [expr {$m1_top + 2.4}]
+    ntap 38.4 [expr {$m1_top + 0.8}] 41.4 [expr {$m1_top + 1.8}]
+    set m1_source [dict get $m1 sources]
+    vwire m2 $m1_source [expr {$track(pk) - 0.2}] [expr {$m1_top + 1.3}]
+    via_at via1 $m1_source [expr {$m1_top + 1.3}]
+    tap_bus $m1_source $track(pk)
+    extend $m1 drains [expr {$track(x) - 0.2}]
+    tap_bus [dict get $m1 drains] $track(x)
+    set pin [gate_pin $m1 right]
+    vwire m2 $pin [expr {$track(ls) - 0.2}] [dict get $m1 strap]
+    tap_bus $pin $track(ls)
+    lappend reach(pk) $m1_source
+    lappend reach(x) [dict get $m1 drains]
+    lappend reach(ls) $pin
+
+    # droop source MR in the vdd well
+    set mr_top [dict get $mr top]
+    set y_vdd [expr {$mr_top + 1.3}]
+    rect nwell 43.0 [expr {$strap_p - 0.6}] 47.5 [expr {$y_vdd + 0.9}]
+    ntap 43.5 [expr {$y_vdd - 0.5}] 47.0 [expr {$y_vdd + 0.5}]
+    via via1 43.7 [expr {$y_vdd - 0.3}] 46.8 [expr {$y_vdd + 0.3}]
+    hwire m2 $y_vdd 43.5 47.0 0.8
+    extend $mr sources $y_vdd
+    extend $mr drains [expr {$track(pk) - 0.2}]
+    tap_bus [dict get $mr drains] $track(pk)
+    lappend reach(pk) [dict get $mr drains]
+    set vbp_pin [gate_pin $mr right]
+    vwire m2 $vbp_pin [expr {$track(vbn)}] [dict get $mr strap]
+
+    # tracks
+    foreach net {vbn x} {
+        hwire m3 $track($net) [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}] 0.4
+    }
+    # ls from the divider's middle and C2's top plate
+    set ls_end [lindex $r2 end]
+    set r1_end [lindex $r1b end]
+    set y_ls [expr {$pad_bottom - 0.9}]
+    foreach x [list $ls_end $r1_end] {
+        vwire m2 $x $y_ls $pad_bottom
+        tap_bus $x $y_ls
+    }
+    hwire m3 $y_ls $ls_end $c2_top_x 0.4
+    vwire m3 $c2_top_x $y_ls $track(ls) 0.4
+    hwire m3 $track(ls) $c2_top_x [expr {[tcl::mathfunc::max {*}$reach(ls)] + 0.2}] 0.4
+    # pk on to the hold capacitor
+    hwire m3 $track(pk) [expr {[tcl::mathfunc::min {*}$reach(pk)] - 0.2}] $ch_top_x 0.4
+    vwire m3 $ch_top_x $track(pk) $ch_top_y 0.4
+    # sig from R1's start up to C1's top plate in Metal4
+    set y_sig [expr {$pad_bottom - 1.6}]
+    set sig_x [lindex $r1a 0]
+    vwire m2 $sig_x $y_sig $pad_bottom
+    tap_bus $sig_x $y_sig
+    hwire m3 $y_sig 0.5 $c1_top_x 0.4
+    via_at via3 $c1_top_x $y_sig 0.3
+    vwire m4 $c1_top_x $y_sig $c1_top_y 0.4
+    # R2's grounded end
+    set r2_start [lindex $r2 0]
+    vwire m2 $r2_start $y_vss $pad_bottom
+
+    pin vss m2 0.4 $y_vss
+    pin vdd m2 45.0 $y_vdd
+    pin sig m3 0.7 $y_sig
+    pin pk m3 [expr {$ch_top_x - 0.5}] $track(pk)
+    pin vbn m3 [expr {[tcl::mathfunc::min {*}$reach(vbn)]}] $track(vbn)
+    pin vbp m2 $vbp_pin $track(vbn)
+}
+
+# ---------------------------------------------------------------------------
 # Output
 
-set cells {ota5t}
+set cells {ota5t peakdet}
 if {[info exists env(LAYOUT_CELLS)]} {set cells $env(LAYOUT_CELLS)}
 foreach cell $cells {
     draw_$cell
