@@ -471,9 +471,100 @@ proc draw_peakdet {} {
 }
 
 # ---------------------------------------------------------------------------
+# tia: M1 common source, MP load, Rf feedback
+
+# total width, length, fingers; Rf w l (from xschem/tia.sch)
+set tia_m1 {160 0.13 16}
+set tia_mp {1600 0.5 80}
+set tia_rf {1 5}
+# slices of the replica's size (tia_rep has 1/8 of M1 and MP)
+set tia_slices 8
+
+proc draw_tia {} {
+    global tia_m1 tia_mp tia_rf tia_slices
+    lassign $tia_m1 m1_w m1_l m1_nf
+    lassign $tia_mp mp_w mp_l mp_nf
+    lassign $tia_rf rf_w rf_l
+    cellname create tia
+    load tia
+
+    set m1_finger [expr {double($m1_w) / $m1_nf}]
+    set mp_finger [expr {double($mp_w) / $mp_nf}]
+    set m1_unit [expr {$m1_nf / $tia_slices}]
+    set mp_unit [expr {$mp_nf / $tia_slices}]
+    set pitch [expr {$mp_unit * ($mp_l + 0.38) + 1.2}]
+    set x0 [expr {8.0 + $pitch / 2.0}]
+    set x_last [expr {$x0 + ($tia_slices - 1) * $pitch}]
+    set x_right [expr {$x_last + $pitch / 2.0 + 0.5}]
+
+    # heights: vss rail, M1 row, in line, out bus, vbp line, MP row, vdd rail
+    set y_vss 0.5
+    set y_m1 [expr {1.6 + $m1_finger / 2.0}]
+    set m1_strap [expr {$y_m1 + $m1_finger / 2.0 + 0.22}]
+    set y_out [expr {$m1_strap + 1.4}]
+    set mp_strap [expr {$y_out + 3.0}]
+    set y_mp [expr {$mp_strap + 0.22 + $mp_finger / 2.0}]
+    set y_vdd [expr {$y_mp + $mp_finger / 2.0 + 1.4}]
+
+    ptap 0.5 [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
+    via via1 0.7 [expr {$y_vss - 0.15}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.15}]
+    hwire m2 $y_vss 0.2 $x_right 0.6
+    ntap 0.5 [expr {$y_vdd - 0.5}] $x_right [expr {$y_vdd + 0.5}]
+    via via1 0.7 [expr {$y_vdd - 0.3}] [expr {$x_right - 0.2}] [expr {$y_vdd + 0.3}]
+    hwire m2 $y_vdd 0.2 $x_right 0.8
+    rect nwell 0.1 [expr {$y_out + 0.5}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.9}]
+    # second well tie below MP: no p+ may lie 20 um from a tie (LU.a)
+    set y_tie [expr {$y_out + 1.4}]
+    ntap 0.5 [expr {$y_tie - 0.5}] $x_right [expr {$y_tie + 0.5}]
+
+    set m1_left {}
+    set m1_right {}
+    set mp_left {}
+    set mp_right {}
+    for {set i 0} {$i < $tia_slices} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        set m1 [mos xm1_$i nmos $x $y_m1 $m1_finger $m1_l $m1_unit up]
+        set mp [mos xmp_$i pmos $x $y_mp $mp_finger $mp_l $mp_unit down]
+        extend $m1 sources $y_vss
+        extend $m1 drains [expr {$y_out + 0.5}]
+        extend $mp sources $y_vdd
+        extend $mp sources $y_tie
+        foreach column [dict get $mp sources] {via_at via1 $column $y_tie}
+        extend $mp drains [expr {$y_out - 0.5}]
+        lappend m1_left [dict get $m1 left]
+        lappend m1_right [dict get $m1 right]
+        lappend mp_left [dict get $mp left]
+        lappend mp_right [dict get $mp right]
+    }
+    hwire m2 $y_out 1.0 [lindex $mp_right end] 1.0
+
+    # gate lines join the slices' straps; widened away from the contacts
+    set rf_x 3.0
+    rect m1 [expr {$rf_x - 0.3}] [expr {$m1_strap - 0.08}] [lindex $m1_right end] [expr {$m1_strap + 0.4}]
+    rect m1 0.5 [expr {$mp_strap - 0.4}] [lindex $mp_right end] [expr {$mp_strap + 0.08}]
+
+    # Rf: in at its top end, out from its bottom end in Metal3
+    set rf_y [expr {$m1_strap - 2.5 - $rf_l / 2.0}]
+    lassign [resistor xrf $rf_x $rf_y $rf_w $rf_l] rf_bottom rf_top
+    vwire m1 $rf_x $rf_top $m1_strap 0.4
+    set jog [expr {$rf_x - 1.5}]
+    tap_bus $rf_x $rf_bottom
+    hwire m3 $rf_bottom $jog $rf_x 0.4
+    vwire m3 $jog $rf_bottom $y_out 0.4
+    hwire m3 $y_out $jog 2.0 0.4
+    tap_bus 1.6 $y_out
+
+    pin vss m2 0.4 $y_vss
+    pin vdd m2 0.4 $y_vdd
+    pin in m1 [expr {$rf_x + 1.0}] [expr {$m1_strap + 0.2}]
+    pin out m2 2.5 $y_out
+    pin vbp m1 0.8 [expr {$mp_strap - 0.2}]
+}
+
+# ---------------------------------------------------------------------------
 # Output
 
-set cells {ota5t peakdet}
+set cells {ota5t peakdet tia}
 if {[info exists env(LAYOUT_CELLS)]} {set cells $env(LAYOUT_CELLS)}
 foreach cell $cells {
     draw_$cell
