@@ -562,9 +562,148 @@ proc draw_tia {} {
 }
 
 # ---------------------------------------------------------------------------
+# shunt: compression shunt MS with its drive and ML
+
+# MOS: total width, length, fingers; rppd: w l; CH side (from xschem/shunt.sch)
+set shunt_mu {150 0.3 15}
+set shunt_mu2 {75 0.3 5}
+set shunt_md {16 0.5 2}
+set shunt_mg {24 0.13 3}
+set shunt_ms {24 0.13 3}
+set shunt_mh {5 0.13 1}
+set shunt_ml {30 0.13 3}
+set shunt_rd {1.25 1.5}
+set shunt_rg {1 3.0}
+set shunt_rh {1 8}
+set shunt_ch 20
+
+proc draw_shunt {} {
+    foreach name {mu mu2 md mg ms mh ml rd rg rh ch} {
+        global shunt_$name
+        set size($name) [set shunt_$name]
+    }
+    cellname create shunt
+    load shunt
+
+    set y_vss 0.5
+    set n_tallest 0
+    foreach name {md mg ms mh ml} {
+        lassign $size($name) w l nf
+        set n_tallest [expr {max($n_tallest, double($w) / $nf)}]
+    }
+    set strap_n [expr {1.6 + $n_tallest + 0.22}]
+    set nets {sd g out h in vc}
+    set y [expr {$strap_n + 0.9}]
+    foreach net $nets {
+        set track($net) $y
+        set reach($net) {}
+        set y [expr {$y + 0.7}]
+    }
+    set strap_p [expr {$y + 0.3}]
+    set p_tallest 0
+    foreach name {mu mu2} {
+        lassign $size($name) w l nf
+        set p_tallest [expr {max($p_tallest, double($w) / $nf)}]
+    }
+    set y_vdd [expr {$strap_p + 0.22 + $p_tallest + 1.4}]
+
+    # resistors on the left, vss at their bottom ends
+    set x 1.6
+    foreach name {rd rg rh} net {sd g h} {
+        lassign $size($name) w l
+        set y_res [expr {$strap_n - 0.6 - $l / 2.0 - 0.24}]
+        lassign [resistor x$name $x $y_res $w $l] bottom top
+        vwire m2 $x $y_vss $bottom
+        vwire m2 $x $top [expr {$track($net) + 0.2}]
+        tap_bus $x $track($net)
+        lappend reach($net) $x
+        set x [expr {$x + $w + 1.4}]
+    }
+
+    # NMOS row: gate straps level, drains up to the tracks
+    set x_n [expr {$x + 0.5}]
+    foreach name {md mg ms mh ml} terminals {{g sd out} {g vss g} {in vss g} {h vss h} {out vss h}} {
+        lassign $size($name) w l nf
+        set finger [expr {double($w) / $nf}]
+        set half [expr {$nf * ($l + 0.38) / 2.0}]
+        set x_n [expr {$x_n + $half}]
+        set device [mos x$name nmos $x_n [expr {$strap_n - 0.22 - $finger / 2.0}] $finger $l $nf up]
+        lassign $terminals drain source gate
+        foreach which {drains sources} net [list $drain $source] {
+            if {$net eq "vss"} {
+                extend $device $which $y_vss
+            } else {
+                extend $device $which [expr {$track($net) + 0.2}]
+                foreach column [dict get $device $which] {tap_bus $column $track($net)}
+                lappend reach($net) {*}[dict get $device $which]
+            }
+        }
+        set pin [gate_pin $device right]
+        vwire m2 $pin $strap_n [expr {$track($gate) + 0.2}]
+        tap_bus $pin $track($gate)
+        lappend reach($gate) $pin
+        set x_n [expr {$pin + 0.9}]
+    }
+
+    # PMOS row on vc, clear of the NMOS columns that cross the tracks
+    set x_p [expr {$x_n + 0.5}]
+    foreach name {mu mu2} drain {g h} {
+        lassign $size($name) w l nf
+        set finger [expr {double($w) / $nf}]
+        set half [expr {$nf * ($l + 0.38) / 2.0}]
+        set x_p [expr {$x_p + $half}]
+        set device [mos x$name pmos $x_p [expr {$strap_p + 0.22 + $finger / 2.0}] $finger $l $nf down]
+        extend $device sources $y_vdd
+        extend $device drains [expr {$track($drain) - 0.2}]
+        foreach column [dict get $device drains] {tap_bus $column $track($drain)}
+        lappend reach($drain) {*}[dict get $device drains]
+        set pin [gate_pin $device right]
+        vwire m2 $pin [expr {$track(vc) - 0.2}] $strap_p
+        tap_bus $pin $track(vc)
+        lappend reach(vc) $pin
+        set x_p [expr {$pin + 0.9}]
+    }
+    set x_devices [expr {max($x_n, $x_p)}]
+
+    # hold capacitor of h on the right
+    set ch_x [expr {$x_devices + 2.5 + $size(ch) / 2.0}]
+    set ch_y [expr {$y_vss + 1.6 + $size(ch) / 2.0}]
+    lassign [mim xch $ch_x $ch_y $size(ch)] ch_top_x ch_top_y ch_bottom_x ch_bottom_y
+    vwire m2 $ch_bottom_x $y_vss $ch_bottom_y
+    vwire m3 $ch_top_x $track(h) $ch_top_y 0.4
+    lappend reach(h) $ch_top_x
+    set x_right [expr {$ch_x + $size(ch) / 2.0 + 1.0}]
+
+    # tracks, ports at their left ends
+    foreach net $nets {
+        set start [expr {$net in {sd h} ? [tcl::mathfunc::min {*}$reach($net)] - 0.2 : 0.3}]
+        hwire m3 $track($net) $start [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}] 0.4
+    }
+
+    # rails
+    ptap 0.5 [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
+    via via1 0.7 [expr {$y_vss - 0.15}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.15}]
+    hwire m2 $y_vss 0.2 $x_right 0.6
+    set x_well [expr {$x_n - 0.2}]
+    ntap [expr {$x_well + 0.4}] [expr {$y_vdd - 0.5}] [expr {$x_p + 0.5}] [expr {$y_vdd + 0.5}]
+    via via1 [expr {$x_well + 0.6}] [expr {$y_vdd - 0.3}] [expr {$x_p + 0.3}] [expr {$y_vdd + 0.3}]
+    hwire m2 $y_vdd [expr {$x_well + 0.4}] [expr {$x_p + 0.5}] 0.8
+    rect nwell $x_well [expr {$strap_p - 0.6}] [expr {$x_p + 0.9}] [expr {$y_vdd + 0.9}]
+
+    pin vss m2 0.4 $y_vss
+    pin vdd m2 [expr {$x_well + 0.8}] $y_vdd
+    foreach net {g out in vc} {
+        pin $net m3 0.5 $track($net)
+    }
+    # vbn reaches nothing inside the cell but is one of its ports
+    rect m2 0.3 [expr {$y_vdd - 0.4}] 1.1 [expr {$y_vdd + 0.4}]
+    pin vbn m2 0.7 $y_vdd
+}
+
+# ---------------------------------------------------------------------------
 # Output
 
-set cells {ota5t peakdet tia}
+set cells {tia shunt peakdet ota5t}
 if {[info exists env(LAYOUT_CELLS)]} {set cells $env(LAYOUT_CELLS)}
 foreach cell $cells {
     draw_$cell
@@ -572,5 +711,22 @@ foreach cell $cells {
     select top cell
     puts "$cell: [box width] x [box height] um"
     gds write $output_dir/$cell.gds
+}
+
+# the four side by side, for the picture
+if {[llength $cells] == 4} {
+    cellname create core
+    load core
+    set x 0
+    foreach cell $cells {
+        load $cell
+        select top cell
+        set width [box width]
+        load core
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${x}um 0um
+        set x [expr {$x + $width + 5.0}]
+    }
+    gds write $output_dir/core.gds
 }
 quit -noprompt
