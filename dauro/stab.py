@@ -147,6 +147,22 @@ LOOPS = [
 SOURCES = {"agc": "spice/agc.spice", "la": "spice/la.spice", "dauro_rx": "spice/dauro_rx.spice",
            "photodiode": "benches/lib/photodiode.spice"}
 FIXTURE = ["benches/lib/fixture.spice", "benches/lib/references.spice"]
+LEAF_CELLS = "benches/lib/cells.spice"
+
+
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def missing_cells(root, supplied):
+    """Schematics of the leaf cells that the configuration does not supply, from build/netlist."""
+    defined = subckt_names(supplied)
+    texts = []
+    for path in re.findall(r"(?im)^\s*\.include\s+\$ROOT/(\S+)", (root / LEAF_CELLS).read_text()):
+        text = (root / path).read_text()
+        if not subckt_names(text) & defined:
+            texts.append(text)
+    return "\n".join(texts)
 
 
 def fixture(root):
@@ -164,6 +180,8 @@ def main():
         return 1
     root = Path.cwd()
     try:
+        # an analog configuration supplies only its own drawn cell
+        texts["cells"] += "\n" + missing_cells(root, texts["cells"])
         texts |= {name: (root / path).read_text() for name, path in SOURCES.items()}
         for loop in LOOPS:
             print(f"{loop.figure} = {run_loop(folder, header, texts, fixture(root), loop):.4g}")

@@ -1,4 +1,5 @@
 * Levels above the leaf cells, and the bench photodiode
+.include $ROOT/benches/lib/cells.spice
 .include $ROOT/benches/lib/photodiode.spice
 .include $ROOT/spice/agc.spice
 .include $ROOT/spice/la.spice
