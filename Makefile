@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots layout clean
+.PHONY: all setup netlist stimulus prbs test signoff plots layout layout-png clean
 
 all: setup netlist stimulus
 
@@ -45,6 +45,10 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/magic.log 2>&1 </dev/null
 	$(PYTHON_EXE) layout/extblock.py build/layout/*.gds
+
+# picture of the core; the PNG is committed
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/img/core_layout.png
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)
