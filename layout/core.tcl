@@ -102,14 +102,14 @@ proc mos {name type x y w l nf dir} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend columns [grid [expr {$x + ($k - $nf / 2.0) * $pitch}]]
     }
-    set drains {}
-    set sources {}
     # narrow fingers leave too little Metal1 on a contact (M1.d)
     if {$w < 0.6} {
         foreach column $columns {
             rect m1 [expr {$column - 0.24}] [expr {$y - 0.1}] [expr {$column + 0.24}] [expr {$y + 0.1}]
         }
     }
+    set drains {}
+    set sources {}
     set k 0
     foreach column $columns {
         if {$k % 2 == 0} {lappend drains $column} else {lappend sources $column}
