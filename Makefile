@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
 .PHONY: all setup netlist stimulus prbs test signoff plots layout layout-png clean
 
-all: setup netlist stimulus
+all: setup netlist stimulus layout
 
 # Python packages of the measurements and the model
 setup: build/.setup
