@@ -9,9 +9,9 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots crossings clean
+.PHONY: all setup netlist stimulus prbs test signoff plots crossings layout layout-png clean
 
-all: setup netlist stimulus
+all: setup netlist stimulus layout
 
 # Python packages of the measurements and the model
 setup: build/.setup
@@ -42,6 +42,19 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs
 crossings: all
 	signoff sim benches/crossings/crossings.toml ac noise dc stab transfer thd --samples 0 \
 	  --corner $(CROSSINGS) --out build/crossings
+
+# drawn core; Magic writes no EXTBlock over rppd, so it is added after
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/magic.log 2>&1 </dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/*.gds
+
+# picture of the core; the PNG is committed
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/img/core_layout.png
 
 # xschem needs a writable home with a .xschem folder, or some runs exit 1 with no netlist.
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice)
