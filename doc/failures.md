@@ -145,6 +145,27 @@ own, taking stage 4 from 1.33 to 1.03 GHz. It is now 250 kOhm with 94 pF.
 300 fF of plate) against the 700 Ohm loads gave 605 MHz. The coupling is now 4 pF with 40 kOhm,
 with the bottom plate on the driven side.
 
+## Layout
+
+**Latch-up rule LU.a in the TIA (8 errors).** MP's 20 um fingers left p+ more than 20 um from the
+only well tie above the row. A second n-tap row below MP, strapped to MP's sources, fixed it.
+
+**Metal1 area on narrow devices (M1.d).** The generator's contact Metal1 on 0.3 um fingers (the
+detector's MSH and MX) was under 0.09 um^2, and a taller pad then broke the spacing to the gate
+strap (M1.b). Each contact of a finger under 0.6 um now gets a flat 0.48 x 0.2 um Metal1 pad.
+
+**A short in the shunt (M2.b, V2.b, LVS).** The NMOS and PMOS drain columns crossed the same Metal3
+tracks 0.4 um apart, which shorted MU to MD. The PMOS row is now placed clear of the NMOS columns.
+
+**The OTA's end dummies floated (LVS found 6 NMOS, 3 expected).** The tail bus was shorter than the
+row, so the dummies and their gate stubs were left open. The bus now spans the whole row.
+
+**The OTA's tail gate lead broke M1.b.** It was drawn 0.26 um wide, too close to the contact Metal1.
+It is drawn 0.16 um wide, like the strap.
+
+**LVS saw no resistors.** Magic writes no EXTBlock (111/0) over rppd, so the kit's deck did not
+recognise them. `layout/extblock.py` adds it over every rppd body after the GDS is written.
+
 ## Benches
 
 **A dark-level stand-in added noise to one input only.** In the equaliser bench the noise of the
