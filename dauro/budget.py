@@ -20,6 +20,8 @@ PARTS = [
     ("tia_rf", r"xdut\.xtia\.xrf\."),
     ("tia_m1", r"xdut\.xtia\.xm1\."),
     ("tia_mp", r"xdut\.xtia\.xmp\."),
+    # an extracted TIA's devices are numbered, so M1, MP and Rf are not told apart
+    ("tia_extracted", r"xdut\.xtia\."),
     ("shunt", r"xdut\.xshunt\."),
     ("loop", r"xdut\.xagc\."),
     ("replica", r"xdut\.xrep\."),
@@ -77,7 +79,8 @@ def budget(totals):
             raise MeasureError(f"no part claims {device}")
         squares[part] += (volts * scale) ** 2
     figures = {f"{part}_na": math.sqrt(value) for part, value in squares.items()}
-    figures["tia_f2_na"] = math.hypot(figures["tia_m1_na"], figures["tia_mp_na"])
+    if squares["tia_extracted"] == 0:
+        figures["tia_f2_na"] = math.hypot(figures["tia_m1_na"], figures["tia_mp_na"])
     figures["parts_rss_na"] = math.sqrt(sum(squares.values()))
     figures["in_rms_na"] = totals["onoise_total"] * scale
     return figures
