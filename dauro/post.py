@@ -9,6 +9,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .stimulus import PATTERNS, UI
 
@@ -44,9 +46,19 @@ def power_mw(time, supply, current, start, stop):
     return -measure.time_mean(part_time, volts * amps) * 1e3
 
 
+def tia_margin_mv(time, m1_margin, mp_margin, start, stop):
+    """Lowest V_DS - V_DSsat of M1 and MP over the window, in mV."""
+    _, m1 = measure.window(time, m1_margin, start, stop)
+    _, mp = measure.window(time, mp_margin, start, stop)
+    if not (np.all(np.isfinite(m1)) and np.all(np.isfinite(mp))):
+        raise measure.MeasureError("a saturation margin of the TIA is not a number")
+    return float(min(m1.min(), mp.min())) * 1e3
+
+
 def prbs(folder):
     pattern = PATTERNS["prbs_1p5ma"]
-    time, (difference, control, supply, current, output, reference, gate) = measure.read_wrdata(folder / "prbs.txt", 7)
+    time, (difference, control, supply, current, output, reference, gate, m1_margin, mp_margin) = \
+        measure.read_wrdata(folder / "prbs.txt", 9)
     figures = data_figures(time, difference, pattern)
     figures["settle_us"] = measure.settle_time(time, control, pattern.t_on) * 1e6
     figures["vc_step_mv"] = (control[-1] - control[0]) * 1e3
@@ -57,6 +69,7 @@ def prbs(folder):
     _, shunt_gate = measure.window(time, gate, start, stop)
     figures.update(out_below_mv=-excursion.min() * 1e3, out_above_mv=excursion.max() * 1e3,
                    shunt_gate_mv=shunt_gate.max() * 1e3, shunt_gate_dark_mv=gate[time < pattern.t_on].max() * 1e3)
+    figures["tia_margin_mv"] = tia_margin_mv(time, m1_margin, mp_margin, start, stop)
     dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
     light = power_mw(time, supply, current, start, stop)
     figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
@@ -73,9 +86,10 @@ THD_PERIODS = 10
 
 
 def thd(folder):
-    time, (output,) = measure.read_wrdata(folder / "thd.txt", 1)
+    time, (output, m1_margin, mp_margin) = measure.read_wrdata(folder / "thd.txt", 3)
     start = time[-1] - THD_PERIODS / THD_FREQUENCY
-    return {"thd_dbc": measure.thd_dbc(time, output, THD_FREQUENCY, start, THD_PERIODS)}
+    return {"thd_dbc": measure.thd_dbc(time, output, THD_FREQUENCY, start, THD_PERIODS),
+            "tia_margin_mv": tia_margin_mv(time, m1_margin, mp_margin, start, time[-1])}
 
 
 # Devices carrying less than this are off by design (the shunt in the dark, start-up legs).

@@ -2,12 +2,14 @@
 .subckt agc out ref vc ith vbn vbp vdd vss
 
 * threshold below the dark level
-* R_TH 10 kOhm: I_TH of 10-20 uA sets 100-200 mV
-XRTH ref ith vss rppd w=1e-6 l=38.5e-6 m=1 b=0
+* R_TH 15 kOhm: 10 uA sets 150 mV, and the detectors' error under PRBS adds about 120 mV.
+* The lower peak of out then sits near 270 mV below ref, which places its 0.45 V pp between
+* M1's and MP's saturation limits at ss_hot, the tightest corner.
+XRTH ref ith vss rppd w=1e-6 l=57.9e-6 m=1 b=0
 * RD matches R_TH, so the divider current drops the same on both sides
-XRD out sigo vss rppd w=1e-6 l=38.5e-6 m=1 b=0
+XRD out sigo vss rppd w=1e-6 l=57.9e-6 m=1 b=0
 * CD keeps the out path flat: RD CD = 100 kOhm x 94 fF in peakdet
-XCD out sigo cap_cmim w=25e-6 l=25e-6 m=1
+XCD out sigo cap_cmim w=20.4e-6 l=20.4e-6 m=1
 
 * detectors
 xpdo sigo pko vbn vbp vdd vss peakdet
@@ -25,10 +27,10 @@ XC1 vc vss cparasitic C=20f
 * replica of the shunt drive at the dark level
 * Md/8 with 8 x its source resistor
 XMDR dr ref sdr vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XRDR sdr vss vss rppd w=1e-6 l=11.1e-6 m=1 b=0
-* Mu/8 made 20% narrower (150u/8 x 0.8): at V(dr) Mu gives about 1.25 x Md's dark current,
-* which RG in the shunt still absorbs, so MS stays off with vc 45-80 mV above its turn-on
-XMUR dr dr vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 m=1
+XRDR sdr vss vss rppd w=1e-6 l=10e-6 m=1 b=0
+* Mu/8 made 25% wider (60u/8 x 1.25): at V(dr) Mu gives at most Md's dark current over the
+* corners, so MD and RG in the shunt hold its gate below MS turn-on at rest
+XMUR dr dr vdd vdd sg13_lv_pmos w=9.4u l=0.3u ng=1 m=1
 
 * rest clamp
 * MCV against MCR: z rises when vc passes V(dr), and MSK sinks the OTA current.

@@ -263,7 +263,9 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     output = reference - np.where(on, 0.1 + 0.05 * np.sign(value), 0.0)
     gate = np.where(on, 0.45, 0.0)
     supply, current = np.full_like(time, 1.2), np.where(on, -14e-3, -11e-3)
-    columns = [value, control, supply, current, output, reference, gate]
+    m1_margin = np.full_like(time, 0.12)
+    mp_margin = np.where(time > 1.2e-6, 0.03, 0.2)
+    columns = [value, control, supply, current, output, reference, gate, m1_margin, mp_margin]
     rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
     (tmp_path / "prbs.txt").write_text("\n".join(rows) + "\n")
     assert post.main(["post", "prbs", str(tmp_path)]) == 0
@@ -275,6 +277,59 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     assert float(figures["shunt_gate_mv"]) == pytest.approx(450, abs=1)
     assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
     assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
+    assert float(figures["tia_margin_mv"]) == pytest.approx(30, abs=1e-3)
+
+
+# TIA saturation margin
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tia_margin_is_the_lowest_of_both_devices(order):
+    time = np.linspace(0, 100e-9, 101)
+    low = 0.05 + 0.1 * np.sin(2 * math.pi * time / 20e-9) ** 2
+    high = np.full_like(time, 0.2)
+    pair = (low, high) if order == 0 else (high, low)
+    assert post.tia_margin_mv(time, *pair, 10e-9, 90e-9) == pytest.approx(50, abs=1e-6)
+
+
+def test_tia_margin_ignores_what_lies_outside_the_window():
+    time = np.linspace(0, 100e-9, 101)
+    m1 = np.where(time < 20e-9, -0.3, 0.08)
+    assert post.tia_margin_mv(time, m1, np.full_like(time, 0.1), 30e-9, 90e-9) == pytest.approx(80)
+
+
+def test_tia_margin_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        post.tia_margin_mv(time, time, time, 50e-9, 150e-9)
+
+
+def test_tia_margin_refuses_a_missing_number():
+    time = np.linspace(0, 100e-9, 101)
+    m1 = np.full_like(time, 0.1)
+    m1[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.tia_margin_mv(time, m1, np.full_like(time, 0.1), 10e-9, 90e-9)
+
+
+def test_post_thd_prints_both_figures(tmp_path, capsys):
+    time = np.arange(0, 400e-9, 10e-12)
+    output = 0.6 + 0.1 * np.sin(2 * math.pi * 50e6 * time) + 0.001 * np.sin(2 * math.pi * 100e6 * time)
+    m1_margin = 0.1 + 0.02 * np.cos(2 * math.pi * 50e6 * time)
+    mp_margin = 0.15 - 0.1 * np.sin(2 * math.pi * 50e6 * time)
+    rows = [f" {t:.7e} {a:.7e} {t:.7e} {b:.7e} {t:.7e} {c:.7e}" for t, a, b, c in zip(time, output, m1_margin, mp_margin)]
+    (tmp_path / "thd.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_dbc"]) == pytest.approx(-40, abs=0.1)
+    assert float(figures["tia_margin_mv"]) == pytest.approx(50, abs=0.5)
+
+
+def test_post_thd_refuses_a_record_without_margins(tmp_path, capsys):
+    time = np.arange(0, 400e-9, 10e-12)
+    rows = [f" {t:.7e} {0.6 + 0.1 * math.sin(2 * math.pi * 50e6 * t):.7e}" for t in time]
+    (tmp_path / "thd.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("flip", [False, True])

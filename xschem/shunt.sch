@@ -12,40 +12,44 @@ C {iopin.sym} 0 -140 0 0 {name=p4 lab=g}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
-T {pull-up from vc, 150u holds vc near 0.35 V at ss full compression} 120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MU l=0.3u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up from vc, sets the mean of MS: MS = 2 (MU - MD - V_g/RG)} 120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MU l=0.3u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 30 0 1 {name=l1 lab=g}
 C {lab_pin.sym} 140 0 0 0 {name=l2 lab=vc}
 C {lab_pin.sym} 180 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l4 lab=vdd}
-T {L 0.5 for low V_T, still on 250 mV below dark} 320 -90 0 0 0.2 0.2 {}
+T {L 0.5 for low V_T, on over the whole window of out} 320 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MD l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=g}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=sd}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {370 Ohm, linearises MD and holds the TIA margin at partial compression} 520 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD w=1.25u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {330 Ohm, sets the AC share: G_s about 2 / (RD + 1/gm_MD), 1.7 mS at tt. Scale RD and 1/CD together to rescale} 520 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RD w=2u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l9 lab=sd}
 C {lab_pin.sym} 560 30 0 0 {name=l10 lab=vss}
-T {diode, MS mirrors it 1:1} 720 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MG l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.68 pF, bypasses RD above 700 MHz: phase lead in the TIA loop, only while MS conducts} 520 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 590 0 0 {name=CD model=cap_cmim w=21.2e-6 l=21.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 560 0 0 {name=l39 lab=sd}
+C {lab_pin.sym} 560 620 0 0 {name=l40 lab=vss}
+T {diode, MS mirrors it 1:2} 720 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MG l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 lab=g}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=g}
 C {lab_pin.sym} 780 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 780 0 0 1 {name=l14 lab=vss}
-T {sinks up to 1.5 mA} 920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MS l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks up to 1.5 mA, 2 x MG} 920 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MS l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 980 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l18 lab=vss}
-T {0.85 kOhm, low drive gain near turn-on} 1120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=3.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.5 kOhm, keeps the drive gain low while MG carries little current} 1120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1160 0 0 0 {name=RG w=1u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -30 0 0 {name=l19 lab=g}
 C {lab_pin.sym} 1160 30 0 0 {name=l20 lab=vss}
 T {half copy of the pull-up, MU/2} 120 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MU2 l=0.3u w=75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MU2 l=0.3u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 290 0 1 {name=l21 lab=h}
 C {lab_pin.sym} 140 260 0 0 {name=l22 lab=vc}
 C {lab_pin.sym} 180 230 0 1 {name=l23 lab=vdd}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 160 230 0 0 {name=l17 lab=ref}
 C {lab_pin.sym} 160 290 0 0 {name=l18 lab=vss}
 T {ML branch of the shunt at 1/8, so ref follows the dark level that ML sets and no latch forms} 120 340 0 0 0.2 0.2 {}
 T {MU2/8, 9.4u} 120 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=MU2 l=0.3u w=9.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=MU2 l=0.3u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 430 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 140 460 0 0 {name=l20 lab=vc}
 C {lab_pin.sym} 180 490 0 1 {name=l21 lab=h}

@@ -38,17 +38,17 @@ op
 let vout0 = v(out)
 set vdark = "$&vout0"
 
-* The loop holds the negative peak of out 250 mV below the dark level. At 50 MHz the tail
+* The loop holds the negative peak of out 300 mV below the dark level. At 50 MHz the tail
 * is flat, so the peak current into in is 200 uA + 0.6 x 200 uA = 320 uA, and vc is found
 * from a DC sweep at that current.
 alter vlight dc = 320u
 dc vvc 1.0 0.0 -0.001
 let excursion = (v(out) - $vdark)*1e3
 let vcval = -999
-if excursion[0] > -250
+if excursion[0] > -300
   let vcval = 1.0
 else
-  meas dc vcval find v(vcs) when excursion=-250 rise=1
+  meas dc vcval find v(vcs) when excursion=-300 rise=1
 end
 if vcval < 0
   set bench_error = 1
