@@ -82,17 +82,17 @@ meas tran imsavg avg ims from=100n to=400n
 meas tran m1min min m1m from=100n to=400n
 meas tran mpmin min mpm from=100n to=400n
 meas tran refavg avg v(ref) from=100n to=400n
-echo "out_below_mv = $&exmin"
-echo "out_above_mv = $&exmax"
+echo "out_below_v = $&exmin"
+echo "out_above_v = $&exmax"
 let gpp = (gmax - gmin)*1e3
 let imspp = (imsmax - imsmin)*1e6
 let imsmean = imsavg*1e6
 echo "g_pp_mv = $&gpp"
-echo "g_max = $&gmax"
+echo "g_max_v = $&gmax"
 echo "ms_pp_ua = $&imspp"
 echo "ms_mean_ua = $&imsmean"
-echo "m1_margin_mv = $&m1min"
-echo "mp_margin_mv = $&mpmin"
+echo "m1_margin_v = $&m1min"
+echo "mp_margin_v = $&mpmin"
 echo "ref = $&refavg"
 echo "bench_error = $bench_error"
 wrdata shunt_prbs.txt v(out) v(ref) v(g) ims
