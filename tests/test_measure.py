@@ -5,7 +5,7 @@ import pytest
 from scipy import signal
 
 from dauro import measure, post
-from dauro.stimulus import PATTERNS, UI
+from dauro.stimulus import PATTERNS, THD, UI
 
 STEP = 5e-12
 
@@ -289,13 +289,15 @@ def second_order(time, start, zeta, frequency):
     system = signal.lti([omega ** 2], [1, 2 * zeta * omega, omega ** 2])
     response = np.zeros_like(time)
     after = time >= start
-    _, response[after] = system.step(T=time[after] - time[after][0])
+    if after.any():
+        _, response[after] = system.step(T=time[after] - time[after][0])
     return response
 
 
-def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
+def write_prbs_record(folder, end):
+    """A prbs bench record: light-on, settling, data, then the threshold step, up to `end`."""
     pattern = PATTERNS["prbs_1p5ma"]
-    time, value = nrz(pattern.bits(), delay=pattern.t_on + 1.6 * UI, stop=pattern.end)
+    time, value = nrz(pattern.bits(), delay=pattern.t_on + 1.6 * UI, stop=end)
     time, value = time[::4], value[::4]
     on = time > pattern.t_on
     control = np.where(on, 0.42 + 0.2 * np.exp(-(time - pattern.t_on) / 80e-9), 0.62)
@@ -304,9 +306,16 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     output = reference - np.where(on, 0.1 + 0.05 * np.sign(value), 0.0)
     gate = np.where(on, 0.45, 0.0)
     supply, current = np.full_like(time, 1.2), np.where(on, -14e-3, -11e-3)
-    columns = [value, control, supply, current, output, reference, gate]
+    # margins dip after the check, where they must not count
+    m1_margin = np.where(time > pattern.stop, -0.2, 0.12)
+    mp_margin = np.where(time > 1.2e-6, 0.03, 0.2)
+    columns = [value, control, supply, current, output, reference, gate, m1_margin, mp_margin]
     rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
-    (tmp_path / "prbs.txt").write_text("\n".join(rows) + "\n")
+    (folder / "prbs.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
+    write_prbs_record(tmp_path, PATTERNS["prbs_1p5ma"].end)
     assert post.main(["post", "prbs", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["errors"]) == 0
@@ -318,14 +327,13 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
     assert float(figures["agc_step_pm_deg"]) == pytest.approx(51.8, abs=1)
     assert float(figures["agc_step_mv"]) == pytest.approx(15, rel=0.02)
+    assert float(figures["tia_margin_mv"]) == pytest.approx(30, abs=1e-3)
 
 
 def test_post_prbs_refuses_a_record_that_stops_at_the_step(tmp_path, capsys):
-    pattern = PATTERNS["prbs_1p5ma"]
-    time = np.arange(0, pattern.stop, 20e-12)
-    rows = [" ".join(f"{t:.7e} 0.1" for _ in range(7)) for t in time]
-    (tmp_path / "prbs.txt").write_text("\n".join(rows) + "\n")
+    write_prbs_record(tmp_path, PATTERNS["prbs_1p5ma"].stop)
     assert post.main(["post", "prbs", str(tmp_path)]) == 1
+    assert "record ends" in capsys.readouterr().out
 
 
 # threshold step damping
@@ -366,6 +374,62 @@ def test_step_damping_needs_record_after_the_step():
     time = np.arange(0, 1.4e-6, 0.2e-9)
     with pytest.raises(measure.MeasureError):
         measure.step_damping(time, 0.5 + 0.02 * second_order(time, 1.3e-6, 0.5, 3e6), 1.3e-6, 127e-9)
+
+
+# TIA saturation margin
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tia_margin_is_the_lowest_of_both_devices(order):
+    time = np.linspace(0, 100e-9, 101)
+    low = 0.05 + 0.1 * np.sin(2 * math.pi * time / 20e-9) ** 2
+    high = np.full_like(time, 0.2)
+    pair = (low, high) if order == 0 else (high, low)
+    assert post.tia_margin_mv(time, *pair, 10e-9, 90e-9) == pytest.approx(50, abs=1e-6)
+
+
+def test_tia_margin_ignores_what_lies_outside_the_window():
+    time = np.linspace(0, 100e-9, 101)
+    m1 = np.where(time < 20e-9, -0.3, 0.08)
+    assert post.tia_margin_mv(time, m1, np.full_like(time, 0.1), 30e-9, 90e-9) == pytest.approx(80)
+
+
+def test_tia_margin_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        post.tia_margin_mv(time, time, time, 50e-9, 150e-9)
+
+
+def test_tia_margin_refuses_a_missing_number():
+    time = np.linspace(0, 100e-9, 101)
+    m1 = np.full_like(time, 0.1)
+    m1[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.tia_margin_mv(time, m1, np.full_like(time, 0.1), 10e-9, 90e-9)
+
+
+def test_post_thd_prints_every_figure(tmp_path, capsys):
+    time = np.arange(0, THD.end + 10e-12, 10e-12)
+    output = 0.6 + 0.1 * np.sin(2 * math.pi * 50e6 * time) + 0.001 * np.sin(2 * math.pi * 100e6 * time)
+    control = 0.5 + 0.004 * np.sin(2 * math.pi * 50e6 * time) - 0.01 * second_order(time, THD.stop, 0.7, 4e6)
+    m1_margin = 0.1 + 0.02 * np.cos(2 * math.pi * 50e6 * time)
+    mp_margin = 0.15 - 0.1 * np.sin(2 * math.pi * 50e6 * time)
+    columns = [output, control, m1_margin, mp_margin]
+    rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
+    (tmp_path / "thd.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["thd_dbc"]) == pytest.approx(-40, abs=0.1)
+    assert float(figures["tia_margin_mv"]) == pytest.approx(50, abs=0.5)
+    assert float(figures["agc_step_pm_deg"]) == pytest.approx(65.2, abs=1.5)
+    assert float(figures["agc_step_mv"]) == pytest.approx(-10, rel=0.03)
+
+
+def test_post_thd_refuses_a_record_without_margins(tmp_path, capsys):
+    time = np.arange(0, 400e-9, 10e-12)
+    rows = [f" {t:.7e} {0.6 + 0.1 * math.sin(2 * math.pi * 50e6 * t):.7e}" for t in time]
+    (tmp_path / "thd.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("flip", [False, True])
