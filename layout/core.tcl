@@ -85,8 +85,9 @@ proc place {name generator x y params} {
 
 # One multi-finger MOS centred on x, its diffusion centred on y. w is the finger width.
 # dir up: gate contacts above the fingers, dir down: below. Metal2 runs over every
-# source and drain contact. Returns the contact columns and the gate strap's height.
-proc mos {name type x y w l nf dir} {
+# source and drain contact unless vias is 0. Returns the contact columns and the gate
+# strap's height.
+proc mos {name type x y w l nf dir {vias 100}} {
     if {$dir eq "up"} {
         set topc 1; set botc 0; set sign 1
     } else {
@@ -96,7 +97,7 @@ proc mos {name type x y w l nf dir} {
     set shift [expr {-$sign * (0.37 - 0.18) / 2.0}]
     place $name sg13g2::sg13_lv_$type $x [expr {$y - $shift}] \
         [list w $w l $l nf $nf m 1 guard 0 conn_gates 1 topc $topc botc $botc \
-             viagate 0 viasrc 100 viadrn 100 doports 0]
+             viagate 0 viasrc $vias viadrn $vias doports 0]
     set pitch [expr {$l + 0.38}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -477,11 +478,18 @@ proc draw_peakdet {} {
 set tia_m1 {160 0.13 16}
 set tia_mp {1600 0.5 80}
 set tia_rf {1 5}
-# slices of the replica's size (tia_rep has 1/8 of M1 and MP)
+# slices of the replica's size (tia_rep has 1/8 of M1 and MP), two slices an MP device
 set tia_slices 8
+set tia_pair 2
+# room between MP devices for a well tie
+set tia_gap 3.0
 
+# out stays on Metal1 between the rows: MP's drains reach down and M1's drains reach up
+# to one bus, while every supply and gate strap sits on the far side of its row. The
+# contact columns carry no Metal2, because Metal2 beside a supply column doubled out's
+# coupling to vdd.
 proc draw_tia {} {
-    global tia_m1 tia_mp tia_rf tia_slices
+    global tia_m1 tia_mp tia_rf tia_slices tia_pair tia_gap
     lassign $tia_m1 m1_w m1_l m1_nf
     lassign $tia_mp mp_w mp_l mp_nf
     lassign $tia_rf rf_w rf_l
@@ -492,20 +500,23 @@ proc draw_tia {} {
     set mp_finger [expr {double($mp_w) / $mp_nf}]
     set m1_unit [expr {$m1_nf / $tia_slices}]
     set mp_unit [expr {$mp_nf / $tia_slices}]
-    set pitch [expr {$mp_unit * ($mp_l + 0.38) + 1.2}]
-    set x0 [expr {8.0 + $pitch / 2.0}]
-    set x_last [expr {$x0 + ($tia_slices - 1) * $pitch}]
-    set x_right [expr {$x_last + $pitch / 2.0 + 0.5}]
+    set mp_fingers [expr {$mp_unit * $tia_pair}]
+    set devices [expr {$tia_slices / $tia_pair}]
+    set mp_pitch [expr {$mp_l + 0.38}]
+    set pitch [expr {$mp_fingers * $mp_pitch + $tia_gap}]
+    set x_tie 1.2
+    set x_right [expr {$x_tie + $devices * $pitch + 0.8}]
 
-    # heights: vss rail, M1 row, in line, out bus, vbp line, MP row, vdd rail
+    # heights: vss rail, in strap, M1 row, out bus, MP row, vbp strap, vdd rail
     set y_vss 0.5
-    set y_m1 [expr {1.6 + $m1_finger / 2.0}]
-    set m1_strap [expr {$y_m1 + $m1_finger / 2.0 + 0.22}]
-    set y_out [expr {$m1_strap + 1.4}]
-    set mp_strap [expr {$y_out + 3.0}]
-    set y_mp [expr {$mp_strap + 0.22 + $mp_finger / 2.0}]
-    set y_vdd [expr {$y_mp + $mp_finger / 2.0 + 1.4}]
+    set y_in 2.2
+    set y_m1 [expr {$y_in + 0.22 + $m1_finger / 2.0}]
+    set y_out [expr {$y_m1 + $m1_finger / 2.0 + 1.0}]
+    set y_mp [expr {$y_out + 1.0 + $mp_finger / 2.0}]
+    set y_vbp [expr {$y_mp + $mp_finger / 2.0 + 0.22}]
+    set y_vdd [expr {$y_vbp + 1.6}]
 
+    # rails
     ptap 0.5 [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
     via via1 0.7 [expr {$y_vss - 0.15}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.15}]
     hwire m2 $y_vss 0.2 $x_right 0.6
@@ -513,52 +524,72 @@ proc draw_tia {} {
     via via1 0.7 [expr {$y_vdd - 0.3}] [expr {$x_right - 0.2}] [expr {$y_vdd + 0.3}]
     hwire m2 $y_vdd 0.2 $x_right 0.8
     rect nwell 0.1 [expr {$y_out + 0.5}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.9}]
-    # second well tie below MP: no p+ may lie 20 um from a tie (LU.a)
-    set y_tie [expr {$y_out + 1.4}]
-    ntap 0.5 [expr {$y_tie - 0.5}] $x_right [expr {$y_tie + 0.5}]
 
-    set m1_left {}
-    set m1_right {}
-    set mp_left {}
-    set mp_right {}
-    for {set i 0} {$i < $tia_slices} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        set m1 [mos xm1_$i nmos $x $y_m1 $m1_finger $m1_l $m1_unit up]
-        set mp [mos xmp_$i pmos $x $y_mp $mp_finger $mp_l $mp_unit down]
-        extend $m1 sources $y_vss
-        extend $m1 drains [expr {$y_out + 0.5}]
-        extend $mp sources $y_vdd
-        extend $mp sources $y_tie
-        foreach column [dict get $mp sources] {via_at via1 $column $y_tie}
-        extend $mp drains [expr {$y_out - 0.5}]
-        lappend m1_left [dict get $m1 left]
-        lappend m1_right [dict get $m1 right]
-        lappend mp_left [dict get $mp left]
-        lappend mp_right [dict get $mp right]
+    # well ties between the MP devices keep every p+ within 20 um of one (LU.a)
+    set tie_bottom [expr {$y_mp - $mp_finger / 2.0 + 0.3}]
+    set tie_top [expr {$y_mp + $mp_finger / 2.0 - 0.6}]
+    for {set j 0} {$j <= $devices} {incr j} {
+        set x [expr {$x_tie + $j * $pitch}]
+        ntap [expr {$x - 0.5}] $tie_bottom [expr {$x + 0.5}] $tie_top
+        via_at via1 $x [expr {$tie_top - 0.3}]
+        vwire m2 $x [expr {$tie_top - 0.3}] $y_vdd
     }
-    hwire m2 $y_out 1.0 [lindex $mp_right end] 1.0
 
-    # gate lines join the slices' straps; widened away from the contacts
-    set rf_x 3.0
-    rect m1 [expr {$rf_x - 0.3}] [expr {$m1_strap - 0.08}] [lindex $m1_right end] [expr {$m1_strap + 0.4}]
-    rect m1 0.5 [expr {$mp_strap - 0.4}] [lindex $mp_right end] [expr {$mp_strap + 0.08}]
+    # MP: even columns vdd, odd columns out; M1 under each slice's middle, drain in the middle
+    set drains {}
+    set m1_right 0
+    for {set j 0} {$j < $devices} {incr j} {
+        set x [expr {$x_tie + ($j + 0.5) * $pitch}]
+        set mp [mos xmp_$j pmos $x $y_mp $mp_finger $mp_l $mp_fingers up 0]
+        set k 0
+        foreach column [dict get $mp columns] {
+            if {$k % 2 == 0} {
+                set top [expr {[dict get $mp top] - 0.4}]
+                via_at via1 $column $top
+                vwire m2 $column $top $y_vdd
+            } else {
+                vwire m1 $column $y_out [expr {[dict get $mp bottom] + 0.5}] 0.16
+                lappend drains $column
+            }
+            incr k
+        }
+        for {set s 0} {$s < $tia_pair} {incr s} {
+            set middle [lindex [dict get $mp columns] [expr {$mp_unit / 2 + $s * $mp_unit}]]
+            set m1 [mos xm1_[expr {$j * $tia_pair + $s}] nmos $middle $y_m1 $m1_finger $m1_l $m1_unit down 0]
+            set k 0
+            foreach column [dict get $m1 columns] {
+                if {$k % 2 == 0} {
+                    set bottom [expr {[dict get $m1 bottom] + 0.4}]
+                    via_at via1 $column $bottom
+                    vwire m2 $column $y_vss $bottom
+                } else {
+                    vwire m1 $column [expr {[dict get $m1 top] - 0.5}] $y_out 0.16
+                }
+                incr k
+            }
+            set m1_right [dict get $m1 right]
+        }
+    }
 
-    # Rf: in at its top end, out from its bottom end in Metal3
-    set rf_y [expr {$m1_strap - 2.5 - $rf_l / 2.0}]
+    # straps: vbp over MP, in under M1, each widened away from its devices
+    rect m1 0.5 [expr {$y_vbp - 0.08}] [lindex $drains end] [expr {$y_vbp + 0.3}]
+    set rf_x 3.5
+    rect m1 [expr {$rf_x - 0.2}] [expr {$y_in - 0.3}] $m1_right [expr {$y_in + 0.08}]
+
+    # out bus
+    hwire m1 $y_out $rf_x [lindex $drains end]
+
+    # Rf between the in strap and the out bus
+    set rf_y [expr {($y_in + $y_out) / 2.0}]
     lassign [resistor xrf $rf_x $rf_y $rf_w $rf_l] rf_bottom rf_top
-    vwire m1 $rf_x $rf_top $m1_strap 0.4
-    set jog [expr {$rf_x - 1.5}]
-    tap_bus $rf_x $rf_bottom
-    hwire m3 $rf_bottom $jog $rf_x 0.4
-    vwire m3 $jog $rf_bottom $y_out 0.4
-    hwire m3 $y_out $jog 2.0 0.4
-    tap_bus 1.6 $y_out
+    vwire m1 $rf_x $y_in $rf_bottom 0.4
+    vwire m1 $rf_x $rf_top $y_out 0.4
 
     pin vss m2 0.4 $y_vss
     pin vdd m2 0.4 $y_vdd
-    pin in m1 [expr {$rf_x + 1.0}] [expr {$m1_strap + 0.2}]
-    pin out m2 2.5 $y_out
-    pin vbp m1 0.8 [expr {$mp_strap - 0.2}]
+    pin in m1 $rf_x [expr {$y_in - 0.1}]
+    pin out m1 $rf_x $y_out
+    pin vbp m1 0.8 [expr {$y_vbp + 0.1}]
 }
 
 # ---------------------------------------------------------------------------
