@@ -85,9 +85,9 @@ proc place {name generator x y params} {
 
 # One multi-finger MOS centred on x, its diffusion centred on y. w is the finger width.
 # dir up: gate contacts above the fingers, dir down: below. Metal2 runs over every
-# source and drain contact unless vias is 0. Returns the contact columns and the gate
-# strap's height.
-proc mos {name type x y w l nf dir {vias 100}} {
+# source and drain contact unless vias is 0, and the contacts cover the middle coverage
+# percent of each finger. Returns the contact columns and the gate strap's height.
+proc mos {name type x y w l nf dir {vias 100} {coverage 100}} {
     if {$dir eq "up"} {
         set topc 1; set botc 0; set sign 1
     } else {
@@ -97,7 +97,7 @@ proc mos {name type x y w l nf dir {vias 100}} {
     set shift [expr {-$sign * (0.37 - 0.18) / 2.0}]
     place $name sg13g2::sg13_lv_$type $x [expr {$y - $shift}] \
         [list w $w l $l nf $nf m 1 guard 0 conn_gates 1 topc $topc botc $botc \
-             viagate 0 viasrc $vias viadrn $vias doports 0]
+             viagate 0 viasrc $vias viadrn $vias diffcov $coverage doports 0]
     set pitch [expr {$l + 0.38}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -116,7 +116,9 @@ proc mos {name type x y w l nf dir {vias 100}} {
         if {$k % 2 == 0} {lappend drains $column} else {lappend sources $column}
         incr k
     }
+    set reach [expr {($w - 0.14) * $coverage / 200.0}]
     return [dict create columns $columns drains $drains sources $sources \
+        contact_top [expr {$y + $reach}] contact_bottom [expr {$y - $reach}] \
         strap [grid [expr {$y + $sign * ($w / 2.0 + 0.22)}]] \
         top [expr {$y + $w / 2.0}] bottom [expr {$y - $w / 2.0}] \
         left [lindex $columns 0] right [lindex $columns end] pitch $pitch]
@@ -483,13 +485,17 @@ set tia_slices 8
 set tia_pair 2
 # room between MP devices for a well tie
 set tia_gap 3.0
+# MP's contacts cover only the middle half of each finger, because its contact columns
+# and their fringe to the gates made most of out's wiring. The uncontacted ends drop
+# about a millivolt.
+set tia_mp_coverage 50
 
 # out stays on Metal1 between the rows: MP's drains reach down and M1's drains reach up
 # to one bus, while every supply and gate strap sits on the far side of its row. The
-# contact columns carry no Metal2, because Metal2 beside a supply column doubled out's
-# coupling to vdd.
+# contact columns carry no Metal2, because Metal2 beside the vdd columns more than
+# doubled out's coupling to vdd.
 proc draw_tia {} {
-    global tia_m1 tia_mp tia_rf tia_slices tia_pair tia_gap
+    global tia_m1 tia_mp tia_rf tia_slices tia_pair tia_gap tia_mp_coverage
     lassign $tia_m1 m1_w m1_l m1_nf
     lassign $tia_mp mp_w mp_l mp_nf
     lassign $tia_rf rf_w rf_l
@@ -540,15 +546,15 @@ proc draw_tia {} {
     set m1_right 0
     for {set j 0} {$j < $devices} {incr j} {
         set x [expr {$x_tie + ($j + 0.5) * $pitch}]
-        set mp [mos xmp_$j pmos $x $y_mp $mp_finger $mp_l $mp_fingers up 0]
+        set mp [mos xmp_$j pmos $x $y_mp $mp_finger $mp_l $mp_fingers up 0 $tia_mp_coverage]
         set k 0
         foreach column [dict get $mp columns] {
             if {$k % 2 == 0} {
-                set top [expr {[dict get $mp top] - 0.4}]
+                set top [expr {[dict get $mp contact_top] - 0.2}]
                 via_at via1 $column $top
                 vwire m2 $column $top $y_vdd
             } else {
-                vwire m1 $column $y_out [expr {[dict get $mp bottom] + 0.5}] 0.16
+                vwire m1 $column $y_out [expr {[dict get $mp contact_bottom] + 0.3}] 0.16
                 lappend drains $column
             }
             incr k
