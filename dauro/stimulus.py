@@ -29,7 +29,8 @@ class Pattern:
 
     @property
     def bit_count(self):
-        return int((self.end - self.t_on) / UI) + 1
+        """Whole bits between t_on and the end of the record, so no edge starts at the end."""
+        return int(round((self.end - self.t_on) / UI))
 
     def bits(self):
         return prbs7(self.bit_count, SEED)
