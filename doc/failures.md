@@ -114,7 +114,7 @@ but left M1 at -37 to +94 mV of saturation margin with `out` at 0.63 V in the da
 ss_hot. It is kept as a recorded attempt of the noise row, not in the design. A second try with M1 at
 320 um and MC from 320 to 1920 um also failed: at 105 C the model floors V_DSsat near 0.15 V, so M1
 and MC need about 0.36 V while `ref` - 250 mV is 0.345 V at ss_hot, and MP keeps only 17 mV at `ref`
-+ 200 mV (`scripts/cascode_headroom.py` on its branch, with an ideal cascode gate).
++ 200 mV (a DC sweep of the TIA with an ideal cascode gate, as an upper bound; not kept).
 
 ## Equaliser
 
