@@ -1,6 +1,6 @@
 """Figures of the transient benches, from the files their decks write in the run folder.
 
-    python3 -m dauro.post prbs|func|thd|dc [FOLDER]
+    python3 -m dauro.post prbs|func|thd|dc|power_budget [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
 """
@@ -84,6 +84,29 @@ def prbs(folder):
     light = power_mw(time, supply, current, start, stop)
     figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
     figures.update(threshold_step(time, control, pattern.stop, pattern.end, PRBS_PERIOD))
+    return figures
+
+
+BLOCKS = ("bias", "tia", "shunt", "rep", "agc", "eq", "la")
+
+
+def power_budget(folder):
+    """Each block's supply power, dark and over the data check, from the ammeters of the split channel."""
+    pattern = PATTERNS["prbs_1p5ma"]
+    time, (supply, total, *blocks) = measure.read_wrdata(folder / "power_budget.txt", 2 + len(BLOCKS))
+    start, stop = check_window(pattern)
+    figures = {}
+    for name, current in zip(BLOCKS, blocks):
+        # an ammeter's current flows into the block, the supply's out of it
+        dark = power_mw(time, supply, -current, 2e-9, pattern.t_on)
+        light = power_mw(time, supply, -current, start, stop)
+        figures.update({f"{name}_dark_mw": dark, f"{name}_prbs_mw": light, f"{name}_extra_mw": light - dark})
+    dark_total = power_mw(time, supply, total, 2e-9, pattern.t_on)
+    light_total = power_mw(time, supply, total, start, stop)
+    parts = sum(figures[f"{name}_prbs_mw"] for name in BLOCKS)
+    if abs(parts - light_total) > 1e-3 * light_total:
+        raise measure.MeasureError(f"the blocks add to {parts:.4g} mW against {light_total:.4g} mW")
+    figures.update(dark_mw=dark_total, prbs_mw=light_total)
     return figures
 
 
@@ -172,7 +195,7 @@ def dc(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc"):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc", "power_budget"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

@@ -441,3 +441,30 @@ def test_time_mean_weights_uneven_steps(flip):
         value = 1 - value
     assert measure.time_mean(time, value) == pytest.approx(0.5, abs=0.03)
     assert abs(value.mean() - 0.5) > 0.4
+
+
+def test_power_budget_splits_the_supply_by_block(tmp_path, capsys):
+    pattern = PATTERNS["prbs_1p5ma"]
+    time = np.arange(0, pattern.stop + 1e-9, 0.5e-9)
+    on = time > pattern.t_on + 5e-9
+    blocks = {name: np.full_like(time, 1e-3) for name in post.BLOCKS}
+    blocks["shunt"] = np.where(on, 1.5e-3, 0.2e-3)
+    total = -sum(blocks.values())
+    columns = [np.full_like(time, 1.2), total, *blocks.values()]
+    rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
+    (tmp_path / "power_budget.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "power_budget", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["shunt_dark_mw"]) == pytest.approx(0.24, rel=1e-3)
+    assert float(figures["shunt_extra_mw"]) == pytest.approx(1.56, rel=1e-3)
+    assert float(figures["tia_extra_mw"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["prbs_mw"]) == pytest.approx(1.2 * 7.5, rel=1e-3)
+
+
+def test_power_budget_refuses_blocks_that_do_not_add_up(tmp_path, capsys):
+    pattern = PATTERNS["prbs_1p5ma"]
+    time = np.arange(0, pattern.stop + 1e-9, 0.5e-9)
+    columns = [np.full_like(time, 1.2), np.full_like(time, -9e-3)] + [np.full_like(time, 1e-3)] * len(post.BLOCKS)
+    rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
+    (tmp_path / "power_budget.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "power_budget", str(tmp_path)]) == 1
