@@ -88,6 +88,7 @@ def prbs(folder):
 
 
 BLOCKS = ("bias", "tia", "shunt", "rep", "agc", "eq", "la")
+IBIAS = 100e-6
 
 
 def power_budget(folder):
@@ -103,10 +104,12 @@ def power_budget(folder):
         figures.update({f"{name}_dark_mw": dark, f"{name}_prbs_mw": light, f"{name}_extra_mw": light - dark})
     dark_total = power_mw(time, supply, total, 2e-9, pattern.t_on)
     light_total = power_mw(time, supply, total, start, stop)
-    parts = sum(figures[f"{name}_prbs_mw"] for name in BLOCKS)
-    if abs(parts - light_total) > 1e-3 * light_total:
-        raise measure.MeasureError(f"the blocks add to {parts:.4g} mW against {light_total:.4g} mW")
-    figures.update(dark_mw=dark_total, prbs_mw=light_total)
+    # the rest is the bench's IBIAS, which the supply feeds too
+    rest = light_total - sum(figures[f"{name}_prbs_mw"] for name in BLOCKS)
+    expected = IBIAS * measure.time_mean(*measure.window(time, supply, start, stop)) * 1e3
+    if abs(rest - expected) > 0.05 * expected:
+        raise measure.MeasureError(f"the blocks leave {rest:.4g} mW of the supply, not IBIAS's {expected:.4g} mW")
+    figures.update(ibias_mw=rest, dark_mw=dark_total, prbs_mw=light_total)
     return figures
 
 

@@ -449,7 +449,7 @@ def test_power_budget_splits_the_supply_by_block(tmp_path, capsys):
     on = time > pattern.t_on + 5e-9
     blocks = {name: np.full_like(time, 1e-3) for name in post.BLOCKS}
     blocks["shunt"] = np.where(on, 1.5e-3, 0.2e-3)
-    total = -sum(blocks.values())
+    total = -sum(blocks.values()) - post.IBIAS
     columns = [np.full_like(time, 1.2), total, *blocks.values()]
     rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
     (tmp_path / "power_budget.txt").write_text("\n".join(rows) + "\n")
@@ -458,7 +458,8 @@ def test_power_budget_splits_the_supply_by_block(tmp_path, capsys):
     assert float(figures["shunt_dark_mw"]) == pytest.approx(0.24, rel=1e-3)
     assert float(figures["shunt_extra_mw"]) == pytest.approx(1.56, rel=1e-3)
     assert float(figures["tia_extra_mw"]) == pytest.approx(0, abs=1e-6)
-    assert float(figures["prbs_mw"]) == pytest.approx(1.2 * 7.5, rel=1e-3)
+    assert float(figures["prbs_mw"]) == pytest.approx(1.2 * 7.6, rel=1e-3)
+    assert float(figures["ibias_mw"]) == pytest.approx(0.12, rel=1e-3)
 
 
 def test_power_budget_refuses_blocks_that_do_not_add_up(tmp_path, capsys):
