@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {shunt: compression shunt MS and its inverting drive from out} 0 -260 0 0 0.3 0.3 {}
+T {shunt: compression shunt MS, its drive from out, and the branches that cut the TIA gain under compression} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=vc}
@@ -74,3 +74,49 @@ C {lab_pin.sym} 980 230 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 940 260 0 0 {name=l34 lab=h}
 C {lab_pin.sym} 980 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 980 260 0 1 {name=l36 lab=vss}
+T {twice MH, so the sense node falls well before MS conducts} 120 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MK l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 770 0 1 {name=l41 lab=sense}
+C {lab_pin.sym} 140 800 0 0 {name=l42 lab=h}
+C {lab_pin.sym} 180 830 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 180 800 0 1 {name=l44 lab=vss}
+T {47 kOhm, MK rest leakage drops it under 0.15 V} 320 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 800 0 0 {name=RK w=0.5u l=93u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 770 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 360 830 0 0 {name=l46 lab=sense}
+T {lifts enable to vdd under compression} 520 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=ME l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 830 0 1 {name=l47 lab=enable}
+C {lab_pin.sym} 540 800 0 0 {name=l48 lab=sense}
+C {lab_pin.sym} 580 770 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 580 800 0 1 {name=l50 lab=vdd}
+T {47 kOhm, holds MA off in the dark} 720 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 800 0 0 {name=RE w=0.5u l=93u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 770 0 0 {name=l51 lab=enable}
+C {lab_pin.sym} 760 830 0 0 {name=l52 lab=vss}
+T {5.4 pF, the load is resistive from 150 MHz. 10.8 pF raised the PRBS pwd at ss_cold} 920 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 800 0 0 {name=CA model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 770 0 0 {name=l53 lab=out}
+C {lab_pin.sym} 960 830 0 0 {name=l54 lab=load}
+T {8u, source at vss so that the full vdd drives it. With RA about 200 Ohm at out: a heavier load raised the PRBS pwd, a lighter one lost margin} 1120 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 800 0 0 {name=MA l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 770 0 1 {name=l55 lab=bottom}
+C {lab_pin.sym} 1140 800 0 0 {name=l56 lab=enable}
+C {lab_pin.sym} 1180 830 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1180 800 0 1 {name=l58 lab=vss}
+T {51 kOhm, keeps CA's lower side at vss while MA is off} 1320 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 800 0 0 {name=RB w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 770 0 0 {name=l59 lab=bottom}
+C {lab_pin.sym} 1360 830 0 0 {name=l60 lab=vss}
+T {CA bottom plate, 0.48% of CA} 120 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 160 1060 0 0 {name=CP model=cparasitic C=26f spiceprefix=X}
+C {lab_pin.sym} 160 1030 0 0 {name=l61 lab=load}
+C {lab_pin.sym} 160 1090 0 0 {name=l62 lab=vss}
+T {wire from out to CA} 320 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1060 0 0 {name=CW model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 1030 0 0 {name=l63 lab=out}
+C {lab_pin.sym} 360 1090 0 0 {name=l64 lab=vss}
+T {100 Ohm, sets the load with less spread than R_on} 520 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 1060 0 0 {name=RA w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 1030 0 0 {name=l65 lab=load}
+C {lab_pin.sym} 560 1090 0 0 {name=l66 lab=bottom}

@@ -95,7 +95,7 @@ less than 1 pF.
 |---|---|---|---|
 | `bias` | xschem | ibias vbn vbp vdd vss | mirrors from the 100 uA bench current, RC-filtered outputs |
 | `tia` | xschem | in out vbp vdd vss | M1, MP load, Rf |
-| `shunt` | xschem | in out vc g vbn vdd vss | MS and its drive, and the ML branch that lowers the TIA's gain as `vc` falls |
+| `shunt` | xschem | in out vc g vbn vdd vss | MS and its drive, the ML branch that lowers the TIA's gain as `vc` falls, and an RC load on `out` switched in under compression |
 | `tia_rep` | xschem | ref vc vbp vdd vss | 1/8 dark replica of the TIA with a 1/8 ML branch |
 | `peakdet` | xschem | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
 | `ota5t` | xschem | inp inn out vbn vdd vss | five-transistor OTA |
