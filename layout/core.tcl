@@ -562,37 +562,49 @@ proc draw_tia {} {
 }
 
 # ---------------------------------------------------------------------------
-# shunt: compression shunt MS with its drive and ML
+# shunt: compression shunt MS with its drive, ML, and the RC load on out
 
-# MOS: total width, length, fingers; rppd: w l; CH side (from xschem/shunt.sch)
-set shunt_mu {150 0.3 15}
-set shunt_mu2 {75 0.3 5}
+# MOS: total width, length, fingers; rppd: w l, and segments for the long ones; MIM sides
+# (from xschem/shunt.sch)
+set shunt_mu {60 0.3 6}
+set shunt_mu2 {30 0.3 3}
+set shunt_me {2 0.13 1}
 set shunt_md {16 0.5 2}
-set shunt_mg {24 0.13 3}
-set shunt_ms {24 0.13 3}
+set shunt_mg {12 0.13 2}
+set shunt_ms {24 0.13 4}
 set shunt_mh {5 0.13 1}
 set shunt_ml {30 0.13 3}
-set shunt_rd {1.25 1.5}
-set shunt_rg {1 3.0}
+set shunt_mk {10 0.13 2}
+set shunt_ma {8 0.13 2}
+set shunt_rd {2 2.3}
+set shunt_rg {1 5.5}
 set shunt_rh {1 8}
+set shunt_ra {2 0.5}
+set shunt_rk {0.5 93 5}
+set shunt_re {0.5 93 5}
+set shunt_rb {0.5 100 5}
+set shunt_cd 21.2
 set shunt_ch 20
+set shunt_ca 60
 
 proc draw_shunt {} {
-    foreach name {mu mu2 md mg ms mh ml rd rg rh ch} {
+    foreach name {mu mu2 me md mg ms mh ml mk ma rd rg rh ra rk re rb cd ch ca} {
         global shunt_$name
         set size($name) [set shunt_$name]
     }
     cellname create shunt
     load shunt
 
+    # heights: vss rail, NMOS row, tracks, PMOS row, vdd rail
     set y_vss 0.5
     set n_tallest 0
-    foreach name {md mg ms mh ml} {
+    foreach name {md mg ms mh ml mk ma} {
         lassign $size($name) w l nf
         set n_tallest [expr {max($n_tallest, double($w) / $nf)}]
     }
     set strap_n [expr {1.6 + $n_tallest + 0.22}]
-    set nets {sd g out h in vc}
+    # out lowest, so that only its own columns reach it
+    set nets {out in g sd h sense enable bottom vc}
     set y [expr {$strap_n + 0.9}]
     foreach net $nets {
         set track($net) $y
@@ -601,14 +613,45 @@ proc draw_shunt {} {
     }
     set strap_p [expr {$y + 0.3}]
     set p_tallest 0
-    foreach name {mu mu2} {
+    foreach name {mu mu2 me} {
         lassign $size($name) w l nf
         set p_tallest [expr {max($p_tallest, double($w) / $nf)}]
     }
     set y_vdd [expr {$strap_p + 0.22 + $p_tallest + 1.4}]
 
-    # resistors on the left, vss at their bottom ends
-    set x 1.6
+    # long rppd as series strips on the left, first end at the bottom, last end at the top
+    set x 1.5
+    foreach name {rk re rb} {
+        lassign $size($name) w l segments
+        set segment [expr {double($l) / $segments}]
+        set y_res [expr {1.6 + $segment / 2.0 + 0.24}]
+        set xs {}
+        for {set j 0} {$j < $segments} {incr j} {
+            lappend xs $x
+            lassign [resistor x${name}_$j $x $y_res $w $segment] pad_bottom pad_top
+            set x [expr {$x + 1.2}]
+        }
+        chain $xs $pad_bottom $pad_top bottom
+        set first($name) [lindex $xs 0]
+        set last($name) [lindex $xs end]
+        set low($name) $pad_bottom
+        set high($name) $pad_top
+        set x [expr {$x + 0.8}]
+    }
+    # the free ends run over their own strip to the tracks
+    vwire m2 $first(rk) $low(rk) [expr {$track(sense) + 0.2}]
+    tap_bus $first(rk) $track(sense)
+    lappend reach(sense) $first(rk)
+    vwire m2 $last(rk) $high(rk) $y_vdd
+    foreach name {re rb} net {enable bottom} {
+        vwire m2 $first($name) $y_vss $low($name)
+        vwire m2 $last($name) [expr {$track($net) - 0.2}] $high($name)
+        tap_bus $last($name) $track($net)
+        lappend reach($net) $last($name)
+    }
+
+    # short rppd, vss at their bottom ends
+    set x [expr {$x + 0.6}]
     foreach name {rd rg rh} net {sd g h} {
         lassign $size($name) w l
         set y_res [expr {$strap_n - 0.6 - $l / 2.0 - 0.24}]
@@ -620,10 +663,45 @@ proc draw_shunt {} {
         set x [expr {$x + $w + 1.4}]
     }
 
-    # NMOS row: gate straps level, drains up to the tracks
-    set x_n [expr {$x + 0.5}]
-    foreach name {md mg ms mh ml} terminals {{g sd out} {g vss g} {in vss g} {h vss h} {out vss h}} {
+    # PMOS row, left of every NMOS column that crosses the tracks
+    set x_p [expr {$x + 0.5}]
+    set x_well [expr {$x_p - 0.7}]
+    foreach name {mu mu2 me} drain {g h enable} gate {vc vc sense} {
         lassign $size($name) w l nf
+        set finger [expr {double($w) / $nf}]
+        set half [expr {$nf * ($l + 0.38) / 2.0}]
+        set x_p [expr {$x_p + $half}]
+        set device [mos x$name pmos $x_p [expr {$strap_p + 0.22 + $finger / 2.0}] $finger $l $nf down]
+        extend $device sources $y_vdd
+        extend $device drains [expr {$track($drain) - 0.2}]
+        foreach column [dict get $device drains] {tap_bus $column $track($drain)}
+        lappend reach($drain) {*}[dict get $device drains]
+        set pin [gate_pin $device right]
+        vwire m2 $pin [expr {$track($gate) - 0.2}] $strap_p
+        tap_bus $pin $track($gate)
+        lappend reach($gate) $pin
+        set x_p [expr {$pin + 0.9}]
+    }
+    ntap [expr {$x_well + 0.4}] [expr {$y_vdd - 0.5}] [expr {$x_p + 0.5}] [expr {$y_vdd + 0.5}]
+    via via1 [expr {$x_well + 0.6}] [expr {$y_vdd - 0.3}] [expr {$x_p + 0.3}] [expr {$y_vdd + 0.3}]
+    hwire m2 $y_vdd [expr {$last(rk) - 0.15}] [expr {$x_p + 0.5}] 0.8
+    rect nwell $x_well [expr {$strap_p - 0.6}] [expr {$x_p + 0.9}] [expr {$y_vdd + 0.9}]
+
+    # NMOS row; MG sits between the halves of MS, same fingers and orientation
+    lassign $size(ms) w l nf
+    set ms_half [list [expr {$w / 2.0}] $l [expr {$nf / 2}]]
+    set rows [list \
+        ma $size(ma) {bottom vss enable} \
+        mk $size(mk) {sense vss h} \
+        mh $size(mh) {h vss h} \
+        ms_0 $ms_half {in vss g} \
+        mg $size(mg) {g vss g} \
+        ms_1 $ms_half {in vss g} \
+        md $size(md) {g sd out} \
+        ml $size(ml) {out vss h}]
+    set x_n [expr {$x_p + 2.0}]
+    foreach {name dims terminals} $rows {
+        lassign $dims w l nf
         set finger [expr {double($w) / $nf}]
         set half [expr {$nf * ($l + 0.38) / 2.0}]
         set x_n [expr {$x_n + $half}]
@@ -645,55 +723,59 @@ proc draw_shunt {} {
         set x_n [expr {$pin + 0.9}]
     }
 
-    # PMOS row on vc, clear of the NMOS columns that cross the tracks
-    set x_p [expr {$x_n + 0.5}]
-    foreach name {mu mu2} drain {g h} {
-        lassign $size($name) w l nf
-        set finger [expr {double($w) / $nf}]
-        set half [expr {$nf * ($l + 0.38) / 2.0}]
-        set x_p [expr {$x_p + $half}]
-        set device [mos x$name pmos $x_p [expr {$strap_p + 0.22 + $finger / 2.0}] $finger $l $nf down]
-        extend $device sources $y_vdd
-        extend $device drains [expr {$track($drain) - 0.2}]
-        foreach column [dict get $device drains] {tap_bus $column $track($drain)}
-        lappend reach($drain) {*}[dict get $device drains]
-        set pin [gate_pin $device right]
-        vwire m2 $pin [expr {$track(vc) - 0.2}] $strap_p
-        tap_bus $pin $track(vc)
-        lappend reach(vc) $pin
-        set x_p [expr {$pin + 0.9}]
+    # CA right of ML: top plate to out in TopMetal1 at the out track, so out stays a few um long
+    set out_x [expr {$x_n + 1.0}]
+    set ca_left [expr {$out_x + 1.6}]
+    set ca_half [expr {$size(ca) / 2.0}]
+    set ca_y [expr {$y_vss + 1.6 + $ca_half}]
+    # Magic's generator stops at 30 um unless told otherwise; the deck allows 60 um
+    place xca sg13g2::cap_cmim [expr {$ca_left + $ca_half}] $ca_y \
+        [list w $size(ca) l $size(ca) wmax $size(ca) lmax $size(ca) doports 0]
+    rect m6 $out_x [expr {$track(out) - 1.0}] [expr {$ca_left + 0.2}] [expr {$track(out) + 1.0}]
+    stack $out_x $track(out) m6
+    lappend reach(out) $out_x
+
+    # RA above the tracks; its upper end meets CA's bottom plate (load) in Metal5
+    lassign $size(ra) w l
+    set y_ra [expr {$track(vc) + 0.9 + $l / 2.0 + 0.24}]
+    lassign [resistor xra $out_x $y_ra $w $l] ra_bottom ra_top
+    vwire m2 $out_x [expr {$track(bottom) - 0.2}] $ra_bottom
+    tap_bus $out_x $track(bottom)
+    lappend reach(bottom) $out_x
+    stack $out_x $ra_top m5
+    rect m5 [expr {$out_x - 0.6}] [expr {$ra_top - 0.6}] [expr {$ca_left + 0.2}] [expr {$ra_top + 0.6}]
+
+    # CD and CH above the PMOS row, left of CA; bottom plates drop to the vss rail in Metal4
+    set y_plate [expr {$y_vdd + 2.0}]
+    set ch_left [expr {$ca_left - 3.0 - $size(ch)}]
+    set cd_left [expr {$ch_left - 5.0 - $size(cd)}]
+    foreach name {cd ch} left [list $cd_left $ch_left] net {sd h} {
+        set half [expr {$size($name) / 2.0}]
+        lassign [mim x$name [expr {$left + $half}] [expr {$y_plate + 1.3 + $half}] $size($name)] \
+            top_x top_y bottom_x bottom_y
+        vwire m4 $bottom_x $y_vss $bottom_y 0.4
+        stack $bottom_x $y_vss m4
+        vwire m4 $top_x $track($net) $top_y 0.4
+        via_at via3 $top_x $track($net) 0.3
+        lappend reach($net) $top_x
     }
-    set x_devices [expr {max($x_n, $x_p)}]
 
-    # hold capacitor of h on the right
-    set ch_x [expr {$x_devices + 2.5 + $size(ch) / 2.0}]
-    set ch_y [expr {$y_vss + 1.6 + $size(ch) / 2.0}]
-    lassign [mim xch $ch_x $ch_y $size(ch)] ch_top_x ch_top_y ch_bottom_x ch_bottom_y
-    vwire m2 $ch_bottom_x $y_vss $ch_bottom_y
-    vwire m3 $ch_top_x $track(h) $ch_top_y 0.4
-    lappend reach(h) $ch_top_x
-    set x_right [expr {$ch_x + $size(ch) / 2.0 + 1.0}]
-
-    # tracks, ports at their left ends
+    # tracks between their outermost taps
     foreach net $nets {
-        set start [expr {$net in {sd h} ? [tcl::mathfunc::min {*}$reach($net)] - 0.2 : 0.3}]
-        hwire m3 $track($net) $start [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}] 0.4
+        hwire m3 $track($net) [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}] 0.4
     }
 
-    # rails
+    # vss rail with the substrate ties under the NMOS row and the resistors
+    set x_right [expr {$ca_left - 1.0}]
     ptap 0.5 [expr {$y_vss - 0.3}] $x_right [expr {$y_vss + 0.3}]
     via via1 0.7 [expr {$y_vss - 0.15}] [expr {$x_right - 0.2}] [expr {$y_vss + 0.15}]
     hwire m2 $y_vss 0.2 $x_right 0.6
-    set x_well [expr {$x_n - 0.2}]
-    ntap [expr {$x_well + 0.4}] [expr {$y_vdd - 0.5}] [expr {$x_p + 0.5}] [expr {$y_vdd + 0.5}]
-    via via1 [expr {$x_well + 0.6}] [expr {$y_vdd - 0.3}] [expr {$x_p + 0.3}] [expr {$y_vdd + 0.3}]
-    hwire m2 $y_vdd [expr {$x_well + 0.4}] [expr {$x_p + 0.5}] 0.8
-    rect nwell $x_well [expr {$strap_p - 0.6}] [expr {$x_p + 0.9}] [expr {$y_vdd + 0.9}]
 
     pin vss m2 0.4 $y_vss
     pin vdd m2 [expr {$x_well + 0.8}] $y_vdd
     foreach net {g out in vc} {
-        pin $net m3 0.5 $track($net)
+        pin $net m3 [tcl::mathfunc::min {*}$reach($net)] $track($net)
     }
     # vbn reaches nothing inside the cell but is one of its ports
     rect m2 0.3 [expr {$y_vdd - 0.4}] 1.1 [expr {$y_vdd + 0.4}]

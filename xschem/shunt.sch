@@ -108,14 +108,6 @@ T {51 kOhm, keeps CA's lower side at vss while MA is off} 1320 710 0 0 0.2 0.2 {
 C {sg13g2_pr/rppd.sym} 1360 800 0 0 {name=RB w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 770 0 0 {name=l59 lab=bottom}
 C {lab_pin.sym} 1360 830 0 0 {name=l60 lab=vss}
-T {CA bottom plate, 0.48% of CA} 120 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 160 1060 0 0 {name=CP model=cparasitic C=26f spiceprefix=X}
-C {lab_pin.sym} 160 1030 0 0 {name=l61 lab=load}
-C {lab_pin.sym} 160 1090 0 0 {name=l62 lab=vss}
-T {wire from out to CA} 320 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1060 0 0 {name=CW model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 1030 0 0 {name=l63 lab=out}
-C {lab_pin.sym} 360 1090 0 0 {name=l64 lab=vss}
 T {100 Ohm, sets the load with less spread than R_on} 520 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 1060 0 0 {name=RA w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 1030 0 0 {name=l65 lab=load}
