@@ -32,6 +32,23 @@ class Cut:
 
 
 @dataclasses.dataclass
+class DeviceCut:
+    """Open `node` at every `model` inside `subckt` whose gate is on `gate`.
+
+    A device drawn in fingers is extracted as many devices, numbered and with drain and source
+    in either order, so they are found by their model and gate, not by name.
+    """
+
+    source: str
+    subckt: str
+    model: str
+    gate: str
+    node: str
+    path: str
+    outside: str
+
+
+@dataclasses.dataclass
 class Loop:
     name: str
     figure: str
@@ -43,16 +60,43 @@ def folded(text):
     return re.sub(r"\n\+", " ", text).split("\n")
 
 
+def subckt_span(lines, name):
+    """(first, end) line indices of `.subckt name`, the .ends line at end."""
+    start = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(name)}\s", line)]
+    if len(start) != 1:
+        raise measure.MeasureError(f".subckt {name} found {len(start)} times")
+    end = next((k for k in range(start[0], len(lines)) if re.match(r"(?i)\.ends\b", lines[k])), None)
+    if end is None:
+        raise measure.MeasureError(f".subckt {name} has no .ends")
+    return start[0], end
+
+
+def open_devices(text, cut, new_node, probe_lines):
+    """Move `cut.node` to new_node at the drain or source of every matching device, and add the probe."""
+    lines = folded(text)
+    start, end = subckt_span(lines, cut.subckt)
+    found = 0
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or nodes[4].lower() != cut.model.lower() or nodes[1] != cut.gate or cut.node not in (nodes[0], nodes[2]):
+            continue
+        for position in (0, 2):
+            if words[1 + position] == cut.node:
+                words[1 + position] = new_node
+        lines[k] = " ".join(words)
+        found += 1
+    if not found:
+        raise measure.MeasureError(f"no {cut.model} with its gate on {cut.gate} and {cut.node} at its drain in .subckt {cut.subckt}")
+    lines[end:end] = [line.format(old=cut.node) for line in probe_lines]
+    return "\n".join(lines)
+
+
 def open_connection(text, cut, new_node, probe_lines):
     """Rename one node of one instance inside a subcircuit and put the probe lines beside it."""
     lines = folded(text)
-    start = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cut.subckt)}\s", line)]
-    if len(start) != 1:
-        raise measure.MeasureError(f".subckt {cut.subckt} found {len(start)} times")
-    end = next((k for k in range(start[0], len(lines)) if re.match(r"(?i)\.ends\b", lines[k])), None)
-    if end is None:
-        raise measure.MeasureError(f".subckt {cut.subckt} has no .ends")
-    hits = [k for k in range(start[0] + 1, end) if lines[k].split() and lines[k].split()[0].lower() == cut.instance.lower()]
+    start, end = subckt_span(lines, cut.subckt)
+    hits = [k for k in range(start + 1, end) if lines[k].split() and lines[k].split()[0].lower() == cut.instance.lower()]
     if len(hits) != 1:
         raise measure.MeasureError(f"instance {cut.instance} found {len(hits)} times in .subckt {cut.subckt}")
     words = lines[hits[0]].split()
@@ -76,7 +120,8 @@ def cut_loop(texts, loop):
         # + on the side that carries the loop on, - on the side that its amplifier drives
         probe = [f"vtian_{loop.name}{index} {{old}} {new} dc 0 ac {{{{tian_v*{scale}}}}} {phase}",
                  f"itian_{loop.name}{index} 0 {new} dc 0 ac {{{{tian_i*{scale}}}}} {phase}"]
-        texts[cut.source] = open_connection(texts[cut.source], cut, new, probe)
+        opener = open_devices if isinstance(cut, DeviceCut) else open_connection
+        texts[cut.source] = opener(texts[cut.source], cut, new, probe)
     return texts
 
 
@@ -133,7 +178,7 @@ def run_loop(folder, header, texts, fixture, loop):
 
 LOOPS = [
     # the TIA opened at M1's drain, so Rf and the shunt path both stay in the loop
-    Loop("tia", "tia_pm_deg", [Cut("cells", "tia", "XM1", 0, "xdut.xtia", "xdut.out")],
+    Loop("tia", "tia_pm_deg", [DeviceCut("cells", "tia", "sg13_lv_nmos", "in", "out", "xdut.xtia", "xdut.out")],
          [0.0, 25e-6, 50e-6, 100e-6, 200e-6, 400e-6, 750e-6, 1.5e-3]),
     # the compression loop opened at the OTA's output, from the threshold (300 mV over Rf) up
     Loop("agc", "agc_pm_deg", [Cut("dauro_rx", "dauro_rx", "xagc", 2, "xdut", "xdut.vc")],

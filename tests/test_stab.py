@@ -20,6 +20,36 @@ def test_cut_renames_one_node_and_adds_the_probe():
     assert lines.index("vtian_tia0 out tian_tia0 dc 0 ac {tian_v*1} 0") < lines.index(".ends")
 
 
+EXTRACTED = """.subckt tia in out vbp vdd vss
+X0 out vbp vdd vdd sg13_lv_pmos w=20u l=0.5u
+X1 vss in out vss sg13_lv_nmos w=10u l=0.13u
+X2 out in vss vss sg13_lv_nmos w=10u l=0.13u
+X3 vss vbp vss vss sg13_lv_nmos w=1u l=1u
+X4 in out vss rppd l=5u w=1u
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, renamed", [
+    (CELL, ["XM1 tian_tia0 in vss vss sg13_lv_nmos w=160u l=0.13u ng=16 m=1"]),
+    (EXTRACTED, ["X1 vss in tian_tia0 vss sg13_lv_nmos w=10u l=0.13u", "X2 tian_tia0 in vss vss sg13_lv_nmos w=10u l=0.13u"]),
+])
+def test_device_cut_opens_every_finger_at_its_drain(text, renamed):
+    cut = stab.DeviceCut("cells", "tia", "sg13_lv_nmos", "in", "out", "xdut.xtia", "xdut.out")
+    lines = stab.cut_loop({"cells": text}, stab.Loop("tia", "tia_pm_deg", [cut], [0.0]))["cells"].split("\n")
+    for line in renamed:
+        assert line in lines
+    assert sum("tian_tia0" in line.split()[1:4] for line in lines if line.startswith("X")) == len(renamed)
+    assert any(line.startswith("X0 out vbp") for line in lines) == (text is EXTRACTED)
+    assert "vtian_tia0 out tian_tia0 dc 0 ac {tian_v*1} 0" in lines
+
+
+def test_device_cut_without_a_device_fails():
+    cut = stab.DeviceCut("cells", "tia", "sg13_lv_nmos", "vbp", "out", "xdut.xtia", "xdut.out")
+    with pytest.raises(measure.MeasureError):
+        stab.cut_loop({"cells": EXTRACTED}, stab.Loop("tia", "tia_pm_deg", [cut], [0.0]))
+
+
 def test_differential_cut_has_antiphase_halves():
     text = ".subckt la a b\nXDC sp sn lp ln vbn vdd vss la_dcoc\n.ends\n"
     cuts = [stab.Cut("la", "la", "XDC", 2, "xdut.xla", "xdut.xla.lp"), stab.Cut("la", "la", "XDC", 3, "xdut.xla", "xdut.xla.ln")]
