@@ -102,6 +102,20 @@ kOhm the lower peak sat 418 mV below `ref` at tt, M1 was 52 mV into triode and p
 38 to 45 degrees, but it pulled M1's current, `ref` and the lower peak down, which left M1 40 mV into
 triode and pwd at 26% at ss_hot.
 
+**ML could not cut the TIA's gain far enough.** With the linear drive the loop gain rose by 1 + G_s Rf,
+about 2.4, from 200 uA of steady light up, and the TIA margin fell to 37 to 41 degrees at ss_cold,
+tt and ff_cold. A stronger ML lowered M1's current and so the window (see above). Under
+compression `out` now gets a series RC load (CA, RA and the switch MA) that carries no DC current,
+so it lowers the TIA's gain and moves its output pole up while M1's current and `ref` stay put.
+
+**A load switch with its source on `out` had no gate drive at ss_cold.** Its V_GS was at most vdd
+minus V(out), about 0.53 V, so its on-resistance stayed high and the margin stayed at 38 degrees.
+The switch sits between the capacitor and vss, so its gate gets the whole supply.
+
+**A heavier compression load raised the PRBS pwd.** 10.8 pF with a 6 um switch took pwd at ss_cold
+to 12.4%, because the TIA has less loop gain in the data band. The load is lighter (8 um switch
+with 100 Ohm).
+
 **A wider M1 with a degenerated MP traded bandwidth for noise.** M1 at 320 um and MP at 2880 um over
 9 Ohm gave 245.5 nA at ss_hot, but only 703 MHz, and pwd rose to 29% at ss_cold before the shunt was
 rescaled. Along the equaliser's RD and CD the channel moves about 1 nA for each 2.5 MHz, so the
