@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dauro import measure  # noqa: E402
 from dauro.stimulus import PATTERNS  # noqa: E402
 
-NOTE = {"Software": "scripts/plots.py (make plots)", "Description": "Generated from a schematic simulation at tt"}
+NOTE = {"Software": "scripts/plots.py (make plots)", "Description": "Generated from a simulation at tt with the drawn core extracted"}
 
 
 def transfer(run, out):
@@ -32,13 +32,13 @@ def transfer(run, out):
     bottom.set_ylabel("V")
     bottom.legend()
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("TIA transfer with the compression loop closed, tt, schematic", fontsize=9)
+    figure.suptitle("TIA transfer with the compression loop closed, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "transfer_tt.png", dpi=90, metadata=NOTE)
 
 
 def light_on(run, out):
-    time, (difference, control, _, _, output, reference, gate) = measure.read_wrdata(run / "prbs" / "tt" / "prbs.txt", 7)
+    time, (difference, control, _, _, output, reference, *_) = measure.read_wrdata(run / "prbs" / "tt" / "prbs.txt", 9)
     step = max(1, len(time) // 20000)
     time, difference, control, output, reference = (x[::step] for x in (time, difference, control, output, reference))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
@@ -52,7 +52,7 @@ def light_on(run, out):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("outp - outn (V)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Light-on to 1.5 mA pp PRBS7 at 1 Gb/s, tt, schematic", fontsize=9)
+    figure.suptitle("Light-on to 1.5 mA pp PRBS7 at 1 Gb/s, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "light_on_tt.png", dpi=90, metadata=NOTE)
 

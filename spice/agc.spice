@@ -2,14 +2,14 @@
 .subckt agc out ref vc ith vbn vbp vdd vss
 
 * threshold below the dark level
-* R_TH 15 kOhm: 10 uA sets 150 mV, and the detectors' error under PRBS adds about 120 mV.
-* The lower peak of out then sits near 270 mV below ref, which places its 0.45 V pp between
-* M1's and MP's saturation limits at ss_hot, the tightest corner.
-XRTH ref ith vss rppd w=1e-6 l=57.9e-6 m=1 b=0
+* R_TH 10 kOhm: 10 uA sets 100 mV, and the detectors' error under PRBS adds about 120 mV.
+* 15 kOhm left MS carrying too little mean at the THD level, so it cut off in the zeros of
+* the sine in some mismatch samples; 10 kOhm still keeps MP saturated at ss_hot under PRBS.
+XRTH ref ith vss rppd w=1e-6 l=38.5e-6 m=1 b=0
 * RD matches R_TH, so the divider current drops the same on both sides
-XRD out sigo vss rppd w=1e-6 l=57.9e-6 m=1 b=0
+XRD out sigo vss rppd w=1e-6 l=38.5e-6 m=1 b=0
 * CD keeps the out path flat: RD CD = 100 kOhm x 94 fF in peakdet
-XCD out sigo cap_cmim w=20.4e-6 l=20.4e-6 m=1
+XCD out sigo cap_cmim w=25e-6 l=25e-6 m=1
 
 * detectors
 xpdo sigo pko vbn vbp vdd vss peakdet

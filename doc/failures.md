@@ -98,6 +98,12 @@ channel-length modulation and MS drew 82 uA in the dark. RG absorbs the excess.
 kOhm the lower peak sat 418 mV below `ref` at tt, M1 was 52 mV into triode and pwd was 19%. R_TH is
 15 kOhm.
 
+**THD failed in two mismatch samples.** With R_TH at 15 kOhm the loop held the sine's lower peak so
+far below `ref` that Rf carried most of the mean, and MS, left with little mean, cut off at the top
+of the sine: -26.1 and -28.3 dBc in samples 1 and 6 at tt. A smaller CA (2.4 pF) did not help
+(-26.1), and a smaller RG (1.0 kOhm: -29.9) cost PRBS pwd at ss_cold (15.3%). R_TH at 10 kOhm gives
+-32.2 dBc in sample 1 with pwd at most 9% (schematic, two samples).
+
 **A stronger ML helped ff_cold and hurt ss_hot.** MU2 at 60 um raised the TIA margin at ff_cold from
 38 to 45 degrees, but it pulled M1's current, `ref` and the lower peak down, which left M1 40 mV into
 triode and pwd at 26% at ss_hot.
