@@ -95,8 +95,8 @@ current.
 channel-length modulation and MS drew 82 uA in the dark. RG absorbs the excess.
 
 **The detectors hold the lower peak about 120 mV beyond the threshold under PRBS.** With R_TH at 30
-kOhm the lower peak sat 418 mV below `ref` at tt, M1 was 52 mV into triode and pwd was 19%. R_TH is
-15 kOhm.
+kOhm the lower peak sat 418 mV below `ref` at tt, M1 was 52 mV into triode and pwd was 19%. R_TH
+went to 15 kOhm, and later back to 10 kOhm for THD under mismatch (below).
 
 **THD failed in two mismatch samples.** With R_TH at 15 kOhm the loop held the sine's lower peak so
 far below `ref` that Rf carried most of the mean, and MS, left with little mean, cut off at the top
