@@ -40,7 +40,7 @@ plots: all
 # the specification's crossings, once outside CI; the README keeps the table
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs
 crossings: all
-	signoff sim benches/crossings/crossings.toml ac noise dc stab transfer thd --samples 0 \
+	signoff sim benches/crossings/crossings.toml ac noise dc stab transfer thd --samples 0 -j 2 \
 	  --corner $(CROSSINGS) --out build/crossings
 
 # drawn core; Magic writes no EXTBlock over rppd, so it is added after

@@ -71,22 +71,48 @@ The four corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_
 -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The function row also runs ten fixed-seed mismatch
 samples at tt, untrimmed.
 
-## Noise, the go or no-go of this architecture
+## Noise
 
-The noise row does not close. The channel gives 267 nA at ss_hot and 260 nA at tt against 250 nA
-(schematic, the run above), while every other transistor row is met. The TIA is most of it.
-Rf of 1.35 kOhm alone gives about 206 nA, because the equaliser's 1/0.6 high-frequency boost
-multiplies the TIA's input current noise. The equaliser adds about 47 nA at tt and 57 nA at ss_hot
-(its block bench), and the compression loop, the shunt and the bias add smaller parts through `vc`
-and the ML branch.
+The noise row does not close, and it is the only transistor row that misses. The TIA is most of
+it: Rf's thermal noise counts 1/0.6 times, because only 60% of the photocurrent is fast and the
+equaliser restores the rest, and the f^2 term of M1 and MP acts on the photodiode's 1 pF.
 
-Noise and the bandwidth row trade against each other. Eight attempts are recorded in
-`signoff/pending`, for example a cascode on M1 with Rf of 2.16 kOhm (249 nA at tt, 244 nA at ss_hot,
-but 515 MHz at ss_hot and M1 in triode there), and this design with 60 fF across Rf (249 nA at
-worst, but 596 MHz at ss_hot). Closing both rows at ss_hot would take about 1.6 times more
-gm1/C_out at the same input capacitance, which means a quieter and smaller MP load, and an Rf near
-2.2 kOhm held by a cascode that fits at 1.08 V. The roughly 0.33 V across MP at ss_cold leaves no
-room to degenerate or cascode the load, so this needs a different TIA core or a photodiode with
+| part | ss_hot (nA) | tt (nA) |
+|---|---|---|
+| Rf | 181.7 | 182.0 |
+| M1 | 112.2 | 105.5 |
+| MP | 134.1 | 130.1 |
+| M1 and MP together (f^2 term) | 174.8 | 167.5 |
+| equaliser pre-stage | 50.9 | 47.4 |
+| equaliser pair, Rs, Cs and loads | 52.4 | 42.7 |
+| equaliser bias and tails | 29.0 | 28.0 |
+| equaliser reference side | 5.1 | 5.1 |
+| bias cell | 29.5 | 29.0 |
+| shunt and drive (dark) | 9.6 | 9.1 |
+| limiting amplifier | 9.6 | 9.5 |
+| replica | 8.2 | 9.1 |
+| compression loop | 1.8 | 1.9 |
+| bench parts | 2.2 | 2.1 |
+| total | 266.3 | 259.2 |
+
+The budget is the `budget` bench (`signoff sim signoff/dauro.toml budget --corner ss_hot
+--schematic`, schematic). It runs the noise bench's .noise with a summary count of 1, which makes
+ngspice keep each device's integrated output noise, PSP and rppd devices included. Each device's
+total is divided by the 100 MHz transimpedance, as the noise bench does, and the devices are added
+in quadrature into the parts above; the post script fails unless the parts add up to the bench's
+total within 1%. With the core extracted the channel gives less noise (258.9 nA at ss_hot) only
+because its bandwidth is lower (709 MHz against 748 MHz).
+
+The route of the revised plan was tried first. M1 at 320 um with MP at 2880 um over a 9 Ohm source
+resistor met the f^2 budget (144 nA against 165 nA) and gave 245.5 nA at ss_hot, but 703 MHz on the
+schematic, and Rf of 2 to 2.5 kOhm closed the TIA alone at 305 to 376 MHz. Retuning the
+equaliser's HF zero moves the channel along about 1 nA for each 2.5 MHz, so 230 nA at 760 MHz is
+not within reach of this core. A cascode on M1, which would take M1's gate-drain capacitance off Rf
+and raise the loop gain, does not fit at 1.08 V: at 105 C M1 and the cascode each need about
+0.15 V of V_DSsat, which leaves -12 to -40 mV with `out` 250 mV below `ref`. The narrow TIA was
+kept, because its layout loads `out` less and the bandwidth row holds after extraction. Every
+attempt and its figures stand in `signoff/pending`. Closing the row would take a TIA with M1's
+gate-drain capacitance off the feedback path and a loop gain near 15 at 1.08 V, or a photodiode with
 less than 1 pF.
 
 ## Blocks
@@ -94,41 +120,82 @@ less than 1 pF.
 | cell | view | ports | contents |
 |---|---|---|---|
 | `bias` | xschem | ibias vbn vbp vdd vss | mirrors from the 100 uA bench current, RC-filtered outputs |
-| `tia` | xschem | in out vbp vdd vss | M1, MP load, Rf |
-| `shunt` | xschem | in out vc g vbn vdd vss | MS and its drive, the ML branch that lowers the TIA's gain as `vc` falls, and an RC load on `out` switched in under compression |
+| `tia` | xschem, drawn | in out vbp vdd vss | M1 (160/0.13 um), MP load (1600/0.5 um), Rf (1.35 kOhm) |
+| `shunt` | xschem, drawn | in out vc g vbn vdd vss | MS and its degenerated drive, the ML branch that lowers the TIA's gain as `vc` falls, and an RC load on `out` switched in under compression |
 | `tia_rep` | xschem | ref vc vbp vdd vss | 1/8 dark replica of the TIA with a 1/8 ML branch |
-| `peakdet` | xschem | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
-| `ota5t` | xschem | inp inn out vbn vdd vss | five-transistor OTA |
+| `peakdet` | xschem, drawn | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
+| `ota5t` | xschem, drawn | inp inn out vbn vdd vss | five-transistor OTA |
 | `eq` | xschem | in outp outn vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair with Rs (446 Ohm) and Cs (356 pF), constant-gm tails |
 | `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads |
 | `la_dcoc` | xschem | sp sn op on vbn vdd vss | offset-loop low-pass and injector |
-| `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH, C_LOOP, drive replica and rest clamp |
+| `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH (10 kOhm), C_LOOP, drive replica and rest clamp |
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
 | `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel |
 
 Leaf cells are xschem schematics in `xschem/`, and `make netlist` writes their netlists to
 `build/netlist/`. Junction areas are left to the kit's model, which computes them from w and ng
-with the PCell formulas, and wire loads are estimated with the kit's `cparasitic`. The levels above
-are hand-written SPICE in `spice/`. The photodiode (1 pF, 40% of its current behind a 1 MHz pole),
-IBIAS (100 uA), I_TH (10 uA) and VPD are bench parts, in `benches/lib/`.
+with the PCell formulas. Cells that are not drawn carry wire loads estimated with the kit's
+`cparasitic`. The levels above are hand-written SPICE in `spice/`. The photodiode (1 pF, 40% of its
+current behind a 1 MHz pole), IBIAS (100 uA), I_TH (10 uA) and VPD are bench parts, in
+`benches/lib/`.
+
+### Compression
+
+The drive turns the fast photocurrent into a current in MS. MD, degenerated by RD (330 Ohm) with
+CD across it, converts `out` into a current that MU's pull-up current minus MD's current leaves for
+the diode MG, and MS mirrors MG at 1:2, so MS sinks 2 (I_MU - I_MD - V_g/RG). The loop sets the
+mean through `vc` and MU, and the degeneration sets the AC share, about 1.7 mS at tt. CD gives a
+phase lead above 700 MHz that acts only while MS conducts. RG (1.5 kOhm) lowers the drive's gain
+while MG carries little current, which keeps the TIA stable near the onset of compression.
+
+The shunt raises the TIA's loop gain by 1 + G_s Rf under compression, about 2.4. To hold the
+margin, a series RC load (CA 5.4 pF, RA 100 Ohm and the switch MA) is switched onto `out` once `h`
+(the ML gate) rises, through MK, RK and ME. Above about 150 MHz it loads `out` with about 200 Ohm,
+which lowers the gain and moves the output pole up, and it carries no DC current, so M1's current,
+the dark level and the window of `out` stay put. MA's source sits at vss so that the whole supply
+drives its gate. In the dark MA is off and `out` sees only CA in series with the small capacitance
+of its lower node.
+
+### Layout
+
+`layout/core.tcl` draws `tia`, `shunt`, `peakdet` and `ota5t` in Magic from the kit's device
+generators, with hand-placed devices and hand-drawn wiring, and `make layout` writes their GDS to
+`build/layout/` (never committed). Magic writes no EXTBlock over rppd, so `layout/extblock.py` adds
+it. M1 and MP are drawn as eight slices of the replica's size, M1's row under MP's with `out` in
+Metal1 between them and the supplies outside, which keeps `out` at 108 fF of wiring. The OTA's pair
+and mirror are common-centroid with dummies (A B B A A B B A), each detector's divider is split
+symmetrically, and in the shunt MG sits between the two halves of MS.
+
+![Core layout](doc/img/core_layout.png)
+
+The picture comes from `make layout-png` (`scripts/layout_png.py`). Each drawn cell has a
+configuration of kind analog (`signoff/tia.toml`, `shunt.toml`, `peakdet.toml`, `ota5t.toml`) with
+DRC in the kit's KLayout deck, LVS by netgen, and its one row run on the channel with that cell
+extracted. The channel configuration lists the four layouts too, so every row of
+`signoff/dauro.toml` runs with the whole core extracted. Extraction renumbers the devices, so the
+benches read the TIA's saturation margin from a schematic copy of the TIA held at its port
+voltages (`benches/lib/tia_probe.spice`), and the loop-gain bench opens the TIA at every M1 finger.
 
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on the design machines along
-with ngspice, xschem and the IHP SG13G2 PDK under `PDK_ROOT`. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which is not a sign-off.
-
-Two commands do all the set-up on a fresh machine (Python packages from PyPI, netlists, stimuli):
+with ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 PDK under `PDK_ROOT`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list, which is not a sign-off.
 
 ```
-make prbs     # light-on to a 1.5 mA pp PRBS7 at typical, printing its figures
-make test     # the tests of the measurement code
+make all        # Python packages from PyPI, netlists, stimuli and the drawn core
+make prbs       # light-on to a 1.5 mA pp PRBS7 at typical, printing its figures
+make test       # the tests of the measurement code
+make signoff    # every row at every corner
+make crossings  # the crossings of the specification's ranges, outside CI
+make plots      # the datasheet plots at typical
 ```
 
-`make signoff` runs every bench at every corner. CI (`.ci/run`) installs what it uses, builds
-everything from source, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and runs `make test`.
+CI (`.ci/run`) installs what it uses, builds everything from source, runs `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending` and runs `make test`. While designing,
+`signoff sim signoff/dauro.toml BENCH --corner tt` runs one bench at one corner, and
+`--schematic` runs it without the layouts.
 
 ## Benches
 
@@ -136,33 +203,27 @@ everything from source, runs `signoff run` on each configuration in `signoff/`, 
 |---|---|---|
 | `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed |
 | `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance |
-| `prbs` | settle_us, errors, pwd_pct, swing_mv, slice_pct | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges, 1.3 us |
+| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more |
 | `power` | total_mw | the `prbs` deck, the larger of the dark and the PRBS supply power |
-| `thd` | thd_dbc | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the last 10 periods of 1.2 us |
+| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 1.2 us, then the I_TH step |
 | `func` | errors | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples |
 | `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents |
-| `dc` | margin_dark_mv, margin_light_mv | worst V_DS - V_DSsat of a conducting MOS, dark and at 750 uA |
+| `dc` | margin_*_mv, tia_margin_*_mv | worst V_DS - V_DSsat of a conducting MOS, and of M1 and MP, dark, at 750 uA and at 1.5 mA |
 | `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us |
 | `transfer` | out_drop_mv | DC sweep of the photocurrent with the loop closed, for the plots (`make plots`) |
+| `budget` | the noise by part | the noise bench with each device's total kept, grouped by part |
+| `power_budget` | the power by block | the `prbs` record on a bench copy of the channel with an ammeter on each block's supply |
 
 Errors compare the sent bits with the differential output sampled mid-UI over the last two
-pattern periods, with the sampling phase taken from the zero crossings and the latency from the
-best match. The polarity is fixed (light is a positive output), never searched. pwd_pct is the
-largest |run width - n UI| at the zero crossings, settle_us ends when `vc` stays within 2% of its
-final step (the mean over the last pattern period). The measurement code is `dauro/measure.py`,
-with its tests in `tests/`. Block benches used while designing are in `benches/blocks/`.
-
-## Run time
-
-One `prbs` run at tt (1.3 us of the whole channel at 10 ps steps) takes 95 s of CPU time on this
-machine when run alone (`signoff sim signoff/dauro.toml prbs --corner tt`). A whole `signoff run`
-holds 27 long transients: `prbs` at four corners and `power` at tt, `thd` at four corners, `func` at
-four corners and ten mismatch samples (0.45 us each), and `startup` at four corners (3 us each).
-Counted as prbs-length runs that is about 23 runs, or 23 x 95 s / 8 cores = 4.6 minutes. A
-`signoff run` in the work tree took 305 s on 8 cores (1804 s of CPU time). Two runs of the whole
-`.ci/run` on fresh clones with an empty home took 17.4 and 13.8 minutes, almost all of it in
-`signoff run`. There each simulation ran two to three times slower than in the work-tree run, for a
-reason not found. All are inside the 30 minute aim.
+pattern periods before the I_TH step, with the sampling phase taken from the zero crossings and
+the latency from the best match. The polarity is fixed (light is a positive output), never
+searched. pwd_pct is the largest |run width - n UI| at the zero crossings, and settle_us ends when
+`vc` stays within 2% of its final step (the mean over the last pattern period before the step).
+tia_margin_mv is the lowest V_DS - V_DSsat of M1 and MP over the data check or the THD window.
+agc_step_pm_deg fits a second-order step response to `vc` after the I_TH step, both averaged over
+one pattern (or sine) period so that the ripple cancels, and gives the phase margin of the
+two-pole loop with that damping. The measurement code is in `dauro/`, with its tests in `tests/`.
+Block benches used while designing are in `benches/blocks/`.
 
 ## Documents
 
