@@ -1,5 +1,6 @@
 Dauro dc: operating points, dark, at the PRBS mean and at full light, for the saturation margins
 .include $ROOT/benches/lib/channel.spice
+.include $ROOT/benches/lib/tia_probe.spice
 
 vlight light 0 dc 0
 

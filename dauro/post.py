@@ -134,12 +134,19 @@ def thd(folder):
 MIN_CURRENT = 1e-6
 
 # Switches, which sit in triode by design: the drive input holds the shunt's gate at ground in
-# the dark, and the clamp's short mirror pulls its node to ground below the clamp level.
-SWITCHES = ("xdut.xshunt.xmd.", "xdut.xagc.xmnz.")
+# the dark, the load switch and its enable chain are driven rail to rail, and the clamp's short
+# mirror pulls its node to ground below the clamp level. A drawn cell's devices are renumbered by
+# extraction, so a conducting device with under SWITCH_VDS across it is taken as a closed switch
+# too. The saturation probe is a copy of the TIA and is left out.
+SWITCHES = ("xdut.xshunt.xmd.", "xdut.xshunt.xme.", "xdut.xshunt.xma.", "xdut.xshunt.xmk.", "xdut.xagc.xmnz.", "xprobe.")
+SWITCH_VDS = 0.02
 
 
-def saturation_margins(log):
-    """{section: {device: vds - vdss}} of every conducting MOS in an ngspice `show all` listing."""
+def saturation_margins(log, probe=False):
+    """{section: {device: vds - vdss}} of every conducting MOS in an ngspice `show all` listing.
+
+    Switches and the saturation probe are left out, unless probe is set, which keeps the probe alone.
+    """
     sections, names, current, table = {}, [], None, None
     for line in log.splitlines():
         if line.startswith("operating point: "):
@@ -160,9 +167,13 @@ def saturation_margins(log):
                     raise measure.MeasureError(f"unreadable {words[0]} of {name}: {word}") from None
     found = {}
     for section, devices in sections.items():
-        margins = {name: values["vds"] - values["vdss"] for name, values in devices.items()
-                   if {"vds", "vdss", "ids"} <= values.keys() and abs(values["ids"]) >= MIN_CURRENT
-                   and not any(switch in name for switch in SWITCHES)}
+        conducting = {name: values for name, values in devices.items()
+                      if {"vds", "vdss", "ids"} <= values.keys() and abs(values["ids"]) >= MIN_CURRENT}
+        if probe:
+            margins = {name: v["vds"] - v["vdss"] for name, v in conducting.items() if "xprobe." in name}
+        else:
+            margins = {name: v["vds"] - v["vdss"] for name, v in conducting.items()
+                       if abs(v["vds"]) >= SWITCH_VDS and not any(switch in name for switch in SWITCHES)}
         if not margins:
             raise measure.MeasureError(f"no MOS operating point in section {section!r}")
         found[section] = margins
@@ -173,7 +184,7 @@ def saturation_margins(log):
 
 # operating points of the dc bench, by the name that its figures carry
 DC_SECTIONS = {"dark": "dark", "750 uA": "light", "1.5 mA": "full"}
-TIA_DEVICES = ("xdut.xtia.xm1.", "xdut.xtia.xmp.")
+TIA_DEVICES = ("xprobe.xm1.", "xprobe.xmp.")
 
 
 def dc(folder):
@@ -182,7 +193,8 @@ def dc(folder):
     except OSError as error:
         raise measure.MeasureError(f"cannot read the run log: {error}") from None
     found = saturation_margins(log)
-    if set(found) != set(DC_SECTIONS):
+    probe = saturation_margins(log, probe=True)
+    if set(found) != set(DC_SECTIONS) or set(probe) != set(DC_SECTIONS):
         raise measure.MeasureError(f"operating points {sorted(found)}, expected {sorted(DC_SECTIONS)}")
     figures = {}
     for section, margins in found.items():
@@ -190,9 +202,9 @@ def dc(folder):
         key = DC_SECTIONS[section]
         print(f"worst saturation margin, {section}: {device}")
         figures[f"margin_{key}_mv"] = margins[device] * 1e3
-        tia = [margin for name, margin in margins.items() if any(part in name for part in TIA_DEVICES)]
+        tia = [margin for name, margin in probe[section].items() if any(part in name for part in TIA_DEVICES)]
         if len(tia) != len(TIA_DEVICES):
-            raise measure.MeasureError(f"M1 and MP of the TIA not both conducting at {section}")
+            raise measure.MeasureError(f"M1 and MP of the TIA's probe not both conducting at {section}")
         figures[f"tia_margin_{key}_mv"] = min(tia) * 1e3
     return figures
 

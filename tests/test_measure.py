@@ -255,15 +255,15 @@ def test_saturation_margins_refuse_a_garbled_listing():
 
 
 def dc_listing(m1_light, mp_full):
-    """A dc bench log: M1 and MP of the TIA and one other device at the three operating points.
+    """A dc bench log: the TIA probe's M1 and MP, an amplifier device and a closed switch.
 
     Names are cut to 21 characters and PMOS values are magnitudes, as ngspice lists PSP devices.
     """
-    names = "n.xdut.xtia.xm1.nsg13 n.xdut.xtia.xmp.nsg13 n.xdut.xeq.xm1.nsg13_"
+    names = "n.xprobe.xm1.nsg13_lv n.xprobe.xmp.nsg13_lv n.xdut.xeq.xm1.nsg13_ n.xdut.xshunt.x12.nsg"
     text = ""
     for section, m1, mp in (("dark", 0.40, 0.30), ("750 uA", m1_light, 0.25), ("1.5 mA", 0.30, mp_full)):
-        text += (f"operating point: {section}\n     device   {names}\n        ids   0.006  0.006  0.001\n"
-                 f"        vds   {0.2 + m1}  {0.2 + mp}  0.5\n       vdss   0.2  0.2  0.1\n")
+        text += (f"operating point: {section}\n     device   {names}\n        ids   0.006  0.006  0.001  0.001\n"
+                 f"        vds   {0.2 + m1}  {0.2 + mp}  0.5  0.005\n       vdss   0.2  0.2  0.1  0.2\n")
     return text
 
 
@@ -275,7 +275,8 @@ def test_post_dc_gives_the_tia_margins_at_each_point(tmp_path, capsys, m1_light,
     assert float(figures["tia_margin_dark_mv"]) == pytest.approx(300)
     assert float(figures["tia_margin_light_mv"]) == pytest.approx(min(m1_light, 0.25) * 1e3)
     assert float(figures["tia_margin_full_mv"]) == pytest.approx(min(0.30, mp_full) * 1e3)
-    assert float(figures["margin_full_mv"]) == pytest.approx(min(0.30, mp_full) * 1e3)
+    # the probe and the closed switch are left out of the worst device
+    assert float(figures["margin_full_mv"]) == pytest.approx(400)
 
 
 def test_post_dc_refuses_a_missing_operating_point(tmp_path):
