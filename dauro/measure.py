@@ -250,6 +250,11 @@ def moving_mean(time, value, span):
     return grid[64:], (total[65:] - total[1:-64]) / 64
 
 
+# A response slower than this is a dominant pole with a slow tail; the fit stops there, and its
+# margin (89.9 degrees) stands for any larger damping.
+MAX_ZETA = 10.0
+
+
 def step_damping(time, value, t_step, period, stop=None):
     """Damping of a loop's small step response under a periodic pattern: (zeta, margin, step).
 
@@ -282,14 +287,14 @@ def step_damping(time, value, t_step, period, stop=None):
     if abs(final - start) < 1e-4:
         raise MeasureError(f"the step moved the record by only {(final - start) * 1e3:.3g} mV")
     guess = [final - start, 0.7, math.log(2 * math.pi / (4 * period))]
-    bounds = ([-np.inf, 0.05, math.log(2 * math.pi / (1000 * period))], [np.inf, 5.0, math.log(2 * math.pi / (period / 20))])
+    bounds = ([-np.inf, 0.05, math.log(2 * math.pi / (1000 * period))], [np.inf, MAX_ZETA, math.log(2 * math.pi / (period / 20))])
     fit = optimize.least_squares(lambda p: model(p) - smooth, guess, bounds=bounds, x_scale=[abs(guess[0]), 0.5, 1.0])
     step, zeta, _ = fit.x
     residual = math.sqrt(np.mean(fit.fun ** 2))
     if not fit.success or residual > 0.1 * abs(step):
         raise MeasureError(f"no second-order fit to the step (residual {residual:.3g} of a {step:.3g} step)")
-    if zeta >= 4.99 or zeta <= 0.051:
-        raise MeasureError(f"the fitted damping {zeta:.3g} is at its bound")
+    if zeta <= 0.051:
+        raise MeasureError(f"the fitted damping {zeta:.3g} is at its lower bound")
     return float(zeta), second_order_margin(zeta), float(step)
 
 

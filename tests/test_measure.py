@@ -470,3 +470,13 @@ def test_power_budget_refuses_blocks_that_do_not_add_up(tmp_path, capsys):
     rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
     (tmp_path / "power_budget.txt").write_text("\n".join(rows) + "\n")
     assert post.main(["post", "power_budget", str(tmp_path)]) == 1
+
+
+def test_step_damping_of_a_dominant_pole_with_a_slow_tail():
+    period, start = 20e-9, 1.2e-6
+    time = np.arange(0, start + 400e-9, 0.1e-9)
+    after = np.clip(time - start, 0, None)
+    value = 0.6 + np.where(time > start, 0.006 * (1 - np.exp(-after / 30e-9)) + 0.002 * (1 - np.exp(-after / 200e-9)), 0)
+    zeta, margin, step = measure.step_damping(time, value, start, period)
+    assert zeta > 2
+    assert margin > 85
