@@ -26,50 +26,75 @@ so the offset loop only corrects device offsets.
 
 ## Results
 
-Every figure below is from the whole channel as schematic, simulated by `signoff run
-signoff/dauro.toml` (its `spec/values.csv`). The worst corner is named. Rows that miss their limit
-stand in `signoff/pending` with their attempts.
+Every figure below is from `signoff run signoff/dauro.toml` of the design at commit be65b85, with
+`tia`, `shunt`, `peakdet` and `ota5t` extracted from their layouts and the other cells as
+schematics (its `spec/values.csv`). The tool prints these rows as "on the schematic", because five
+cells are not drawn. The worst corner is named. Rows that miss their limit stand in
+`signoff/pending` with their attempts.
 
 | row | limit | worst | where | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| bandwidth, photocurrent to equaliser output | at least 700 MHz | 739 MHz | ss_hot | 862 | 739 | 793 | 976 |
-| flatness, 1 to 500 MHz | at most 2.5 dB | 1.76 dB | ff_cold | 1.12 | 0.96 | 1.19 | 1.76 |
-| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **267 nA, unmet** | ss_hot | 260 | 267 | 217 | 252 |
-| compression loop settling after light-on | at most 1 us | 0.51 us | ss_hot | 0.44 | 0.51 | 0.44 | 0.41 |
+| bandwidth, photocurrent to equaliser output | at least 700 MHz | 706.7 MHz | ss_hot | 828 | 707 | 761 | 945 |
+| flatness, 1 to 500 MHz | at most 2.5 dB | 1.76 dB | ff_cold | 1.03 | 0.86 | 1.07 | 1.76 |
+| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **258.5 nA, unmet** | ss_hot | 253.0 | 258.5 | 210.4 | 242.3 |
+| compression loop settling after light-on | at most 1 us | 0.53 us | ss_hot | 0.48 | 0.53 | 0.44 | 0.47 |
 | bit errors, 1.5 mA pp PRBS7, two patterns | 0 | 0 | every corner | 0 | 0 | 0 | 0 |
-| pulse-width distortion | at most 15% UI | 13.8% | ss_cold | 4.9 | 12.8 | 13.8 | 4.0 |
-| output swing into 50 fF, differential pp | at least 300 mV | 966 mV | ff_cold | 1063 | 1119 | 1196 | 966 |
-| TIA output THD, 400 uA pp at 50 MHz | at most -30 dBc | -43.9 dBc | ss_hot | -48.5 | -43.9 | -44.4 | -52.1 |
-| supply power, the larger of dark and PRBS | at most 20 mW at tt | 19.8 mW | tt | 19.8 | | | |
+| pulse-width distortion | at most 15% UI | 10.9% | ss_cold | 2.7 | 7.0 | 10.9 | 2.9 |
+| output swing into 50 fF, differential pp | at least 300 mV | 969 mV | ff_cold | 1065 | 1120 | 1198 | 969 |
+| TIA saturation margin over the checked PRBS | at least 0 mV | 41.6 mV | ss_hot | 182.5 | 41.6 | 114.1 | 203.3 |
+| TIA output THD, 400 uA pp at 50 MHz | at most -30 dBc | -35.6 dBc | ff_cold | -38.6 | -42.7 | -38.6 | -35.6 |
+| THD in ten mismatch samples at tt | at most -30 dBc | -32.3 dBc | sample 7 | -39.9 to -32.3 | | | |
+| supply power, the larger of dark and PRBS | at most 20 mW at tt | 18.2 mW | tt | 18.2 | | | |
 | bit errors, 10 uA pp PRBS7 | 0 | 0 | every corner and 10 mismatch samples | 0 | 0 | 0 | 0 |
-| TIA loop phase margin, dark to 1.5 mA | at least 45 deg | 47.6 deg | ss_cold | 51.0 | 53.4 | 47.6 | 49.1 |
-| compression loop phase margin | at least 45 deg | 84.3 deg | ff_cold | 86.3 | 88.0 | 85.6 | 84.3 |
+| TIA loop phase margin, dark to 1.5 mA | at least 45 deg | 51.6 deg | ss_cold | 56.0 | 57.8 | 51.6 | 54.4 |
+| compression loop phase margin | at least 45 deg | 86.4 deg | ff_cold | 87.9 | 91.7 | 92.2 | 86.4 |
 | offset loop phase margin | at least 45 deg | 80.7 deg | ss_cold | 86.2 | 89.3 | 80.7 | 84.2 |
-| start-up, vc from rest 2.7 us after a 0.3 us ramp | at most 60 mV | 0.33 mV | ss_cold | 0.03 | 0.24 | 0.33 | 0.11 |
+| compression loop margin from its damping, PRBS (project) | at least 45 deg | 72.0 deg | ss_cold | 85.6 | 84.3 | 72.0 | 85.1 |
+| compression loop margin from its damping, THD (project) | at least 45 deg | 85.7 deg | ss_cold | 87.5 | 87.6 | 85.7 | 87.4 |
+| start-up, vc from rest 2.7 us after a 0.3 us ramp (project) | at most 60 mV | 0.37 mV | ss_hot | 0.12 | 0.37 | 0.28 | 0.03 |
 | dynamic range (model) | at least 50 dB | not built yet | | | | | |
 | model noise against transistors | at most 15% | not built yet | | | | | |
 
-The run is `signoff run signoff/dauro.toml` of the design at commit 2592db8, every figure from
-the schematic. The stretch targets print too: the noise is 267 nA against 180 nA, unmet, and the
-THD of -43.9 dBc meets the -40 dBc stretch. The start-up row is the project's own. The worst
-saturation margin (project rows, informative) is -89 mV at ss_hot, in the peak detectors'
-level-shift sinks. The compression does not yet keep `out` within its planned window. In the PRBS
-zeros `out` rises 358 to 410 mV above `ref` against the planned 150 mV, because MS keeps sinking
-the mean, and in the ones it falls 228 to 283 mV below against 250 mV (prbs out_above_mv and
-out_below_mv over the four corners). The TIA's load leaves saturation in the zeros at ss_hot. The
-data rows pass, and the item stands open in `signoff/pending`.
+The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
+and ff_cold. The drawn blocks' own configurations run their one row each with only that block
+extracted: `tia` noise, `shunt` the TIA's phase margin, `peakdet` the settling and `ota5t` the
+compression loop's margin (CI prints them). With the core as schematic the same run gives 748 MHz
+and 266.3 nA at ss_hot, so layout costs about 40 MHz there.
+
+Against the targets set before drawing: the TIA's margin (51.6 against 50 degrees), pwd (10.9
+against 12%) and power (18.2 against 19 mW) are reached, and the bandwidth (706.7 against 760 MHz)
+and the noise (258.5 against 230 nA) are not. The PRBS state adds 2.5 mW over the dark state at tt
+(power bench, dark 15.8 mW). Its share by block is in the power budget below.
 
 ![TIA transfer with the loop closed](doc/img/transfer_tt.png)
 ![Light-on at 1.5 mA pp](doc/img/light_on_tt.png)
 
-The plots come from `make plots` (schematic, tt, `scripts/plots.py`). The first shows the
-compression at steady light: above about 70 uA the loop opens MS and holds `out` about 100 mV
-below the dark level. The second shows light-on to the largest signal, with `vc` settling and the
-limited output.
+The plots come from `make plots` (`scripts/plots.py`, tt, core extracted). The first shows the
+compression at steady light, with the loop opening MS once `out` falls by the threshold. The
+second shows light-on to the largest signal, with `vc` settling and the limited output.
 
 The four corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_cold (1.08 V,
--40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The function row also runs ten fixed-seed mismatch
-samples at tt, untrimmed.
+-40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The function and THD rows also run ten fixed-seed
+mismatch samples at tt, untrimmed.
+
+### Crossings
+
+`make crossings` runs the short benches once at the crossings of the specification's ranges,
+outside CI (`benches/crossings/crossings.toml`, core extracted). The table is from that run of the
+design at commit be65b85.
+
+| case | ac bw, flat | noise | stab tia, agc, dcl | thd | dc TIA margin dark, 750 uA, 1.5 mA | held |
+|---|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C | 874 MHz, 1.42 dB | 231.7 nA | 52.2, 85.6, 80.8 deg | -36.7 dBc | 436, 376, 357 mV | yes |
+| ff, 1.08 V, 105 C | **644 MHz**, 1.56 dB | 248.0 nA | 60.8, 86.7, 103.6 deg | -36.4 dBc | 286, 161, 124 mV | no: bandwidth |
+| ff MOS, rppd and MIM wcs, 1.2 V, 27 C | 794 MHz, 1.15 dB | 236.9 nA | 55.8, 87.9, 94.3 deg | -39.0 dBc | 356, 210, 182 mV | yes |
+| ss MOS, rppd and MIM bcs, 1.2 V, 27 C | 873 MHz, 1.24 dB | 272.1 nA | 55.5, 88.5, 85.8 deg | -38.1 dBc | 315, 339, 295 mV | noise only, as at ss_hot |
+
+The fast, hot, low-supply case misses the bandwidth row (688 MHz on the schematic), below ss_hot's
+707 MHz, and its cause is not found yet. It stands in `signoff/pending`. The `transfer` bench's largest
+drop of `out` below `ref` over the steady-light sweep was 118 to 142 mV in every case.
+
+### Power budget
 
 ## Noise
 
