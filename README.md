@@ -96,6 +96,26 @@ drop of `out` below `ref` over the steady-light sweep was 118 to 142 mV in every
 
 ### Power budget
 
+The `power_budget` bench (`signoff sim signoff/dauro.toml power_budget --corner tt`, core
+extracted) feeds each block from its own ammeter and takes the mean supply power in the dark and
+over the checked PRBS.
+
+| block | dark (mW) | PRBS (mW) | extra under PRBS (mW) |
+|---|---|---|---|
+| TIA | 7.43 | 7.43 | 0.00 |
+| limiting amplifier | 3.80 | 3.96 | 0.16 |
+| equaliser | 2.74 | 3.45 | 0.71 |
+| shunt (drive, ML branch, load switch) | 0.46 | 2.01 | 1.55 |
+| replica | 0.95 | 1.01 | 0.06 |
+| compression loop | 0.16 | 0.13 | -0.02 |
+| bias cell | 0.13 | 0.13 | 0.00 |
+| bench IBIAS | 0.12 | 0.12 | 0.00 |
+| total | 15.78 | 18.24 | 2.46 |
+
+Under PRBS the drive's pull-up MU carries the mean that MG mirrors into MS, so the shunt takes most
+of the extra power. The current that MS sinks comes from the photodiode, not from the supply. The
+equaliser's AC-coupled pre-stage draws more current under the light's mean.
+
 ## Noise
 
 The noise row does not close, and it is the only transistor row that misses. The TIA is most of

@@ -234,6 +234,11 @@ recognise them. `layout/extblock.py` adds it over every rppd body after the GDS 
 
 ## Benches
 
+**The damping fit failed on a dominant pole with a slow tail.** At ss and -40 C with 1.32 V, the
+control voltage rose in 100 ns and crept on for 300 ns, so the two-pole fit ran to its damping
+bound of 5 and the `thd` post printed no figure at all. The fit now stops at a damping of 10 and
+reports that bound's margin (89.9 degrees).
+
 **A dark-level stand-in added noise to one input only.** In the equaliser bench the noise of the
 source that sets the dark level reached `inp` but not the filtered `inn`, so the input noise read
 225 uV instead of 126 uV. The stand-in is now filtered by a noiseless RC.
@@ -246,6 +251,10 @@ through the 300 Ohm source and VC latched at 0.14 V. The load shunt's `out` sits
 dark-level node.
 
 ## Integration
+
+**The ff, 1.08 V, 105 C crossing misses the bandwidth row.** It gives 644 MHz on the extracted core
+and 688 MHz on the schematic, below ss_hot's 707 MHz (`make crossings`). The cause is not found
+yet, and the case stands open in `signoff/pending`.
 
 **The first whole-channel run counted 126 errors in 254 bits.** `out` falls with light, so the
 channel was inverted. `out` now drives the equaliser's inverting input.
