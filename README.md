@@ -145,8 +145,8 @@ The budget is the `budget` bench (`signoff sim signoff/dauro.toml budget --corne
 ngspice keep each device's integrated output noise, PSP and rppd devices included. Each device's
 total is divided by the 100 MHz transimpedance, as the noise bench does, and the devices are added
 in quadrature into the parts above; the post script fails unless the parts add up to the bench's
-total within 1%. With the core extracted the channel gives less noise (258.9 nA at ss_hot) only
-because its bandwidth is lower (709 MHz against 748 MHz).
+total within 1%. With the core extracted the channel gives less noise (258.5 nA at ss_hot) only
+because its bandwidth is lower (707 MHz against 748 MHz).
 
 The route of the revised plan was tried first. M1 at 320 um with MP at 2880 um over a 9 Ohm source
 resistor met the f^2 budget (144 nA against 165 nA) and gave 245.5 nA at ss_hot, but 703 MHz on the
