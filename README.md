@@ -57,8 +57,16 @@ cells are not drawn. The worst corner is named. Rows that miss their limit stand
 
 The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
 and ff_cold. The drawn blocks' own configurations run their one row each with only that block
-extracted: `tia` noise, `shunt` the TIA's phase margin, `peakdet` the settling and `ota5t` the
-compression loop's margin (CI prints them). With the core as schematic the same run gives 748 MHz
+extracted, and each is clean in DRC and LVS:
+
+| configuration | row | tt | ss_hot | ss_cold | ff_cold | area |
+|---|---|---|---|---|---|---|
+| `signoff/tia.toml` | noise, at most 250 nA | **253.0** | **259.2** | 210.6 | 241.8 | 3131 um^2 |
+| `signoff/shunt.toml` | TIA phase margin, at least 45 deg | 55.1 | 56.8 | 50.4 | 53.7 | 8018 um^2 |
+| `signoff/peakdet.toml` | settling, at most 1 us | 0.48 | 0.53 | 0.44 | 0.47 | 2972 um^2 |
+| `signoff/ota5t.toml` | compression loop margin, at least 45 deg | 88.2 | 91.9 | 92.7 | 86.7 | 1349 um^2 |
+
+These are from the `.ci/run` on a fresh clone of commit f204e90 (`build/signoff/CELL`). With the core as schematic the same run gives 748 MHz
 and 266.3 nA at ss_hot, so layout costs about 40 MHz there.
 
 Against the targets set before drawing: the TIA's margin (51.6 against 50 degrees), pwd (10.9
