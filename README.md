@@ -185,6 +185,9 @@ less than 1 pF.
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
 | `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel |
 
+The channel holds 0.385 mm^2 of cap_cmim, most of it the equaliser's Cs (0.24 mm^2), the offset
+loop's low-pass (0.06 mm^2) and C_LOOP (0.035 mm^2), summed from the netlists' w and l.
+
 Leaf cells are xschem schematics in `xschem/`, and `make netlist` writes their netlists to
 `build/netlist/`. Junction areas are left to the kit's model, which computes them from w and ng
 with the PCell formulas. Cells that are not drawn carry wire loads estimated with the kit's
