@@ -281,6 +281,19 @@ one pattern (or sine) period so that the ripple cancels, and gives the phase mar
 two-pole loop with that damping. The measurement code is in `dauro/`, with its tests in `tests/`.
 Block benches used while designing are in `benches/blocks/`.
 
+## Run time
+
+`.ci/run` on a fresh clone of commit f204e90 with an empty home took 23 min 54 s on this machine's
+8 cores. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
+beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
+corners and `power` at tt (1.68 us each), `thd` at four corners and in ten mismatch samples
+(1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s
+configuration adds four `prbs` runs with only the detectors extracted. The extracted core makes
+each run two to three times slower than the schematic, because M1, MP and the shunt's devices come
+out finger by finger. One extracted `prbs` run at tt takes about 7 minutes of CPU among the others,
+and the 25 ps step saves about 30% against 10 ps. The spec check of the channel's run took 1417 s.
+`make crossings` took 13.6 minutes on two cores.
+
 ## Documents
 
 The design review with its cases and the tests that cover them is `doc/design_review.rst`, and
