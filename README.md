@@ -290,7 +290,7 @@ corners and `power` at tt (1.68 us each), `thd` at four corners and in ten misma
 (1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s
 configuration adds four `prbs` runs with only the detectors extracted. The extracted core makes
 each run two to three times slower than the schematic, because M1, MP and the shunt's devices come
-out finger by finger. One extracted `prbs` run at tt takes about 7 minutes of CPU among the others,
+out finger by finger. One extracted `prbs` run at tt took more than 7 minutes of CPU among the others,
 and the 25 ps step saves about 30% against 10 ps. The spec check of the channel's run took 1417 s.
 `make crossings` took 13.6 minutes on two cores.
 
