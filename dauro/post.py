@@ -71,7 +71,7 @@ def prbs(folder):
     figures = data_figures(time, difference, pattern)
     before = time <= pattern.stop
     figures["settle_us"] = measure.settle_time(time[before], control[before], pattern.t_on) * 1e6
-    figures["vc_step_mv"] = (control[-1] - control[0]) * 1e3
+    figures["vc_step_mv"] = (control[before][-1] - control[0]) * 1e3
     start, stop = check_window(pattern)
 
     # compression at work: the shunt's gate opens and out stays near the dark level

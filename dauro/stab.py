@@ -180,9 +180,9 @@ LOOPS = [
     # the TIA opened at M1's drain, so Rf and the shunt path both stay in the loop
     Loop("tia", "tia_pm_deg", [DeviceCut("cells", "tia", "sg13_lv_nmos", "in", "out", "xdut.xtia", "xdut.out")],
          [0.0, 25e-6, 50e-6, 100e-6, 200e-6, 400e-6, 750e-6, 1.5e-3]),
-    # the compression loop opened at the OTA's output, from the threshold (300 mV over Rf) up
+    # the compression loop opened at the OTA's output, from the threshold up
     Loop("agc", "agc_pm_deg", [Cut("dauro_rx", "dauro_rx", "xagc", 2, "xdut", "xdut.vc")],
-         [300e-6, 400e-6, 750e-6, 1.5e-3]),
+         [150e-6, 250e-6, 400e-6, 750e-6, 1.5e-3]),
     # the offset loop opened at the injector's outputs, dark and at the PRBS mean
     Loop("dcl", "dcl_pm_deg", [Cut("la", "la", "XDC", 2, "xdut.xla", "xdut.xla.lp"),
                                Cut("la", "la", "XDC", 3, "xdut.xla", "xdut.xla.ln")],

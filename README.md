@@ -66,7 +66,10 @@ extracted, and each is clean in DRC and LVS:
 | `signoff/peakdet.toml` | settling, at most 1 us | 0.48 | 0.53 | 0.44 | 0.47 | 2972 um^2 |
 | `signoff/ota5t.toml` | compression loop margin, at least 45 deg | 88.2 | 91.9 | 92.7 | 86.7 | 1349 um^2 |
 
-These are from the `.ci/run` on a fresh clone of commit f204e90 (`build/signoff/CELL`). With the core as schematic the same run gives 748 MHz
+These are from the `.ci/run` on a fresh clone of commit f204e90 (`build/signoff/CELL`). Since
+then the compression loop's sweep starts at 150 uA again, as it did before R_TH went to 15 kOhm.
+With the core extracted (`signoff sim signoff/dauro.toml stab`), its lowest margin at ss_cold is
+then 90.8 degrees at 150 uA, and the other corners' figures are as in the tables. With the core as schematic the same run gives 748 MHz
 and 266.3 nA at ss_hot, so layout costs about 40 MHz there.
 
 Against the targets set before drawing: the TIA's margin (51.6 against 50 degrees), pwd (10.9
