@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots crossings layout layout-png clean
+.PHONY: all setup netlist stimulus prbs test signoff plots crossings layout layout-png model-records clean
 
 all: setup netlist stimulus layout
 
@@ -36,6 +36,14 @@ signoff: all
 plots: all
 	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
+
+# Records too long for CI: BER against input from the model at every corner, and the eye on
+# transistors at several levels at tt and ss_hot. The README keeps the results.
+EYE_LEVELS := 10u,1m,1.5m,2m,3m
+model-records: all
+	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
+	for corner in tt ss_hot ss_cold ff_cold; do cp build/model/spec/model/$$corner/ber.csv build/model/ber_$$corner.csv; done
+	signoff sim $(CONFIG) eye --corner tt,ss_hot --at eye_level=$(EYE_LEVELS) -j 2 --out build/records
 
 # the specification's crossings, once outside CI; the README keeps the table
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs

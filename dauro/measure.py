@@ -115,6 +115,16 @@ def eye_phase(time, value, ui, start, stop):
     return (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * math.pi) % 1.0) * ui
 
 
+def eye_inner(time, value, ui, start, stop):
+    """Smallest distance from zero of the samples at the eye's centre, half a UI from the crossings."""
+    phase = eye_phase(time, value, ui, start, stop)
+    first = start + (phase + ui / 2) % ui
+    centres = np.arange(first, stop, ui)
+    if len(centres) < 2:
+        raise MeasureError("fewer than two bits to sample")
+    return float(np.abs(sample(time, value, centres)).min())
+
+
 def bit_errors(time, value, bits, ui, first_bit_time, check_start, count, polarity=1, max_latency=32):
     """Errors over `count` bits sampled mid-UI from check_start, against the sent bits.
 

@@ -371,7 +371,8 @@ def run_deck(folder, name, text):
 # the channel's own runs
 
 def margins(device):
-    return f"@{device}[vds] - @{device}[vdss]"
+    """V_DS - V_DSsat of a device, in magnitudes so that a PMOS reads like an NMOS."""
+    return f"abs(@{device}[vds]) - abs(@{device}[vdss])"
 
 
 def channel_deck(header, texts, fixture, probe):

@@ -1,6 +1,6 @@
 """Figures of the transient benches, from the files their decks write in the run folder.
 
-    python3 -m dauro.post prbs|func|thd|dc|power_budget [FOLDER]
+    python3 -m dauro.post prbs|func|thd|dc|power_budget|eye [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
 """
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .stimulus import PATTERNS, THD, UI
+from .stimulus import EYE_UNIT, PATTERNS, THD, UI
 
 # Two pattern periods are checked, ending this long before the threshold step so that any
 # latency up to the search limit still finds its sent bits.
@@ -84,6 +84,17 @@ def prbs(folder):
     light = power_mw(time, supply, current, start, stop)
     figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
     figures.update(threshold_step(time, control, pattern.stop, pattern.end, PRBS_PERIOD))
+    return figures
+
+
+def eye(folder):
+    """The eye records at one level: the data figures, the eye's inner height and the TIA's margin."""
+    pattern = EYE_UNIT
+    time, (difference, m1_margin, mp_margin) = measure.read_wrdata(folder / "eye.txt", 3)
+    figures = data_figures(time, difference, pattern)
+    start, stop = check_window(pattern)
+    figures["eye_inner_mv"] = measure.eye_inner(time, difference, UI, start, stop) * 1e3
+    figures["tia_margin_mv"] = tia_margin_mv(time, m1_margin, mp_margin, start, stop)
     return figures
 
 
@@ -210,7 +221,7 @@ def dc(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc", "power_budget"):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc", "power_budget", "eye"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

@@ -480,3 +480,16 @@ def test_step_damping_of_a_dominant_pole_with_a_slow_tail():
     zeta, margin, step = measure.step_damping(time, value, start, period)
     assert zeta > 2
     assert margin > 85
+
+
+# eye
+
+def test_eye_inner_height_of_a_clean_and_a_dented_record():
+    bits = measure.prbs7(300)
+    time, value = nrz(bits, delay=3.3 * UI, amplitude=0.2)
+    assert measure.eye_inner(time, value, UI, 20 * UI, 250 * UI) == pytest.approx(0.2, rel=1e-3)
+    # one bit pulled halfway to zero at its centre shows as the inner height
+    dented = value.copy()
+    centre = 3.3 * UI + 100.5 * UI
+    dented[np.abs(time - centre) < 0.2 * UI] *= 0.5
+    assert measure.eye_inner(time, dented, UI, 20 * UI, 250 * UI) == pytest.approx(0.1, rel=1e-2)
