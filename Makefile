@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots crossings layout layout-png clean
+.PHONY: all setup netlist stimulus prbs test signoff datasheet crossings layout layout-png clean
 
 all: setup netlist stimulus layout
 
@@ -33,9 +33,23 @@ signoff: all
 	signoff run $(CONFIG)
 
 # datasheet plots from fresh runs at typical; the PNGs are committed
-plots: all
-	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
-	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
+PLOTS := build/signoff/plots
+
+# The BER plot reads the model's records. Until this Makefile has a model-records target, the
+# plot is skipped with a message; once it has one, datasheet depends on it.
+MODEL_RECORDS := $(shell grep -qs '^model-records *:' $(firstword $(MAKEFILE_LIST)) && echo model-records)
+
+# The noise row misses at tt (signoff/pending), so that run exits 1. It passes here only when the
+# run printed its figure, which a crashed run does not.
+datasheet: all layout-png $(MODEL_RECORDS)
+	signoff sim $(CONFIG) ac transfer prbs func --corner tt --samples 0 -j 2 --out $(PLOTS)/main
+	signoff sim $(CONFIG) noise --corner tt --out $(PLOTS)/noise || grep -q '^noise,tt,' $(PLOTS)/noise/spec/values.csv
+	$(PYTHON) scripts/plots.py $(PLOTS)/main/spec $(PLOTS)/noise/spec doc/img
+ifeq ($(MODEL_RECORDS),)
+	@echo "datasheet: no model-records target in the Makefile yet, so doc/img/ber_tt.png is not made"
+else
+	$(PYTHON) scripts/plots.py --ber build/model/ber_tt.csv doc/img
+endif
 
 # the specification's crossings, once outside CI; the README keeps the table
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs

@@ -6,6 +6,7 @@ vlight light 0 dc 0 ac 1
 .control
 set num_threads=1
 ac dec 40 100k 5g
+wrdata ac.txt v(xdut.eqp)-v(xdut.eqn)
 let gain_db = db(v(xdut.eqp) - v(xdut.eqn))
 meas ac g100 find gain_db at=100meg
 let edge = g100 - 3

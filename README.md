@@ -80,7 +80,7 @@ and the noise (258.5 against 230 nA) are not. The PRBS state adds 2.5 mW over th
 ![TIA transfer with the loop closed](doc/img/transfer_tt.png)
 ![Light-on at 1.5 mA pp](doc/img/light_on_tt.png)
 
-The plots come from `make plots` (`scripts/plots.py`, tt, core extracted). The first shows the
+The plots come from `make datasheet` (`scripts/plots.py`, tt, core extracted). The first shows the
 compression at steady light, with the loop opening MS once `out` falls by the threshold. The
 second shows light-on to the largest signal, with `vc` settling and the limited output.
 
@@ -248,7 +248,7 @@ make prbs       # light-on to a 1.5 mA pp PRBS7 at typical, printing its figures
 make test       # the tests of the measurement code
 make signoff    # every row at every corner
 make crossings  # the crossings of the specification's ranges, outside CI
-make plots      # the datasheet plots at typical
+make datasheet  # the plots of doc/datasheet.md from fresh runs at typical
 ```
 
 CI (`.ci/run`) installs what it uses, builds everything from source, runs `signoff run` on each
@@ -260,8 +260,8 @@ configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Whil
 
 | bench | prints | what it does |
 |---|---|---|
-| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed |
-| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance |
+| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet |
+| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet |
 | `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more |
 | `power` | total_mw | the `prbs` deck, the larger of the dark and the PRBS supply power |
 | `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 1.2 us, then the I_TH step |
@@ -269,7 +269,7 @@ configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Whil
 | `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents |
 | `dc` | margin_*_mv, tia_margin_*_mv | worst V_DS - V_DSsat of a conducting MOS, and of M1 and MP, dark, at 750 uA and at 1.5 mA |
 | `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us |
-| `transfer` | out_drop_mv | DC sweep of the photocurrent with the loop closed, for the plots (`make plots`) |
+| `transfer` | out_drop_mv | DC sweep of the photocurrent with the loop closed, for the plots (`make datasheet`) |
 | `budget` | the noise by part | the noise bench with each device's total kept, grouped by part |
 | `power_budget` | the power by block | the `prbs` record on a bench copy of the channel with an ammeter on each block's supply |
 
@@ -299,8 +299,9 @@ and the 25 ps step saves about 30% against 10 ps. The spec check of the channel'
 
 ## Documents
 
-The design review with its cases and the tests that cover them is `doc/design_review.rst`, and
-the design failures met along the way are in `doc/failures.md`.
+The datasheet is `doc/datasheet.md`, with its plots in `doc/img/` from `make datasheet`. The design
+review with its cases and the tests that cover them is `doc/design_review.rst`, and the design
+failures met along the way are in `doc/failures.md`.
 
 The Python packages (numpy, scipy, control, matplotlib, pytest) are installed from PyPI as named
 in `requirements.txt`.
