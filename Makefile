@@ -9,7 +9,7 @@ CONFIG := signoff/dauro.toml
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff plots crossings layout layout-png model-records clean
+.PHONY: all setup netlist stimulus prbs test signoff datasheet crossings layout layout-png model-records clean
 
 all: setup netlist stimulus layout
 
@@ -32,10 +32,15 @@ test: setup
 signoff: all
 	signoff run $(CONFIG)
 
-# datasheet plots from fresh runs at typical; the PNGs are committed
-plots: all
-	signoff sim $(CONFIG) transfer prbs --corner tt --out build/signoff/plots
-	$(PYTHON) scripts/plots.py build/signoff/plots/spec doc/img
+# datasheet plots from fresh runs at typical; the PNGs are committed. The noise row misses at tt
+# (signoff/pending), so that run exits 1; it passes here only when the run printed its figure,
+# which a crashed run does not.
+PLOTS := build/signoff/plots
+datasheet: all layout-png
+	signoff sim $(CONFIG) ac transfer prbs func model --corner tt --samples 0 -j 3 --out $(PLOTS)/main
+	signoff sim $(CONFIG) noise --corner tt --out $(PLOTS)/noise || grep -q '^noise,tt,' $(PLOTS)/noise/spec/values.csv
+	$(PYTHON) scripts/plots.py $(PLOTS)/main/spec $(PLOTS)/noise/spec doc/img
+	$(PYTHON) scripts/plots.py --ber $(PLOTS)/main/spec/model/tt/ber.csv doc/img
 
 # Records too long for CI: BER against input from the model at every corner, and the eye on
 # transistors at several levels at tt and ss_hot. The README keeps the results.
