@@ -16,7 +16,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.collections import LineCollection  # noqa: E402
 
@@ -149,10 +148,8 @@ def ber(path, out):
         raise measure.MeasureError(f"{path}: needs two or more rising, positive input levels with finite BER")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    axes.semilogx(level, log_ber, marker=".")
+    axes.plot(level, log_ber, marker=".")
     axes.axhline(-12, color="grey", linestyle=":", label="BER 1e-12")
-    axes.xaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
-    axes.xaxis.set_minor_formatter(ticker.NullFormatter())
     axes.legend(fontsize=7)
     axes.set_xlabel("input (uA pp)")
     axes.set_ylabel("log10 BER")
