@@ -607,8 +607,8 @@ set shunt_mu {60 0.3 6}
 set shunt_mu2 {30 0.3 3}
 set shunt_me {2 0.13 1}
 set shunt_md {16 0.5 2}
-set shunt_mg {18 0.13 3}
-set shunt_ms {36 0.13 6}
+set shunt_mg {12 0.13 2}
+set shunt_ms {24 0.13 4}
 set shunt_mh {5 0.13 1}
 set shunt_ml {30 0.13 3}
 set shunt_mk {10 0.13 2}

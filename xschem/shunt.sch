@@ -33,13 +33,13 @@ C {sg13g2_pr/cap_cmim.sym} 560 590 0 0 {name=CD model=cap_cmim w=21.2e-6 l=21.2e
 C {lab_pin.sym} 560 560 0 0 {name=l39 lab=sd}
 C {lab_pin.sym} 560 620 0 0 {name=l40 lab=vss}
 T {diode, MS mirrors it 1:2} 720 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MG l=0.13u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MG l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 lab=g}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=g}
 C {lab_pin.sym} 780 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 780 0 0 1 {name=l14 lab=vss}
 T {sinks up to 1.5 mA, 2 x MG} 920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MS l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MS l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=in}
 C {lab_pin.sym} 940 0 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 980 30 0 1 {name=l17 lab=vss}
