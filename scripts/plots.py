@@ -70,16 +70,22 @@ def light_on(run, out):
     save(figure, out / "light_on_tt.png")
 
 
+def spectrum(path, scale, frequency, values, ylabel, title):
+    """One curve against frequency, on the axes that `scale` names (semilogx or loglog)."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    getattr(axes, scale)(frequency, values)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
 def frequency_response(run, out):
     frequency, (gain,) = measure.read_complex(run / "ac" / "tt" / "ac.txt", 1)
-    figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    axes.semilogx(frequency, 20 * np.log10(np.abs(gain)))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("eqp - eqn over photocurrent (dB ohm)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title("Photocurrent to equaliser output, dark, loops closed, tt, extracted core", fontsize=9)
-    figure.tight_layout()
-    save(figure, out / "ac_tt.png")
+    spectrum(out / "ac_tt.png", "semilogx", frequency, 20 * np.log10(np.abs(gain)), "eqp - eqn over photocurrent (dB ohm)",
+             "Photocurrent to equaliser output, dark, loops closed, tt, extracted core")
 
 
 def input_noise(run, noise_run, out):
@@ -96,14 +102,8 @@ def input_noise(run, noise_run, out):
     if error > 0.01:
         raise measure.MeasureError(f"noise over transimpedance differs from the input spectrum by {error:.1%}")
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.4))
-    axes.loglog(frequency, input_density * 1e12)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title("Input-referred noise density at the equaliser output, dark, tt, extracted core", fontsize=9)
-    figure.tight_layout()
-    save(figure, out / "noise_tt.png")
+    spectrum(out / "noise_tt.png", "loglog", frequency, input_density * 1e12, "input noise (pA/sqrt(Hz))",
+             "Input-referred noise density at the equaliser output, dark, tt, extracted core")
 
 
 def eye(run, out, bench, columns, pattern, name, title):
