@@ -52,10 +52,11 @@ cells are not drawn. The worst corner is named. Rows that miss their limit stand
 | compression loop margin from its damping, PRBS (project) | at least 45 deg | 72.0 deg | ss_cold | 85.6 | 84.3 | 72.0 | 85.1 |
 | compression loop margin from its damping, THD (project) | at least 45 deg | 85.7 deg | ss_cold | 87.5 | 87.6 | 85.7 | 87.4 |
 | start-up, vc from rest 2.7 us after a 0.3 us ramp (project) | at most 60 mV | 0.37 mV | ss_hot | 0.12 | 0.37 | 0.28 | 0.03 |
-| dynamic range (model) | at least 50 dB | not built yet | | | | | |
-| model noise against transistors | at most 15% | not built yet | | | | | |
+| dynamic range (model) | at least 50 dB | **49.54 dB, unmet** | ss_hot | 54.75 | 49.54 | 53.44 | 58.50 |
+| model noise against transistors | at most 15% | 0.63% | ss_hot | 0.40 | 0.63 | 0.42 | 0.17 |
 
-The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
+The two model rows are from `make model-records` at commit a6849c0, whose circuits are those of
+be65b85 (section Model). The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
 and ff_cold. The drawn blocks' own configurations run their one row each with only that block
 extracted, and each is clean in DRC and LVS:
 
@@ -171,6 +172,130 @@ attempt and its figures stand in `signoff/pending`. Closing the row would take a
 gate-drain capacitance off the feedback path and a loop gain near 15 at 1.08 V, or a photodiode with
 less than 1 pF.
 
+## Model
+
+`dauro/model.py` is the budget model of the specification, run as the command bench `model` at
+every corner. It takes its parameters from two ngspice runs of its own at that corner, through the
+netlists that `signoff` gives it, and writes no cache:
+
+- the whole channel: its operating point, an AC run from the photocurrent to `in`, `out`, the
+  equaliser output and the LA output, a .noise run at the equaliser output (the transistors'
+  figure, as in the `noise` bench), the loop-closed DC transfer to 6 mA with the TIA probe's
+  margins, and a run of 8 ns of zeros after steady light at 1 to 6 mA;
+- copies of M1, MP, MS and MG held at the channel's operating point, whose drain noise gives each
+  device's gamma and flicker corner, a copy of the LA's bias resistor, and a copy of the equaliser
+  fed from the TIA's output impedance and loaded by the LA, whose input-referred density is the
+  equaliser's noise.
+
+From them it builds the channel as `control` transfer functions: the photodiode (60% fast, 40%
+behind 1 MHz), the TIA from its input capacitance, Rf, the feedback capacitance and a fitted load
+(Z_T = -(g_m - Y_F) / ((Y_L + Y_F)(Y_T + Y_F) + Y_F (g_m - Y_F))), and the equaliser and the LA as
+rational fits of their AC responses (each within 1%, the TIA within 3%). The noise parts are Rf
+(4kT/Rf), M1 and MP (their drain noise referred through |Y_T + Y_F|^2 / |g_m - Y_F|^2), the shunt
+(MS, and MG through the 1:2 mirror), the equaliser (its density over |Z_T|^2), and LA stage 1 at the
+decision point. They are integrated from 10 kHz to 1 GHz at the equaliser output over the 100 MHz
+transimpedance, as the `noise` bench does, and noise_err_pct compares the sum with the transistors'
+figure. The pulse response of PRBS7 at 1 Gb/s with 150 ps edges through the whole chain gives the
+eye closure at the best sampling instant. The sensitivity at a BER of 1e-12 (Q = 7.03) is
+2 (Q sigma + V_os) / opening, with sigma the noise at the LA output up to 20 GHz, V_os the untrimmed
+offset at 3 sigma (Pelgrom, from the kit's mismatch library, of the offset loop's pair and of LA
+stage 1 through the loop) and the opening per ampere of the small-signal eye. The largest input is
+the first level at which M1 or MP leaves saturation, in the DC transfer or in the zero runs, and
+dr_db = 20 log10(largest / sensitivity).
+
+The table is `make model-records` at commit a6849c0 (`signoff sim signoff/dauro.toml model` at the four
+corners, model with its parameters from runs of the extracted core). The model's noise agrees with
+the transistors' within 0.7% at every corner. The dynamic range misses at ss_hot, where the largest
+input is 1.74 mA pp, and it stands in `signoff/pending` with three attempts (see `doc/failures.md`).
+At ff_cold a margin closes only at 5.5 mA, and the small-signal eye closes most (30%), at the corner
+where the flatness row also shows the most peaking (1.76 dB). The offset loop holds the output at its own pair's offset, and
+LA stage 1's offset reaches the output divided by the loop gain, so the untrimmed offset is 10 to
+15 mV at 3 sigma against 39 to 63 mV of rms noise.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| Rf, input-referred | 174.6 | 173.6 | 143.2 | 170.4 | nA |
+| M1 | 105 | 110.9 | 85.65 | 96.09 | nA |
+| MP | 134.2 | 137.1 | 114.8 | 129.7 | nA |
+| shunt (MS, MG) | 9.231 | 13.1 | 0.2636 | 6.1 | nA |
+| equaliser | 70.03 | 79.19 | 60.18 | 61.78 | nA |
+| model total | 254 | 260.2 | 211.3 | 242.8 | nA |
+| transistors (own .noise run) | 253 | 258.5 | 210.4 | 242.3 | nA |
+| noise_err_pct, at most 15 | 0.4039 | 0.6281 | 0.4174 | 0.1713 | % |
+| TIA, EQ, LA fit errors | 1.125, 0.3581, 0.1485 | 1.162, 0.3391, 0.1114 | 1.032, 0.342, 0.1275 | 1.165, 0.364, 0.183 | % |
+| input capacitance C_T | 1.178 | 1.173 | 1.175 | 1.185 | pF |
+| Rf | 1.354 | 1.499 | 1.474 | 1.219 | kOhm |
+| feedback capacitance C_F | 76.37 | 74.54 | 75.87 | 78.36 | fF |
+| gamma of M1, MP | 0.8298, 1.482 | 0.8663, 1.492 | 0.8001, 1.48 | 0.7983, 1.494 |  |
+| flicker corner of M1, MP | 22.13, 1.908 | 21.58, 1.746 | 21.85, 1.937 | 22.14, 2.049 | MHz |
+| noise at the decision point, rms | 51.39 | 38.95 | 62.82 | 53.3 | mV |
+| untrimmed offset, 3 sigma, at the LA output | 12.1 | 15.29 | 10.93 | 9.643 | mV |
+| the same, as the input whose eye separation equals it | 94.43 | 134.1 | 53.19 | 57.59 | nA pp |
+| eye closure, PRBS7 | 9.787 | 12.4 | 6.037 | 30.03 | % |
+| sensitivity at 1e-12 | 6.462 | 5.79 | 4.689 | 6.565 | uA pp |
+| largest input | 3.531 | 1.736 | 2.203 | 5.522 | mA pp |
+| dr_db, at least 50 | 54.75 | **49.54** | 53.44 | 58.5 | dB |
+
+The model's measurement code is tested on known answers in `tests/test_model.py` (the integrated
+noise of a two-pole transfer, Q at 1e-12, the eye of a known pulse, worst cases in both orders,
+missing and garbled inputs). Records too long for CI are made by `make model-records`: BER against
+input at every corner (`build/model/ber_CORNER.csv`) and the eye on transistors at several levels
+at tt and ss_hot (the `eye` bench).
+
+BER against input (`build/model/ber_CORNER.csv`, `make model-records` at commit a6849c0, model):
+the curve passes 1e-12 at 6.46, 5.79, 4.69 and 6.57 uA pp at tt, ss_hot, ss_cold and ff_cold, and at
+every corner 10% less input gives about 1e-10 and 10% more about 1e-14, as a Gaussian tail with the
+offset at 3 sigma gives. The tt curve is the datasheet's plot.
+
+Eyes on transistors (`eye` bench, `make model-records` at commit a6849c0, extracted core): light-on
+to PRBS7 at each level, the data checked over the same two pattern periods as the `prbs` bench.
+The TIA margin is the lowest V_DS - V_DSsat of M1 and MP over the check.
+
+| corner | input (mA pp) | errors | pwd (% UI) | inner eye height (mV) | TIA margin (mV) |
+|---|---|---|---|---|---|
+| tt | 0.01 | 0 | 4.3 | 375 | 360.3 |
+| tt | 1.0 | 0 | 9.5 | 456 | 202.5 |
+| tt | 1.5 | 0 | 2.7 | 454 | 182.5 |
+| tt | 2.0 | 0 | 3.6 | 452 | 144.7 |
+| tt | 3.0 | 0 | 17.7 | 448 | 2.2 |
+| ss_hot | 0.01 | 0 | 7.4 | 347 | 194.9 |
+| ss_hot | 1.0 | 0 | 11.5 | 492 | 113.9 |
+| ss_hot | 1.5 | 0 | 7.0 | 490 | 41.6 |
+| ss_hot | 2.0 | 0 | 7.5 | 487 | **-17.9** |
+| ss_hot | 3.0 | 0 | 33.1 | 483 | **-313.3** |
+
+No level gives a bit error in the checked 254 bits, up to 3 mA pp at both corners. The TIA leaves
+saturation between 1.5 and 2 mA pp at ss_hot (-17.9 mV at 2 mA), as the model's largest input of
+1.74 mA pp there says, and at 3 mA pp it is 313 mV into triode with 33% pwd, beyond the pwd row's
+15%. At tt it is 2.2 mV from leaving saturation at 3 mA pp, against the model's 3.53 mA pp. The 1.5 mA pp
+records repeat the `prbs` bench's figures, since the pattern is the same. pwd is largest at 1 mA pp,
+where the compression loop has just taken hold, and at 3 mA pp at tt, where M1 is at its edge.
+
+## Planted faults
+
+`signoff run` plants three faults, each a patch in `tests/faults/` whose first lines say that it is
+a deliberate test bug, and each must fail the row it names. The channel has no logic, so there is
+no logic fault.
+
+| fault | kind | slip | row it is aimed at | with the fault, extracted core |
+|---|---|---|---|---|
+| `eq_cd_tenth` | circuit | the equaliser's CD with a tenth of its area (0.24 pF), so its HF zero moves up tenfold | bandwidth | 545 MHz at ss_hot, below 700 MHz at three corners: caught |
+| `la_coupling_tenth` | circuit, model | the LA's coupling capacitors sized for 15 fF/um^2 MIM, 0.4 pF each, so the input corner is 10 MHz | dynamic range (model) | eye closure at tt 26% against 9%, dr 47.0 dB at ss_hot against 49.5: **not caught**, because the row fails without the fault too |
+| `ca_shield` | layout | a Metal4 shield at vss under the shunt's CA, which puts 265 fF in place of 39 fF on CA's lower node | bandwidth after extraction | 689 MHz at ss_hot against 707: caught |
+
+The figures are from `signoff sim` of the named row's bench on a patched copy at the four corners.
+The model's fault moves its figure at every corner (dr 52.3, 47.0, 50.9 and 55.1 dB at tt, ss_hot,
+ss_cold and ff_cold against 54.8, 49.5, 53.4 and 58.5), but the dynamic range row already misses at
+ss_hot, so the faults check can see no change, and the fault stands in `signoff/pending` until
+that row is met. The model's other row, the agreement of its noise with the transistors', is hard
+to move by a slip, because the model takes its parameters from the same circuit: the bias cell's
+vbn or vbp filter resistor at 1/100 moved the transistors' figure and the model's alike (within
+1%), and vbp's filter capacitor at a tenth traded bandwidth for noise (650 MHz at ss_hot). Two
+slips were tried for the dynamic range while the shunt's MS was 36 um wide and the row was met
+there: the offset loop's pair at L = 0.2 um raised the 3-sigma offset from 15.3 to 21.7 mV but left
+dr at 50.6 dB at ss_hot, because the noise term Q sigma (274 mV at the LA output) outweighs it, and
+R_TH at 15 kOhm left 50.05 dB; neither was kept.
+
 ## Blocks
 
 | cell | view | ports | contents |
@@ -249,10 +374,11 @@ make test       # the tests of the measurement code
 make signoff    # every row at every corner
 make crossings  # the crossings of the specification's ranges, outside CI
 make datasheet  # the plots of doc/datasheet.md from fresh runs at typical
+make model-records  # the model's BER against input at every corner, and eyes at several levels
 ```
 
 CI (`.ci/run`) installs what it uses, builds everything from source, runs `signoff run` on each
-configuration in `signoff/`, prints `signoff/pending` and runs `make test`. While designing,
+configuration in `signoff/`, with the planted faults, prints `signoff/pending` and runs `make test`. While designing,
 `signoff sim signoff/dauro.toml BENCH --corner tt` runs one bench at one corner, and
 `--schematic` runs it without the layouts.
 
@@ -270,6 +396,8 @@ configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Whil
 | `dc` | margin_*_mv, tia_margin_*_mv | worst V_DS - V_DSsat of a conducting MOS, and of M1 and MP, dark, at 750 uA and at 1.5 mA |
 | `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us |
 | `transfer` | out_drop_mv | DC sweep of the photocurrent with the loop closed, for the plots (`make datasheet`) |
+| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner |
+| `eye` | errors, pwd_pct, eye_inner_mv, tia_margin_mv | light-on to a PRBS7 of height `eye_level` (`--at eye_level=...`), for `make model-records` |
 | `budget` | the noise by part | the noise bench with each device's total kept, grouped by part |
 | `power_budget` | the power by block | the `prbs` record on a bench copy of the channel with an ammeter on each block's supply |
 
