@@ -415,7 +415,11 @@ Block benches used while designing are in `benches/blocks/`.
 ## Run time
 
 `.ci/run` on a fresh clone of commit f204e90 with an empty home took 23 min 54 s on this machine's
-8 cores. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
+8 cores. Since then the `model` bench and the planted faults run too. A `.ci/run` of commit 1157eff with
+`make model-records` running beside it voided every `prbs` run at the 30-minute time-out, and in a
+`.ci/run` of commit 4d3dcb6 on an otherwise idle machine the `prbs` runs at tt and ss_cold took 22
+and 28 minutes, so the long transients now have 60 minutes each (`minutes` in the configurations).
+That run had not finished when this was written. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
 beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
 corners and `power` at tt (1.68 us each), `thd` at four corners and in ten mismatch samples
 (1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s
