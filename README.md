@@ -419,7 +419,9 @@ Block benches used while designing are in `benches/blocks/`.
 `make model-records` running beside it voided every `prbs` run at the 30-minute time-out, and in a
 `.ci/run` of commit 4d3dcb6 on an otherwise idle machine the `prbs` runs at tt and ss_cold took 22
 and 28 minutes, so the long transients now have 60 minutes each (`minutes` in the configurations).
-That run had not finished when this was written. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
+That run passed (exit 0) in 57 min 24 s: the channel's spec check took 3255 s and its faults check
+144 s, with the noise and dynamic range rows and the `la_coupling_tenth` fault open as listed in
+`signoff/pending`, and `make test` passed 98 tests. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
 beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
 corners and `power` at tt (1.68 us each), `thd` at four corners and in ten mismatch samples
 (1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s
