@@ -42,9 +42,12 @@ NOISE_NORMAL = 100e6
 # the decision point sees the LA's own band too
 DECISION_HIGH = 20e9
 
-# largest input: levels of the zero run after steady light, and the longest zero run
-LEVELS = [1.0e-3, 1.5e-3, 2.0e-3, 2.5e-3, 3.0e-3, 3.5e-3, 4.0e-3, 5.0e-3, 6.0e-3]
+# largest input: levels of the zero run after steady light, and the longest zero run.
+# The margin is the lower of two curves, so a straight line between coarse levels reads it
+# low; 0.1 mA steps keep that error below 0.02 mA (Design failures, Model).
+LEVEL_STEP = 0.1e-3
 TRANSFER_TOP = 6e-3
+LEVELS = [round(k * LEVEL_STEP, 7) for k in range(10, round(TRANSFER_TOP / LEVEL_STEP) + 1)]
 ZERO_RUN = 8e-9
 
 # channel nodes read at the operating point

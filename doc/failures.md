@@ -273,3 +273,11 @@ channel was inverted. `out` now drives the equaliser's inverting input.
 
 **The offset loop had a 0 V source in the LA as a break point.** An ideal source has no place in
 the IP, so it was removed, and the loop-gain bench cuts the loop in a copy of the netlist.
+
+## Model
+
+**The model read the largest input 0.1 mA low at ss_hot.** It drew a straight line between
+zero-run levels 0.5 mA apart, but the margin it crosses is the lower of two curves (M1 after
+steady light, MP in the zero run), which bends between those levels. The dynamic range read
+49.5 dB at ss_hot, where 0.1 mA steps give a largest input of 1.84 mA pp rather than 1.74. The
+zero runs now step by 0.1 mA from 1 to 6 mA.
