@@ -60,7 +60,7 @@ schematic) unless a schematic run or a block bench is named.
      - Replaced by the fix of S1. The EQ output reaches LA stage 1 through coupling capacitors and
        the offset loop injects before stage 1, so all four stages are inside it.
      - ``prbs`` errors, pwd and slice position, ``func`` with 10 mismatch samples; ``model``
-       offset_mv and dr_db at every corner (dr 49.5 dB at ss_hot, open in ``signoff/pending``)
+       offset_mv and dr_db at every corner (dr 50.03 dB at ss_hot, the least, at commit 1fbda91)
    * - R6
      - At light-on VC winds up at its rail and must slew through a dead zone, and a slow droop
        holds the saturated excursion. Settling takes 1.2 to 3.9 us.

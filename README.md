@@ -52,11 +52,11 @@ cells are not drawn. The worst corner is named. Rows that miss their limit stand
 | compression loop margin from its damping, PRBS (project) | at least 45 deg | 72.0 deg | ss_cold | 85.6 | 84.3 | 72.0 | 85.1 |
 | compression loop margin from its damping, THD (project) | at least 45 deg | 85.7 deg | ss_cold | 87.5 | 87.6 | 85.7 | 87.4 |
 | start-up, vc from rest 2.7 us after a 0.3 us ramp (project) | at most 60 mV | 0.37 mV | ss_hot | 0.12 | 0.37 | 0.28 | 0.03 |
-| dynamic range (model) | at least 50 dB | **49.54 dB, unmet** | ss_hot | 54.75 | 49.54 | 53.44 | 58.50 |
+| dynamic range (model) | at least 50 dB | 50.03 dB | ss_hot | 54.76 | 50.03 | 53.74 | 58.54 |
 | model noise against transistors | at most 15% | 0.63% | ss_hot | 0.40 | 0.63 | 0.42 | 0.17 |
 
-The two model rows are from `make model-records` at commit a6849c0, whose circuits are those of
-be65b85 (section Model). The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
+The two model rows are from the model part of `make model-records` (`signoff sim signoff/dauro.toml
+model` at the four corners) at commit 1fbda91, whose circuits are those of be65b85 (section Model). The stretch targets print too: the noise misses 180 nA, and the THD misses -40 dBc at tt, ss_cold
 and ff_cold. The drawn blocks' own configurations run their one row each with only that block
 extracted, and each is clean in DRC and LVS:
 
@@ -200,13 +200,16 @@ eye closure at the best sampling instant. The sensitivity at a BER of 1e-12 (Q =
 2 (Q sigma + V_os) / opening, with sigma the noise at the LA output up to 20 GHz, V_os the untrimmed
 offset at 3 sigma (Pelgrom, from the kit's mismatch library, of the offset loop's pair and of LA
 stage 1 through the loop) and the opening per ampere of the small-signal eye. The largest input is
-the first level at which M1 or MP leaves saturation, in the DC transfer or in the zero runs, and
-dr_db = 20 log10(largest / sensitivity).
+the first level at which M1 or MP leaves saturation, in the DC transfer or in the zero runs (levels
+0.1 mA apart from 1 to 6 mA), and dr_db = 20 log10(largest / sensitivity).
 
-The table is `make model-records` at commit a6849c0 (`signoff sim signoff/dauro.toml model` at the four
-corners, model with its parameters from runs of the extracted core). The model's noise agrees with
-the transistors' within 0.7% at every corner. The dynamic range misses at ss_hot, where the largest
-input is 1.74 mA pp, and it stands in `signoff/pending` with three attempts (see `doc/failures.md`).
+The table is the model part of `make model-records` at commit 1fbda91 (`signoff sim
+signoff/dauro.toml model` at the four corners, model with its parameters from runs of the extracted
+core). The model's noise agrees with the transistors' within 0.7% at every corner. The dynamic
+range is met at every corner, by 0.03 dB at ss_hot, where the largest input is 1.84 mA pp. Until
+commit 1fbda91 the model stepped its zero runs by 0.5 mA and read 1.74 mA pp and 49.5 dB there
+(`doc/failures.md`, Model); the three design attempts made while it read so are kept in that page's
+Compression loop section.
 At ff_cold a margin closes only at 5.5 mA, and the small-signal eye closes most (30%), at the corner
 where the flatness row also shows the most peaking (1.76 dB). The offset loop holds the output at its own pair's offset, and
 LA stage 1's offset reaches the output divided by the loop gain, so the untrimmed offset is 10 to
@@ -233,8 +236,8 @@ LA stage 1's offset reaches the output divided by the loop gain, so the untrimme
 | the same, as the input whose eye separation equals it | 94.43 | 134.1 | 53.19 | 57.59 | nA pp |
 | eye closure, PRBS7 | 9.787 | 12.4 | 6.037 | 30.03 | % |
 | sensitivity at 1e-12 | 6.462 | 5.79 | 4.689 | 6.565 | uA pp |
-| largest input | 3.531 | 1.736 | 2.203 | 5.522 | mA pp |
-| dr_db, at least 50 | 54.75 | **49.54** | 53.44 | 58.5 | dB |
+| largest input | 3.535 | 1.837 | 2.281 | 5.547 | mA pp |
+| dr_db, at least 50 | 54.76 | 50.03 | 53.74 | 58.54 | dB |
 
 The model's measurement code is tested on known answers in `tests/test_model.py` (the integrated
 noise of a two-pole transfer, Q at 1e-12, the eye of a known pulse, worst cases in both orders,
@@ -242,7 +245,7 @@ missing and garbled inputs). Records too long for CI are made by `make model-rec
 input at every corner (`build/model/ber_CORNER.csv`) and the eye on transistors at several levels
 at tt and ss_hot (the `eye` bench).
 
-BER against input (`build/model/ber_CORNER.csv`, `make model-records` at commit a6849c0, model):
+BER against input (`build/model/ber_CORNER.csv`, `make model-records` at commit 1fbda91, model):
 the curve passes 1e-12 at 6.46, 5.79, 4.69 and 6.57 uA pp at tt, ss_hot, ss_cold and ff_cold, and at
 every corner 10% less input gives about 1e-10 and 10% more about 1e-14, as a Gaussian tail with the
 offset at 3 sigma gives. The tt curve is the datasheet's plot.
@@ -266,8 +269,8 @@ The TIA margin is the lowest V_DS - V_DSsat of M1 and MP over the check.
 
 No level gives a bit error in the checked 254 bits, up to 3 mA pp at both corners. The TIA leaves
 saturation between 1.5 and 2 mA pp at ss_hot (-17.9 mV at 2 mA), as the model's largest input of
-1.74 mA pp there says, and at 3 mA pp it is 313 mV into triode with 33% pwd, beyond the pwd row's
-15%. At tt it is 2.2 mV from leaving saturation at 3 mA pp, against the model's 3.53 mA pp. The 1.5 mA pp
+1.84 mA pp there says, and at 3 mA pp it is 313 mV into triode with 33% pwd, beyond the pwd row's
+15%. At tt it is 2.2 mV from leaving saturation at 3 mA pp, against the model's 3.54 mA pp. The 1.5 mA pp
 records repeat the `prbs` bench's figures, since the pattern is the same. pwd is largest at 1 mA pp,
 where the compression loop has just taken hold, and at 3 mA pp at tt, where M1 is at its edge.
 
@@ -280,14 +283,15 @@ no logic fault.
 | fault | kind | slip | row it is aimed at | with the fault, extracted core |
 |---|---|---|---|---|
 | `eq_cd_tenth` | circuit | the equaliser's CD with a tenth of its area (0.24 pF), so its HF zero moves up tenfold | bandwidth | 545 MHz at ss_hot, below 700 MHz at three corners: caught |
-| `la_coupling_tenth` | circuit, model | the LA's coupling capacitors sized for 15 fF/um^2 MIM, 0.4 pF each, so the input corner is 10 MHz | dynamic range (model) | eye closure at tt 26% against 9%, dr 47.0 dB at ss_hot against 49.5: **not caught**, because the row fails without the fault too |
+| `la_coupling_tenth` | circuit, model | the LA's coupling capacitors sized for 15 fF/um^2 MIM, 0.4 pF each, so the input corner is 10 MHz | dynamic range (model) | eye closure at tt 26% against 10%, dr 47.5 dB at ss_hot against 50.0: caught |
 | `ca_shield` | layout | a Metal4 shield at vss under the shunt's CA, which puts 265 fF in place of 39 fF on CA's lower node | bandwidth after extraction | 689 MHz at ss_hot against 707: caught |
 
 The figures are from `signoff sim` of the named row's bench on a patched copy at the four corners.
-The model's fault moves its figure at every corner (dr 52.3, 47.0, 50.9 and 55.1 dB at tt, ss_hot,
-ss_cold and ff_cold against 54.8, 49.5, 53.4 and 58.5), but the dynamic range row already misses at
-ss_hot, so the faults check can see no change, and the fault stands in `signoff/pending` until
-that row is met. The model's other row, the agreement of its noise with the transistors', is hard
+The model's fault moves its figure at every corner (dr 52.3, 47.5, 51.2 and 55.1 dB at tt, ss_hot,
+ss_cold and ff_cold against 54.8, 50.0, 53.7 and 58.5; `signoff run signoff/dauro.toml --only
+faults` at commit 1fbda91, model on the extracted core). Until the model stepped its zero runs by
+0.1 mA the dynamic range row missed at ss_hot without the fault too, and the fault could not be
+caught. The model's other row, the agreement of its noise with the transistors', is hard
 to move by a slip, because the model takes its parameters from the same circuit: the bias cell's
 vbn or vbp filter resistor at 1/100 moved the transistors' figure and the model's alike (within
 1%), and vbp's filter capacitor at a tenth traded bandwidth for noise (650 MHz at ss_hot). Two
@@ -421,7 +425,8 @@ Block benches used while designing are in `benches/blocks/`.
 and 28 minutes, so the long transients now have 60 minutes each (`minutes` in the configurations).
 That run passed (exit 0) in 57 min 24 s: the channel's spec check took 3255 s and its faults check
 144 s, with the noise and dynamic range rows and the `la_coupling_tenth` fault open as listed in
-`signoff/pending`, and `make test` passed 98 tests. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
+`signoff/pending`, and `make test` passed 98 tests. Since commit 1fbda91 the model steps its zero
+runs by 0.1 mA, and its bench at four corners took 3 min 34 s with -j 4 in place of about 1 min. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
 beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
 corners and `power` at tt (1.68 us each), `thd` at four corners and in ten mismatch samples
 (1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s

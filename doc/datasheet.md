@@ -112,12 +112,14 @@ schematic", because five cells are not drawn yet.
 | B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit bb0211b | extracted core |
 | L | `.ci/run` on a fresh clone, `signoff run signoff/CELL.toml` for each drawn cell | commit f204e90 | layout |
 | X | `make crossings` | commit be65b85 | extracted core |
-| M | `make model-records`: `signoff sim signoff/dauro.toml model` at the four corners | commit a6849c0 | model, with its parameters from runs of the extracted core |
+| M | `make model-records`: `signoff sim signoff/dauro.toml model` at the four corners | commit 1fbda91 | model, with its parameters from runs of the extracted core |
 | E | `make model-records`: `signoff sim signoff/dauro.toml eye --at eye_level=...` at tt and ss_hot | commit a6849c0 | extracted core |
 
-No circuit, cell or layout has changed between be65b85 and a6849c0. The `dc` bench and the
+No circuit, cell or layout has changed between be65b85 and 1fbda91. The `dc` bench and the
 compression loop's sweep in the `stab` bench changed, the `ac` and `noise` benches gained the
-lines that write their records, and the `model` and `eye` benches were added.
+lines that write their records, and the `model` and `eye` benches were added. At 1fbda91 the model
+steps its zero runs by 0.1 mA in place of 0.5 mA, which changes only its largest input and dynamic
+range.
 
 ## Electrical characteristics
 
@@ -143,9 +145,9 @@ Limits are the specification's. A row with a limit at tt alone is judged at tt o
 | compression loop margin from its damping | 2 uA step of I_TH under the THD tone | at least 45 | 87.5 | 87.6 | 85.7 | 87.4 | deg | S |
 | start-up, `vc` from rest | 2.7 us after a 0.3 us supply ramp, dark | at most 60 | 0.12 | 0.37 | 0.28 | 0.03 | mV | S |
 | supply power | the larger of dark and PRBS | at most 20 at tt | 18.2 | | | | mW | S |
-| dynamic range | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.75 | **49.54** | 53.44 | 58.50 | dB | M |
+| dynamic range | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.76 | 50.03 | 53.74 | 58.54 | dB | M |
 | sensitivity, BER 1e-12 | untrimmed offset at 3 sigma, eye closure | | 6.46 | 5.79 | 4.69 | 6.57 | uA pp | M |
-| largest input, M1 and MP saturated | loop-closed DC transfer and zero runs | | 3.53 | 1.74 | 2.20 | 5.52 | mA pp | M |
+| largest input, M1 and MP saturated | loop-closed DC transfer and zero runs | | 3.54 | 1.84 | 2.28 | 5.55 | mA pp | M |
 | model noise against transistors | integrated input noise, 10 kHz to 1 GHz | at most 15 | 0.40 | 0.63 | 0.42 | 0.17 | % | M |
 
 The input-referred noise is not met: 253.0 nA at tt and 258.5 nA at ss_hot exceed the 250 nA
@@ -155,9 +157,10 @@ TIA at full gain, and the f^2 noise of M1 and MP acts on the photodiode's 1 pF. 
 the budget by part and the attempts. The stretch targets are missed too: 180 nA of noise at every
 corner, and -40 dBc of THD at tt, ss_cold and ff_cold.
 
-The dynamic range is not met at ss_hot: 49.5 dB against 50, where the compression holds M1 in
-saturation to 1.74 mA pp. It stands in `signoff/pending` with three recorded attempts: the one
-that met it cost the TIA's phase margin at ss_cold, and the other two fell short (README, Model).
+The dynamic range is met at every corner, with the least margin at ss_hot: 50.03 dB against 50,
+where the compression holds M1 and MP in saturation to 1.84 mA pp (run M). There the `eye` bench
+(run E) finds the TIA 41.6 mV inside saturation at 1.5 mA pp and 17.9 mV outside it at 2 mA pp,
+still without a bit error in the checked bits.
 After be65b85 the `stab` bench's compression-loop sweep was moved to start at 150 uA, and its run on
 the extracted core then gives 90.8 degrees at ss_cold in place of 92.2 (README). The table keeps
 the figure of run S.

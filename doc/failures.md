@@ -136,7 +136,7 @@ ss_hot. It is kept as a recorded attempt of the noise row, not in the design. A 
 and MC need about 0.36 V while `ref` - 250 mV is 0.345 V at ss_hot, and MP keeps only 17 mV at `ref`
 + 200 mV (a DC sweep of the TIA with an ideal cascode gate, as an upper bound; not kept).
 
-**The dynamic range misses at ss_hot.** The model gives 49.5 dB there against 50: the sensitivity is
+**The dynamic range read short at ss_hot.** The model gave 49.5 dB there against 50: the sensitivity is
 5.8 uA pp and the largest input 1.74 mA pp, past which the loop-closed DC transfer lets `out` droop
 until M1 leaves saturation (`out` 116 mV below `ref` at 0.1 mA and 265 mV at 1.5 mA, while `vc` falls
 from 0.47 to 0.25 V). A wider MS (36 um) with MG at 18 um held the compression to 2.01 mA pp and met
@@ -145,8 +145,9 @@ turn-on, where RG is meant to hold the drive's gain down. RG at 1.2 kOhm brought
 but dr fell to 49.8 dB and the compression loop's damping margin under PRBS to 41.1 degrees at
 ss_cold. A 1.5 times stronger pull-up (MU, MU2 and the replica's) kept `vc` higher and cut the DC
 droop at 1.4 mA from 244 to 157 mV, but the model's largest input fell to 1.44 mA pp. The shunt was
-kept as it was, and the row stands open with these attempts; an OTA that keeps its gain at lower
-`vc` is the next route.
+kept as it was. Most of the shortfall was the model's own: read with 0.1 mA steps, the largest
+input is 1.84 mA pp and dr 50.03 dB at ss_hot, met by a thin margin (Model, below). An OTA that
+keeps its gain at lower `vc` remains the route to more margin.
 
 ## Equaliser
 
