@@ -426,7 +426,9 @@ and 28 minutes, so the long transients now have 60 minutes each (`minutes` in th
 That run passed (exit 0) in 57 min 24 s: the channel's spec check took 3255 s and its faults check
 144 s, with the noise and dynamic range rows and the `la_coupling_tenth` fault open as listed in
 `signoff/pending`, and `make test` passed 98 tests. Since commit 1fbda91 the model steps its zero
-runs by 0.1 mA, and its bench at four corners took 3 min 34 s with -j 4 in place of about 1 min. Run `make model-records` alone. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
+runs by 0.1 mA, and its bench at four corners took 3 min 34 s with -j 4 in place of about 1 min. Run `make model-records` alone. `signoff run signoff/dauro.toml --only faults` on its own
+reruns the whole clean spec inside the faults check, and at commit 1fbda91 that did not finish within
+the check's 60 minutes, so the faults are checked by the whole run. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
 beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
 corners and `power` at tt (1.68 us each), `thd` at four corners and in ten mismatch samples
 (1.58 us each), and `func` at four corners and in ten samples (0.45 us each). `peakdet`'s
