@@ -43,8 +43,8 @@ NOISE_NORMAL = 100e6
 DECISION_HIGH = 20e9
 
 # largest input: levels of the zero run after steady light, and the longest zero run.
-# The margin is the lower of two curves, so a straight line between coarse levels reads it
-# low; 0.1 mA steps keep that error below 0.02 mA (Design failures, Model).
+# The margin is the lower of two curves, so a straight line between coarse levels read it
+# 0.1 mA low at ss_hot with 0.5 mA steps; hence 0.1 mA steps (Design failures, Model).
 LEVEL_STEP = 0.1e-3
 TRANSFER_TOP = 6e-3
 LEVELS = [round(k * LEVEL_STEP, 7) for k in range(10, round(TRANSFER_TOP / LEVEL_STEP) + 1)]

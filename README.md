@@ -245,7 +245,7 @@ missing and garbled inputs). Records too long for CI are made by `make model-rec
 input at every corner (`build/model/ber_CORNER.csv`) and the eye on transistors at several levels
 at tt and ss_hot (the `eye` bench).
 
-BER against input (`build/model/ber_CORNER.csv`, `make model-records` at commit 1fbda91, model):
+BER against input (`build/model/ber_CORNER.csv`, the model part of `make model-records` at commit 1fbda91, model):
 the curve passes 1e-12 at 6.46, 5.79, 4.69 and 6.57 uA pp at tt, ss_hot, ss_cold and ff_cold, and at
 every corner 10% less input gives about 1e-10 and 10% more about 1e-14, as a Gaussian tail with the
 offset at 3 sigma gives. The tt curve is the datasheet's plot.
@@ -287,9 +287,11 @@ no logic fault.
 | `ca_shield` | layout | a Metal4 shield at vss under the shunt's CA, which puts 265 fF in place of 39 fF on CA's lower node | bandwidth after extraction | 689 MHz at ss_hot against 707: caught |
 
 The figures are from `signoff sim` of the named row's bench on a patched copy at the four corners.
-The model's fault moves its figure at every corner (dr 52.3, 47.5, 51.2 and 55.1 dB at tt, ss_hot,
-ss_cold and ff_cold against 54.8, 50.0, 53.7 and 58.5; `signoff run signoff/dauro.toml --only
-faults` at commit 1fbda91, model on the extracted core). Until the model stepped its zero runs by
+The model's fault moves its figure at every corner: dr 52.3, 47.5, 51.2 and 55.1 dB at tt, ss_hot,
+ss_cold and ff_cold, from the patched copy's model run inside `signoff run signoff/dauro.toml --only
+faults` at commit 1fbda91 (that run as a whole timed out, see Run time), against 54.8, 50.0, 53.7
+and 58.5 clean (run of the Model section), model on the extracted core. The faults check of the
+`.ci/run` of commit ca6d4cd caught all three faults. Until the model stepped its zero runs by
 0.1 mA the dynamic range row missed at ss_hot without the fault too, and the fault could not be
 caught. The model's other row, the agreement of its noise with the transistors', is hard
 to move by a slip, because the model takes its parameters from the same circuit: the bias cell's
@@ -426,7 +428,7 @@ and 28 minutes, so the long transients now have 60 minutes each (`minutes` in th
 That run passed (exit 0) in 57 min 24 s: the channel's spec check took 3255 s and its faults check
 144 s, with the noise and dynamic range rows and the `la_coupling_tenth` fault open as listed in
 `signoff/pending`, and `make test` passed 98 tests. Since commit 1fbda91 the model steps its zero
-runs by 0.1 mA, and its bench at four corners took 3 min 34 s with -j 4 in place of about 1 min. Run `make model-records` alone. `signoff run signoff/dauro.toml --only faults` on its own
+runs by 0.1 mA, and its bench at four corners took 3 min 34 s with -j 4. Run `make model-records` alone. `signoff run signoff/dauro.toml --only faults` on its own
 reruns the whole clean spec inside the faults check, and at commit 1fbda91 that did not finish within
 the check's 60 minutes, so the faults are checked by the whole run. The channel's `signoff run` takes six cores, and the four drawn blocks' configurations run
 beside it on the other two. The long runs are 33 transients of the extracted channel: `prbs` at four
