@@ -51,9 +51,9 @@ model-records: all
 	signoff sim $(CONFIG) eye --corner tt,ss_hot --at eye_level=$(EYE_LEVELS) -j 2 --out build/records
 
 # the specification's crossings, once outside CI; the README keeps the table
-CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rwcs,ss_rbcs
+CROSSINGS := ss_hot_rbcs,ss_cold_hv,sf_hot,sf_cold,fs_hot,fs_cold,ff_hot_lv
 crossings: all
-	signoff sim benches/crossings/crossings.toml ac noise dc stab transfer thd --samples 0 -j 2 \
+	signoff sim benches/crossings/crossings.toml ac noise dc stab func model --samples 0 -j 4 \
 	  --corner $(CROSSINGS) --out build/crossings
 
 # drawn core; Magic writes no EXTBlock over rppd, so it is added after
