@@ -1,6 +1,6 @@
 """Figures of the transient benches, from the files their decks write in the run folder.
 
-    python3 -m dauro.post prbs|func|thd|dc|power_budget|eye [FOLDER]
+    python3 -m dauro.post prbs|light_on|func|thd|dc|power_budget|eye [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
 """
@@ -66,8 +66,8 @@ def tia_margin_mv(time, m1_margin, mp_margin, start, stop):
 
 def prbs(folder):
     pattern = PATTERNS["prbs_1p5ma"]
-    time, (difference, control, supply, current, output, reference, gate, m1_margin, mp_margin) = \
-        measure.read_wrdata(folder / "prbs.txt", 9)
+    time, (difference, control, output, reference, gate, m1_margin, mp_margin) = \
+        measure.read_wrdata(folder / "prbs.txt", 7)
     figures = data_figures(time, difference, pattern)
     before = time <= pattern.stop
     figures["settle_us"] = measure.settle_time(time[before], control[before], pattern.t_on) * 1e6
@@ -80,10 +80,24 @@ def prbs(folder):
     figures.update(out_below_mv=-excursion.min() * 1e3, out_above_mv=excursion.max() * 1e3,
                    shunt_gate_mv=shunt_gate.max() * 1e3, shunt_gate_dark_mv=gate[time < pattern.t_on].max() * 1e3)
     figures["tia_margin_mv"] = tia_margin_mv(time, m1_margin, mp_margin, start, stop)
-    dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
-    light = power_mw(time, supply, current, start, stop)
-    figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
     figures.update(threshold_step(time, control, pattern.stop, pattern.end, PRBS_PERIOD))
+    return figures
+
+
+# The light-on record stops early: its last pattern period must be settled, and it gives the power.
+LIGHT_ON_END = 1.05e-6
+
+
+def light_on(folder):
+    """Settling and supply power from the short light-on record: dark, then one settled pattern."""
+    pattern = PATTERNS["prbs_1p5ma"]
+    time, (control, supply, current) = measure.read_wrdata(folder / "light_on.txt", 3)
+    if time[-1] < LIGHT_ON_END - 1e-12:
+        raise measure.MeasureError(f"the record ends at {time[-1]:.4g} s, before {LIGHT_ON_END:.4g} s")
+    figures = {"settle_us": measure.settle_time(time, control, pattern.t_on) * 1e6}
+    dark = power_mw(time, supply, current, 2e-9, pattern.t_on)
+    light = power_mw(time, supply, current, time[-1] - PRBS_PERIOD, time[-1])
+    figures.update(dark_mw=dark, prbs_mw=light, total_mw=max(dark, light))
     return figures
 
 
@@ -130,11 +144,17 @@ def func(folder):
 
 
 THD_PERIODS = 10
+# vc's drift over the THD window, in its one-period mean; more means the loop is still settling
+THD_DRIFT = 1e-3
 
 
 def thd(folder):
     time, (output, control, m1_margin, mp_margin) = measure.read_wrdata(folder / "thd.txt", 4)
     start = THD.stop - THD_PERIODS / THD.frequency
+    grid, mean = measure.moving_mean(time, control, 1 / THD.frequency)
+    inside = mean[(grid >= start + 1 / THD.frequency) & (grid <= THD.stop)]
+    if len(inside) == 0 or np.ptp(inside) > THD_DRIFT:
+        raise measure.MeasureError("the compression loop is still moving in the THD window")
     figures = {"thd_dbc": measure.thd_dbc(time, output, THD.frequency, start, THD_PERIODS),
                "tia_margin_mv": tia_margin_mv(time, m1_margin, mp_margin, start, THD.stop)}
     figures.update(threshold_step(time, control, THD.stop, THD.end, 1 / THD.frequency))
@@ -221,7 +241,7 @@ def dc(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "func", "thd", "dc", "power_budget", "eye"):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "light_on", "func", "thd", "dc", "power_budget", "eye"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

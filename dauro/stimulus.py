@@ -75,8 +75,10 @@ PATTERNS = {
 EYE_UNIT = Pattern("eye_unit", 0.0, 1.0, t_on=30e-9, stop=1.3e-6)
 
 
-# 50 MHz, 400 uA pp on 200 uA, checked over the last ten periods before the threshold step
-THD = Sine("thd_400ua", 200e-6, 200e-6, 50e6, stop=1.2e-6, end=1.2e-6 + STEP_RECORD)
+# 50 MHz, 400 uA pp on 200 uA, checked over the last ten periods before the threshold step.
+# From the operating point the loop is within 2% of its small step by 0.45 us at tt, and the THD of
+# the window ending at 0.7 us was within 0.05 dB of the one ending at 1.2 us at tt and ss_cold.
+THD = Sine("thd_400ua", 200e-6, 200e-6, 50e6, stop=0.7e-6, end=0.7e-6 + STEP_RECORD)
 
 
 def write(folder):

@@ -51,7 +51,7 @@ def transfer(run, out):
 
 
 def light_on(run, out):
-    time, (difference, control, _, _, output, reference, *_) = measure.read_wrdata(run / "prbs" / "tt" / "prbs.txt", 9)
+    time, (difference, control, output, reference, *_) = measure.read_wrdata(run / "prbs" / "tt" / "prbs.txt", 7)
     step = max(1, len(time) // 20000)
     time, difference, control, output, reference = (x[::step] for x in (time, difference, control, output, reference))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
@@ -175,7 +175,7 @@ def main(argv):
     frequency_response(run, out)
     input_noise(run, noise_run, out)
     eye(run, out, "func", 1, PATTERNS["prbs_10ua"], "eye_10ua_tt.png", "LA output at 10 uA pp PRBS7")
-    eye(run, out, "prbs", 9, PATTERNS["prbs_1p5ma"], "eye_1p5ma_tt.png", "LA output at 1.5 mA pp PRBS7")
+    eye(run, out, "prbs", 7, PATTERNS["prbs_1p5ma"], "eye_1p5ma_tt.png", "LA output at 1.5 mA pp PRBS7")
     return 0
 
 

@@ -306,11 +306,10 @@ def write_prbs_record(folder, end):
     reference = np.full_like(time, 0.63)
     output = reference - np.where(on, 0.1 + 0.05 * np.sign(value), 0.0)
     gate = np.where(on, 0.45, 0.0)
-    supply, current = np.full_like(time, 1.2), np.where(on, -14e-3, -11e-3)
     # margins dip after the check, where they must not count
     m1_margin = np.where(time > pattern.stop, -0.2, 0.12)
     mp_margin = np.where(time > 1.2e-6, 0.03, 0.2)
-    columns = [value, control, supply, current, output, reference, gate, m1_margin, mp_margin]
+    columns = [value, control, output, reference, gate, m1_margin, mp_margin]
     rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
     (folder / "prbs.txt").write_text("\n".join(rows) + "\n")
 
@@ -324,8 +323,6 @@ def test_post_prbs_on_a_synthetic_record(tmp_path, capsys):
     assert float(figures["out_below_mv"]) == pytest.approx(150, abs=1)
     assert float(figures["out_above_mv"]) == pytest.approx(-50, abs=1)
     assert float(figures["shunt_gate_mv"]) == pytest.approx(450, abs=1)
-    assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
-    assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
     assert float(figures["agc_step_pm_deg"]) == pytest.approx(51.8, abs=1)
     assert float(figures["agc_step_mv"]) == pytest.approx(15, rel=0.02)
     assert float(figures["tia_margin_mv"]) == pytest.approx(30, abs=1e-3)
@@ -335,6 +332,39 @@ def test_post_prbs_refuses_a_record_that_stops_at_the_step(tmp_path, capsys):
     write_prbs_record(tmp_path, PATTERNS["prbs_1p5ma"].stop)
     assert post.main(["post", "prbs", str(tmp_path)]) == 1
     assert "record ends" in capsys.readouterr().out
+
+
+def write_light_on_record(folder, end, settle=80e-9):
+    """A light_on bench record: vc settling after light-on, with the supply current rising under light."""
+    pattern = PATTERNS["prbs_1p5ma"]
+    time = np.arange(0, end + 1e-12, 25e-12)
+    on = time > pattern.t_on
+    control = np.where(on, 0.42 + 0.2 * np.exp(-(time - pattern.t_on) / settle), 0.62)
+    supply, current = np.full_like(time, 1.2), np.where(on, -14e-3, -11e-3)
+    rows = [f"{t:.7e} {c:.7e} {t:.7e} {v:.7e} {t:.7e} {i:.7e}" for t, c, v, i in zip(time, control, supply, current)]
+    (folder / "light_on.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_post_light_on_gives_settling_and_the_larger_power(tmp_path, capsys):
+    write_light_on_record(tmp_path, post.LIGHT_ON_END)
+    assert post.main(["post", "light_on", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(80e-3 * math.log(50), rel=0.05)
+    assert float(figures["dark_mw"]) == pytest.approx(13.2, rel=1e-3)
+    assert float(figures["prbs_mw"]) == pytest.approx(16.8, rel=1e-3)
+    assert float(figures["total_mw"]) == pytest.approx(16.8, rel=1e-3)
+
+
+def test_post_light_on_refuses_a_short_record(tmp_path, capsys):
+    write_light_on_record(tmp_path, 0.9e-6)
+    assert post.main(["post", "light_on", str(tmp_path)]) == 1
+    assert "record ends" in capsys.readouterr().out
+
+
+def test_post_light_on_refuses_a_loop_still_moving(tmp_path, capsys):
+    write_light_on_record(tmp_path, post.LIGHT_ON_END, settle=400e-9)
+    assert post.main(["post", "light_on", str(tmp_path)]) == 1
+    assert "still moving" in capsys.readouterr().out
 
 
 # threshold step damping
@@ -423,6 +453,19 @@ def test_post_thd_prints_every_figure(tmp_path, capsys):
     assert float(figures["tia_margin_mv"]) == pytest.approx(50, abs=0.5)
     assert float(figures["agc_step_pm_deg"]) == pytest.approx(65.2, abs=1.5)
     assert float(figures["agc_step_mv"]) == pytest.approx(-10, rel=0.03)
+
+
+def test_post_thd_refuses_a_loop_still_settling(tmp_path, capsys):
+    time = np.arange(0, THD.end + 10e-12, 10e-12)
+    output = 0.6 + 0.1 * np.sin(2 * math.pi * 50e6 * time)
+    # vc still falls by 3 mV over the window
+    control = 0.5 - 0.02 * np.exp(-time / 0.3e-6)
+    margin = np.full_like(time, 0.1)
+    columns = [output, control, margin, margin]
+    rows = [" ".join(f"{t:.7e} {c[k]:.7e}" for c in columns) for k, t in enumerate(time)]
+    (tmp_path / "thd.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 1
+    assert "still moving" in capsys.readouterr().out
 
 
 def test_post_thd_refuses_a_record_without_margins(tmp_path, capsys):
