@@ -9,7 +9,7 @@ save xdut.out xdut.vc
 * saturation margins of the TIA, from its schematic copy (magnitudes for the PMOS)
 save @n.xprobe.xm1.nsg13_lv_nmos[vds] @n.xprobe.xm1.nsg13_lv_nmos[vdss]
 save @n.xprobe.xmp.nsg13_lv_pmos[vds] @n.xprobe.xmp.nsg13_lv_pmos[vdss]
-tran 25p 1.081u 0 25p
+tran 25p 1.081u 0 100p
 let m1_margin = @n.xprobe.xm1.nsg13_lv_nmos[vds] - @n.xprobe.xm1.nsg13_lv_nmos[vdss]
 let mp_margin = abs(@n.xprobe.xmp.nsg13_lv_pmos[vds]) - abs(@n.xprobe.xmp.nsg13_lv_pmos[vdss])
 wrdata thd.txt v(xdut.out) v(xdut.vc) m1_margin mp_margin
