@@ -6,7 +6,7 @@ Dauro light-on: dark, then a 1.5 mA pp PRBS7 up to one settled pattern, for sett
 set num_threads=1
 save xdut.vc vdd vsupply#branch
 * the prbs record's light, stopped once the loop has settled and one pattern has followed
-tran 25p 1.05u 0 25p
+tran 25p 1.05u 0 50p
 wrdata light_on.txt v(xdut.vc) v(vdd) i(vsupply)
 .endc
 .end
