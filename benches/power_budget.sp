@@ -13,8 +13,8 @@ vam_rep vdd vdd_rep 0
 vam_agc vdd vdd_agc 0
 vam_eq vdd vdd_eq 0
 vam_la vdd vdd_la 0
-xbias ibias vbn vbp vbpt vdd_bias vss bias
-xtia in out vbpt vdd_tia vss tia
+xbias ibias vbn vbp vdd_bias vss bias
+xtia in out vbp vdd_tia vss tia
 xshunt in out vc g vbn vdd_shunt vss shunt
 xrep ref vc vbp vdd_rep vss tia_rep
 xagc out ref vc ith vbn vbp vdd_agc vss agc

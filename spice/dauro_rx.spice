@@ -2,10 +2,10 @@
 .subckt dauro_rx in outp outn ibias ith vdd vss
 
 * bias
-xbias ibias vbn vbp vbpt vdd vss bias
+xbias ibias vbn vbp vdd vss bias
 
 * front end with compression
-xtia in out vbpt vdd vss tia
+xtia in out vbp vdd vss tia
 xshunt in out vc g vbn vdd vss shunt
 xrep ref vc vbp vdd vss tia_rep
 xagc out ref vc ith vbn vbp vdd vss agc

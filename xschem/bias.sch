@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {bias: 100 uA in, vbn 10 uA/um and vbp 5 uA/um at L = 0.5 um, vbpt a quiet copy of vbp for the TIA} 0 -260 0 0 0.3 0.3 {}
+T {bias: 100 uA in, vbn 10 uA/um and vbp 5 uA/um at L = 0.5 um} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=ibias}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=vbn}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=vbp}
-C {iopin.sym} 0 -140 0 0 {name=p4 lab=vbpt}
-C {iopin.sym} 0 -120 0 0 {name=p5 lab=vdd}
-C {iopin.sym} 0 -100 0 0 {name=p6 lab=vss}
+C {iopin.sym} 0 -140 0 0 {name=p4 lab=vdd}
+C {iopin.sym} 0 -120 0 0 {name=p5 lab=vss}
 T {input diode, 100 uA at 10 uA/um} 160 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN0 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=ibias}
@@ -69,13 +68,3 @@ T {RS0/4} 360 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 510 0 0 {name=RS1 w=8e-6 l=11.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 480 0 0 {name=l35 lab=s1}
 C {lab_pin.sym} 400 540 0 0 {name=l36 lab=vss}
-T {TIA's own line: keeps the Cgd noise of the other vbp users off MP, 10 kOhm and 15 pF} 560 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 510 0 0 {name=R3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 480 0 0 {name=l37 lab=vbp}
-C {lab_pin.sym} 600 540 0 0 {name=l38 lab=vbpt}
-C {sg13g2_pr/cap_cmim.sym} 700 510 0 0 {name=C5 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 480 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 700 540 0 0 {name=l40 lab=vbpt}
-C {sg13g2_pr/cap_cpara.sym} 800 510 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 480 0 0 {name=l41 lab=vbpt}
-C {lab_pin.sym} 800 540 0 0 {name=l42 lab=vss}

@@ -31,8 +31,8 @@ T {coupling 10 pF, plate 50 fF on out} 820 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 0 0 0 {name=CCB model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=gb}
 C {lab_pin.sym} 860 30 0 0 {name=l12 lab=in}
-T {gate bias 4 MOhm, corner 4 kHz, so its noise and vga's fall below the band} 1040 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=RGB w=0.5e-6 l=7900e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate bias 1 MOhm, corner 16 kHz} 1040 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=RGB w=0.5e-6 l=1975e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=vga}
 C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=gb}
 T {reference pre-stage, MB/8, 150 uA} 160 170 0 0 0.2 0.2 {}
@@ -51,8 +51,8 @@ T {8 RB, same drop as RB} 600 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=RA w=1e-6 l=8.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 290 0 0 {name=l24 lab=pa}
-T {4 MOhm, same RC as the gate bias} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 260 0 0 {name=RFA w=0.5e-6 l=7900e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 MOhm, same RC as the gate bias} 820 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 260 0 0 {name=RFA w=0.5e-6 l=1975e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 230 0 0 {name=l25 lab=pa}
 C {lab_pin.sym} 860 290 0 0 {name=l26 lab=paf}
 T {10 pF, bias noise common to both sides} 1040 170 0 0 0.2 0.2 {}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 440 550 0 1 {name=l35 lab=cd}
 C {lab_pin.sym} 440 520 0 1 {name=l36 lab=vss}
 T {cascode bias 0.26 V above vga} 600 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=RCAS w=1e-6 l=12.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 490 0 0 {name=l37 lab=vcasr}
+C {lab_pin.sym} 640 490 0 0 {name=l37 lab=vcas}
 C {lab_pin.sym} 640 550 0 0 {name=l38 lab=vga}
 T {holds the cascode gate at high frequency} 820 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 520 0 0 {name=CCAS model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
@@ -83,7 +83,7 @@ T {80 uA, 4x MP1} 1040 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MP4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp}
-C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcasr}
+C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
 T {pair, 400 uA, gm 4.5 mS, core density} 160 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -200,7 +200,3 @@ T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.71p spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=sm}
 C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}
-T {200 kOhm, corner 80 kHz with CCAS: the bias core's noise otherwise reaches pb through MC} 160 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RCF w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 2050 0 0 {name=l200 lab=vcasr}
-C {lab_pin.sym} 200 2110 0 0 {name=l201 lab=vcas}

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * out: dark, then PRBS7 of 500 mV from 200 ns, as the TIA swings before compression
 vdark sd 0 {dark}

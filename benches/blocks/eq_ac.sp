@@ -13,7 +13,7 @@
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * dark level of the TIA, an NMOS diode at 80 uA/um, filtered so its noise stays out
 idk vdd dk 80u

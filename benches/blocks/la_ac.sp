@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * source with the EQ's output level and load resistance
 vsp sp 0 dc 1.0 ac 0.5

@@ -12,7 +12,7 @@
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * differential PRBS7, 20 mV pp, 150 ps edges, on the EQ output level
 vdp dp 0 pwl(

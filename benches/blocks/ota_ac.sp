@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * inputs at the detector output level, 10 kOhm sources
 vinn sn 0 0.6

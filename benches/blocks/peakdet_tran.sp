@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * sig: dark level minus the excursion, 300 Ohm source
 * steps of 100, 250 and 150 mV, then PRBS7 (x^7 + x^6 + 1) of 150 mV from 800 ns

@@ -15,7 +15,7 @@ Shunt PRBS bench: 1.5 mA pp PRBS7 with the tail at its mean, vc fixed where the 
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * photodiode with its tail started near the pattern's mean
 rpd vdd vpd 10
@@ -23,7 +23,7 @@ vextra lightsum light 0
 xpd vpd in lightsum photodiode
 .ic v(xpd.slow)=0.91m
 
-xtia in out vbpt vdd 0 tia
+xtia in out vbp vdd 0 tia
 xshunt in out vc g vbn vdd 0 shunt
 xrep ref vc vbp vdd 0 tia_rep
 vvc vcs 0 1.0

@@ -15,7 +15,7 @@ vtia vdd vdd_tia 0
 vdrv vdd vdd_drv 0
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 * photodiode, 1 A per volt at light
 vlight light 0 dc 0 ac 1
@@ -23,7 +23,7 @@ vlight light 0 dc 0 ac 1
 rpd vdd vpd 10 noisy=0
 xpd vpd in light photodiode
 
-xtia in out vbpt vdd_tia 0 tia
+xtia in out vbp vdd_tia 0 tia
 xshunt in out vc g vbn vdd_drv 0 shunt
 
 * vc held at rest through the loop's output resistance

@@ -14,13 +14,13 @@ TIA DC bench: out and MS current against mean photocurrent, headroom, MS turn-on
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 vlight light 0 0
 rpd vdd vpd 10
 xpd vpd in light photodiode
 
-xtia in out vbpt vdd 0 tia
+xtia in out vbp vdd 0 tia
 xshunt in out vc g vbn vdd 0 shunt
 vrep vdd vdd_rep 0
 xrep ref vc vbp vdd_rep 0 tia_rep

@@ -24,14 +24,14 @@ XC2 out vss cparasitic C=25f
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 vvc vcs 0 {vcset}
 vlight light 0 {ilight}
 
 * loop under test
 rpd vdd vpd 10
 xpd vpd in light photodiode
-xtia in x out vbpt vdd 0 tia_open
+xtia in x out vbp vdd 0 tia_open
 vprobe x in dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 xshunt in out vc g vbn vdd 0 shunt
@@ -42,7 +42,7 @@ xpk vdd out 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 * same circuit with the drawn cell, for the copy check
 rpd2 vdd vpd2 10
 xpd2 vpd2 in2 light photodiode
-xtia2 in2 out2 vbpt vdd 0 tia
+xtia2 in2 out2 vbp vdd 0 tia
 xshunt2 in2 out2 vc2 g2 vbn vdd 0 shunt
 rvc2 vcs vc2 10k
 xeq2 vdd out2 0 0 sg13_lv_nmos w=20u l=0.13u ng=2

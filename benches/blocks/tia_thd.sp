@@ -13,13 +13,13 @@ TIA distortion bench: 50 MHz 400 uA pp sine on 200 uA, vc where the loop holds i
 vdd vdd 0 {vdd}
 ibias vdd nb 100u
 rbias vdd nb 1meg
-xbias nb vbn vbp vbpt vdd 0 bias
+xbias nb vbn vbp vdd 0 bias
 
 vlight light 0 dc 200u sin(200u 200u 50meg)
 rpd vdd vpd 10
 xpd vpd in light photodiode
 
-xtia in out vbpt vdd 0 tia
+xtia in out vbp vdd 0 tia
 xshunt in out vc g vbn vdd 0 shunt
 vvc vcs 0 1.0
 rvc vcs vc 10k

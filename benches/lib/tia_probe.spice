@@ -4,6 +4,6 @@
 .include $ROOT/build/netlist/tia_probe.spice
 eprobe_in probe_in 0 in 0 1
 eprobe_out probe_out 0 xdut.out 0 1
-eprobe_vbp probe_vbp 0 xdut.vbpt 0 1
+eprobe_vbp probe_vbp 0 xdut.vbp 0 1
 eprobe_vdd probe_vdd 0 vdd 0 1
 xprobe probe_in probe_out probe_vbp probe_vdd 0 tia_probe
