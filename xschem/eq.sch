@@ -82,7 +82,7 @@ C {lab_pin.sym} 860 550 0 0 {name=l40 lab=vss}
 T {80 uA, 4x MP1} 1040 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MP4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp}
+C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp4}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
 T {pair, 400 uA, gm 4.5 mS, core density} 160 690 0 0 0.2 0.2 {}
@@ -200,3 +200,10 @@ T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.71p spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=sm}
 C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}
+T {MP4's gate filtered, 200 kOhm and 10 pF: the bias core's noise otherwise reaches pb through vcas and MC} 160 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RG4 w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2050 0 0 {name=LRG4a lab=gp}
+C {lab_pin.sym} 200 2110 0 0 {name=LRG4b lab=gp4}
+C {sg13g2_pr/cap_cmim.sym} 400 2080 0 0 {name=CG4 model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 2050 0 0 {name=LCG4a lab=vdd}
+C {lab_pin.sym} 400 2110 0 0 {name=LCG4b lab=gp4}
