@@ -74,16 +74,29 @@ C {lab_pin.sym} 980 230 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 940 260 0 0 {name=l34 lab=h}
 C {lab_pin.sym} 980 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 980 260 0 1 {name=l36 lab=vss}
-T {twice MH, so the sense node falls well before MS conducts} 120 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MK l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of MG on g: carries half of MS, so the switch closes once MS sinks twice the reference} 120 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 800 0 0 {name=MK l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 770 0 1 {name=l41 lab=sense}
-C {lab_pin.sym} 140 800 0 0 {name=l42 lab=h}
+C {lab_pin.sym} 140 800 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 180 830 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 180 800 0 1 {name=l44 lab=vss}
-T {47 kOhm, MK rest leakage drops it under 0.15 V} 320 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 800 0 0 {name=RK w=0.5u l=93u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 770 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 360 830 0 0 {name=l46 lab=sense}
+T {reference current from vbn, about 3 to 6 uA over the corners} 320 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=MB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 550 0 1 {name=l45 lab=rr}
+C {lab_pin.sym} 340 580 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 380 610 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 380 580 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 580 0 0 {name=MR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 610 0 1 {name=l71 lab=rr}
+C {lab_pin.sym} 140 580 0 0 {name=l72 lab=rr}
+C {lab_pin.sym} 180 550 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 180 580 0 1 {name=l74 lab=vdd}
+T {holds sense at vdd until MK carries more than the reference} 320 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 800 0 0 {name=MQ l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 830 0 1 {name=l75 lab=sense}
+C {lab_pin.sym} 340 800 0 0 {name=l76 lab=rr}
+C {lab_pin.sym} 380 770 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 380 800 0 1 {name=l78 lab=vdd}
 T {lifts enable to vdd under compression} 520 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=ME l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l47 lab=enable}
@@ -112,3 +125,7 @@ T {100 Ohm, sets the load with less spread than R_on} 520 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 1060 0 0 {name=RA w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 1030 0 0 {name=l65 lab=load}
 C {lab_pin.sym} 560 1090 0 0 {name=l66 lab=bottom}
+T {1 pF to vdd: MK against the reference slews it in about 0.2 us, so the switch does not follow the data} 120 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1060 0 0 {name=CS model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1030 0 0 {name=l67 lab=sense}
+C {lab_pin.sym} 160 1090 0 0 {name=l68 lab=vdd}
