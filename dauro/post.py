@@ -145,11 +145,13 @@ def thd(folder):
 MIN_CURRENT = 1e-6
 
 # Switches, which sit in triode by design: the drive input holds the shunt's gate at ground in
-# the dark, the load switch and its enable chain are driven rail to rail, and the clamp's short
-# mirror pulls its node to ground below the clamp level. A drawn cell's devices are renumbered by
-# extraction, so a conducting device with under SWITCH_VDS across it is taken as a closed switch
-# too. The saturation probe is a copy of the TIA and is left out.
-SWITCHES = ("xdut.xshunt.xmd.", "xdut.xshunt.xme.", "xdut.xshunt.xma.", "xdut.xshunt.xmk.", "xdut.xagc.xmnz.", "xprobe.")
+# the dark, the load switch and its enable chain are driven rail to rail, the switch's reference
+# source holds sense at vdd until MK outruns it, and the clamp's short mirror pulls its node to
+# ground below the clamp level. A drawn cell's devices are renumbered by extraction, so a
+# conducting device with under SWITCH_VDS across it is taken as a closed switch too. The probes
+# are copies of the TIA and the shunt and are left out.
+SWITCHES = ("xdut.xshunt.xmd.", "xdut.xshunt.xme.", "xdut.xshunt.xma.", "xdut.xshunt.xmk.", "xdut.xshunt.xmq.",
+            "xdut.xagc.xmnz.", "xprobe.", "xshunt_probe.")
 SWITCH_VDS = 0.02
 
 
@@ -217,7 +219,39 @@ def dc(folder):
         if len(tia) != len(TIA_DEVICES):
             raise measure.MeasureError(f"M1 and MP of the TIA's probe not both conducting at {section}")
         figures[f"tia_margin_{key}_mv"] = min(tia) * 1e3
+    figures.update(shunt_dark(log))
     return figures
+
+
+SHUNT_STATE = "shunt in the dark:"
+SHUNT_VALUES = ("ms", "ml", "m1", "ma_vgs", "ma_vth", "g", "probe_g")
+# The probe's own drive must put its g where the cell's is, or the copy does not stand for the
+# drawn shunt. Extraction adds capacitance only, so the two agree to well under a millivolt.
+PROBE_GATE_TOLERANCE = 2e-3
+
+
+def shunt_dark(log):
+    """MS and ML as a share of M1's current and MA's gate overdrive, dark, from the dc bench's probes."""
+    lines = [line for line in log.splitlines() if line.startswith(SHUNT_STATE)]
+    if len(lines) != 1:
+        raise measure.MeasureError(f"{len(lines)} lines of the shunt's dark state in the log, expected 1")
+    words = lines[0].removeprefix(SHUNT_STATE).split()
+    if tuple(words[0::2]) != SHUNT_VALUES or len(words) != 2 * len(SHUNT_VALUES):
+        raise measure.MeasureError(f"garbled shunt state: {lines[0]!r}")
+    try:
+        values = {name: float(word) for name, word in zip(words[0::2], words[1::2])}
+    except ValueError:
+        raise measure.MeasureError(f"unreadable shunt state: {lines[0]!r}") from None
+    if not all(np.isfinite(list(values.values()))):
+        raise measure.MeasureError(f"shunt state not a number: {lines[0]!r}")
+    if values["m1"] <= 0:
+        raise measure.MeasureError("M1 of the TIA's probe carries no current in the dark")
+    offset = values["probe_g"] - values["g"]
+    if abs(offset) > PROBE_GATE_TOLERANCE:
+        raise measure.MeasureError(f"the shunt probe's g is {offset * 1e3:.3g} mV from the cell's")
+    return {"ms_dark_pct": 100 * abs(values["ms"]) / values["m1"],
+            "ml_dark_pct": 100 * abs(values["ml"]) / values["m1"],
+            "ma_overdrive_mv": (values["ma_vgs"] - values["ma_vth"]) * 1e3}
 
 
 def main(argv):

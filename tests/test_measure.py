@@ -254,7 +254,11 @@ def test_saturation_margins_refuse_a_garbled_listing():
         post.saturation_margins("no listing here\n")
 
 
-def dc_listing(m1_light, mp_full):
+SHUNT_DARK = ("shunt in the dark: ms 1.2E-06 ml 3.0E-05 m1 0.006 ma_vgs 0.001 ma_vth 0.351 "
+              "g 0.1288 probe_g 0.1291\n")
+
+
+def dc_listing(m1_light, mp_full, shunt=SHUNT_DARK):
     """A dc bench log: the TIA probe's M1 and MP, an amplifier device and a closed switch.
 
     Names are cut to 21 characters and PMOS values are magnitudes, as ngspice lists PSP devices.
@@ -264,6 +268,8 @@ def dc_listing(m1_light, mp_full):
     for section, m1, mp in (("dark", 0.40, 0.30), ("750 uA", m1_light, 0.25), ("1.5 mA", 0.30, mp_full)):
         text += (f"operating point: {section}\n     device   {names}\n        ids   0.006  0.006  0.001  0.001\n"
                  f"        vds   {0.2 + m1}  {0.2 + mp}  0.5  0.005\n       vdss   0.2  0.2  0.1  0.2\n")
+        if section == "dark":
+            text += shunt
     return text
 
 
@@ -281,6 +287,30 @@ def test_post_dc_gives_the_tia_margins_at_each_point(tmp_path, capsys, m1_light,
 
 def test_post_dc_refuses_a_missing_operating_point(tmp_path):
     (tmp_path / "run.log").write_text(dc_listing(0.1, 0.1).split("operating point: 1.5 mA")[0])
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
+
+
+def test_shunt_dark_state_as_shares_of_m1():
+    figures = post.shunt_dark(dc_listing(0.1, 0.1))
+    assert figures["ms_dark_pct"] == pytest.approx(0.02)
+    assert figures["ml_dark_pct"] == pytest.approx(0.5)
+    assert figures["ma_overdrive_mv"] == pytest.approx(-350)
+
+
+@pytest.mark.parametrize("shunt", [
+    "",
+    SHUNT_DARK.replace("ml 3.0E-05", "ml nan"),
+    SHUNT_DARK.replace("ml 3.0E-05", "ml abc"),
+    SHUNT_DARK.replace("ma_vth 0.351 ", ""),
+    SHUNT_DARK.replace("m1 0.006", "m1 0"),
+    SHUNT_DARK + SHUNT_DARK,
+    # the probe's g 10 mV from the cell's: the copy does not stand for the drawn shunt
+    SHUNT_DARK.replace("probe_g 0.1291", "probe_g 0.1388"),
+])
+def test_shunt_dark_state_refuses_a_missing_or_garbled_line(tmp_path, shunt):
+    (tmp_path / "run.log").write_text(dc_listing(0.1, 0.1, shunt))
+    with pytest.raises(measure.MeasureError):
+        post.shunt_dark(dc_listing(0.1, 0.1, shunt))
     assert post.main(["post", "dc", str(tmp_path)]) == 1
 
 
