@@ -611,21 +611,24 @@ set shunt_mg {12 0.13 2}
 set shunt_ms {24 0.13 4}
 set shunt_mh {5 0.13 1}
 set shunt_ml {30 0.13 3}
-set shunt_mk {10 0.13 2}
+set shunt_mk {12 0.13 2}
+set shunt_mb {0.5 0.5 1}
+set shunt_mr {2 0.5 1}
+set shunt_mq {2 0.5 1}
 set shunt_ma {8 0.13 2}
 set shunt_rd {2 2.3}
 set shunt_rg {1 5.5}
 set shunt_rh {1 8}
 set shunt_ra {2 0.5}
-set shunt_rk {0.5 93 5}
 set shunt_re {0.5 93 5}
 set shunt_rb {0.5 100 5}
 set shunt_cd 21.2
 set shunt_ch 20
 set shunt_ca 60
+set shunt_cs 25.8
 
 proc draw_shunt {} {
-    foreach name {mu mu2 me md mg ms mh ml mk ma rd rg rh ra rk re rb cd ch ca} {
+    foreach name {mu mu2 me mr mq md mg ms mh ml mk mb ma rd rg rh ra re rb cd ch cs ca} {
         global shunt_$name
         set size($name) [set shunt_$name]
     }
@@ -635,13 +638,13 @@ proc draw_shunt {} {
     # heights: vss rail, NMOS row, tracks, PMOS row, vdd rail
     set y_vss 0.5
     set n_tallest 0
-    foreach name {md mg ms mh ml mk ma} {
+    foreach name {md mg ms mh ml mk mb ma} {
         lassign $size($name) w l nf
         set n_tallest [expr {max($n_tallest, double($w) / $nf)}]
     }
     set strap_n [expr {1.6 + $n_tallest + 0.22}]
     # out lowest, so that only its own columns reach it
-    set nets {out in g sd h sense enable bottom vc}
+    set nets {out in g sd h sense enable bottom vc rr vbn}
     set y [expr {$strap_n + 0.9}]
     foreach net $nets {
         set track($net) $y
@@ -650,7 +653,7 @@ proc draw_shunt {} {
     }
     set strap_p [expr {$y + 0.3}]
     set p_tallest 0
-    foreach name {mu mu2 me} {
+    foreach name {mu mu2 me mr mq} {
         lassign $size($name) w l nf
         set p_tallest [expr {max($p_tallest, double($w) / $nf)}]
     }
@@ -658,7 +661,7 @@ proc draw_shunt {} {
 
     # long rppd as series strips on the left, first end at the bottom, last end at the top
     set x 1.5
-    foreach name {rk re rb} {
+    foreach name {re rb} {
         lassign $size($name) w l segments
         set segment [expr {double($l) / $segments}]
         set y_res [expr {1.6 + $segment / 2.0 + 0.24}]
@@ -676,10 +679,6 @@ proc draw_shunt {} {
         set x [expr {$x + 0.8}]
     }
     # the free ends run over their own strip to the tracks
-    vwire m2 $first(rk) $low(rk) [expr {$track(sense) + 0.2}]
-    tap_bus $first(rk) $track(sense)
-    lappend reach(sense) $first(rk)
-    vwire m2 $last(rk) $high(rk) $y_vdd
     foreach name {re rb} net {enable bottom} {
         vwire m2 $first($name) $y_vss $low($name)
         vwire m2 $last($name) [expr {$track($net) - 0.2}] $high($name)
@@ -703,7 +702,7 @@ proc draw_shunt {} {
     # PMOS row, left of every NMOS column that crosses the tracks
     set x_p [expr {$x + 0.5}]
     set x_well [expr {$x_p - 0.7}]
-    foreach name {mu mu2 me} drain {g h enable} gate {vc vc sense} {
+    foreach name {mu mu2 me mr mq} drain {g h enable rr sense} gate {vc vc sense rr rr} {
         lassign $size($name) w l nf
         set finger [expr {double($w) / $nf}]
         set half [expr {$nf * ($l + 0.38) / 2.0}]
@@ -721,7 +720,8 @@ proc draw_shunt {} {
     }
     ntap [expr {$x_well + 0.4}] [expr {$y_vdd - 0.5}] [expr {$x_p + 0.5}] [expr {$y_vdd + 0.5}]
     via via1 [expr {$x_well + 0.6}] [expr {$y_vdd - 0.3}] [expr {$x_p + 0.3}] [expr {$y_vdd + 0.3}]
-    hwire m2 $y_vdd [expr {$last(rk) - 0.15}] [expr {$x_p + 0.5}] 0.8
+    set vdd_left [expr {$x_well + 0.4}]
+    set vdd_right [expr {$x_p + 0.5}]
     rect nwell $x_well [expr {$strap_p - 0.6}] [expr {$x_p + 0.9}] [expr {$y_vdd + 0.9}]
 
     # NMOS row; MG sits between the halves of MS, same fingers and orientation
@@ -729,7 +729,8 @@ proc draw_shunt {} {
     set ms_half [list [expr {$w / 2.0}] $l [expr {$nf / 2}]]
     set rows [list \
         ma $size(ma) {bottom vss enable} \
-        mk $size(mk) {sense vss h} \
+        mk $size(mk) {sense vss g} \
+        mb $size(mb) {rr vss vbn} \
         mh $size(mh) {h vss h} \
         ms_0 $ms_half {in vss g} \
         mg $size(mg) {g vss g} \
@@ -786,16 +787,26 @@ proc draw_shunt {} {
     set y_plate [expr {$y_vdd + 2.0}]
     set ch_left [expr {$ca_left - 3.0 - $size(ch)}]
     set cd_left [expr {$ch_left - 5.0 - $size(cd)}]
-    foreach name {cd ch} left [list $cd_left $ch_left] net {sd h} {
+    set cs_left [expr {$cd_left - 5.0 - $size(cs)}]
+    foreach name {cd ch cs} left [list $cd_left $ch_left $cs_left] net {sd h sense} rail {vss vss vdd} {
         set half [expr {$size($name) / 2.0}]
         lassign [mim x$name [expr {$left + $half}] [expr {$y_plate + 1.3 + $half}] $size($name)] \
             top_x top_y bottom_x bottom_y
-        vwire m4 $bottom_x $y_vss $bottom_y 0.4
-        stack $bottom_x $y_vss m4
+        if {$rail eq "vss"} {
+            vwire m4 $bottom_x $y_vss $bottom_y 0.4
+            stack $bottom_x $y_vss m4
+        } else {
+            # CS returns to vdd, so sense follows the supply at start-up
+            vwire m2 $bottom_x $y_vdd $bottom_y
+            set vdd_left [expr {min($vdd_left, $bottom_x - 0.5)}]
+            set vdd_right [expr {max($vdd_right, $bottom_x + 0.5)}]
+        }
         vwire m4 $top_x $track($net) $top_y 0.4
         via_at via3 $top_x $track($net) 0.3
         lappend reach($net) $top_x
     }
+
+    hwire m2 $y_vdd $vdd_left $vdd_right 0.8
 
     # tracks between their outermost taps
     foreach net $nets {
@@ -811,12 +822,9 @@ proc draw_shunt {} {
 
     pin vss m2 0.4 $y_vss
     pin vdd m2 [expr {$x_well + 0.8}] $y_vdd
-    foreach net {g out in vc} {
+    foreach net {g out in vc vbn} {
         pin $net m3 [tcl::mathfunc::min {*}$reach($net)] $track($net)
     }
-    # vbn reaches nothing inside the cell but is one of its ports
-    rect m2 0.3 [expr {$y_vdd - 0.4}] 1.1 [expr {$y_vdd + 0.4}]
-    pin vbn m2 0.7 $y_vdd
 }
 
 # ---------------------------------------------------------------------------
