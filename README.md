@@ -102,8 +102,10 @@ design at commit be65b85.
 | ff MOS, rppd and MIM wcs, 1.2 V, 27 C | 794 MHz, 1.15 dB | 236.9 nA | 55.8, 87.9, 94.3 deg | -39.0 dBc | 356, 210, 182 mV | yes |
 | ss MOS, rppd and MIM bcs, 1.2 V, 27 C | 873 MHz, 1.24 dB | 272.1 nA | 55.5, 88.5, 85.8 deg | -38.1 dBc | 315, 339, 295 mV | noise only, as at ss_hot |
 
-The fast, hot, low-supply case misses the bandwidth row (688 MHz on the schematic), below ss_hot's
-707 MHz, and its cause is not found yet. It stands in `signoff/pending`. The `transfer` bench's largest
+The fast, hot, low-supply case missed the bandwidth row (688 MHz on the schematic) because the
+shunt's load switch was closed in the dark there, as at ff_hot (design review, P1). With the switch
+taking its threshold from MS's own drive it gives 770.2 MHz and 0.74 dB on the extracted core
+(`signoff sim benches/crossings/crossings.toml ac --corner ff_hot_lv`). The `transfer` bench's largest
 drop of `out` below `ref` over the steady-light sweep was 118 to 142 mV in every case.
 
 ### Power budget
@@ -339,8 +341,13 @@ phase lead above 700 MHz that acts only while MS conducts. RG (1.5 kOhm) lowers 
 while MG carries little current, which keeps the TIA stable near the onset of compression.
 
 The shunt raises the TIA's loop gain by 1 + G_s Rf under compression, about 2.4. To hold the
-margin, a series RC load (CA 5.4 pF, RA 100 Ohm and the switch MA) is switched onto `out` once `h`
-(the ML gate) rises, through MK, RK and ME. Above about 150 MHz it loads `out` with about 200 Ohm,
+margin, a series RC load (CA 5.4 pF, RA 100 Ohm and the switch MA) is switched onto `out` once MS
+conducts. MK, a copy of MG on `g`, carries half of MS's current against a reference of 3 to 6 uA
+that MB takes from `vbn` and MR and MQ mirror onto `sense`. Once MK outruns it, `sense` falls and
+ME lifts `enable`. The threshold is thus a current in MS, and in the dark, where the rest clamp
+holds `g` well below MG's threshold, MK carries at most a fifth of the reference (at ff_hot). CS
+(1 pF to vdd) makes `sense` slew in about 0.2 us, so the switch follows the mean of MS's current
+and not the data. Above about 150 MHz the load loads `out` with about 200 Ohm,
 which lowers the gain and moves the output pole up, and it carries no DC current, so M1's current,
 the dark level and the window of `out` stay put. MA's source sits at vss so that the whole supply
 drives its gate. In the dark MA is off and `out` sees only CA in series with the small capacitance
