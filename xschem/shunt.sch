@@ -80,18 +80,19 @@ C {lab_pin.sym} 180 770 0 1 {name=l41 lab=sense}
 C {lab_pin.sym} 140 800 0 0 {name=l42 lab=g}
 C {lab_pin.sym} 180 830 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 180 800 0 1 {name=l44 lab=vss}
-T {reference current from vbn, about 3 to 6 uA over the corners} 320 490 0 0 0.2 0.2 {}
+T {a tenth of the bias cell's 5u/0.5u diode on vbn: a reference of 3 to 6 uA over the corners} 320 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=MB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 1 {name=l45 lab=rr}
 C {lab_pin.sym} 340 580 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 380 610 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 380 580 0 1 {name=l70 lab=vss}
+T {mirror diode, L 0.5 so that MQ copies it closely} 120 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 580 0 0 {name=MR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 610 0 1 {name=l71 lab=rr}
 C {lab_pin.sym} 140 580 0 0 {name=l72 lab=rr}
 C {lab_pin.sym} 180 550 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 180 580 0 1 {name=l74 lab=vdd}
-T {holds sense at vdd until MK carries more than the reference} 320 710 0 0 0.2 0.2 {}
+T {1:1 with MR, holds sense at vdd until MK carries more than the reference} 320 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 800 0 0 {name=MQ l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 830 0 1 {name=l75 lab=sense}
 C {lab_pin.sym} 340 800 0 0 {name=l76 lab=rr}
