@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {la_stage: NMOS pair, PMOS diode loads with a level-shifted gate, shunting PMOS sources} 0 -260 0 0 0.3 0.3 {}
+T {la_stage: NMOS pair, PMOS diode loads with a level-shifted gate, shunting PMOS sources, shift clamp} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=inp}
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=inn}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=outp}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1100 230 0 1 {name=l41 lab=vbs}
 C {lab_pin.sym} 1060 260 0 0 {name=l42 lab=vbs}
 C {lab_pin.sym} 1100 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1100 260 0 1 {name=l44 lab=vss}
-T {13 kOhm, 0.35 V gate shift at 27 uA, peaks the load} 160 430 0 0 0.2 0.2 {}
+T {13 kOhm, gate shift up to 0.37 V at 31 uA, peaks the load} 160 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=RGP w=1e-6 l=50.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 490 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 200 550 0 0 {name=l46 lab=gp}
@@ -87,14 +87,14 @@ T {matched to RGP} 380 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 520 0 0 {name=RGN w=1e-6 l=50.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 490 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 420 550 0 0 {name=l48 lab=gn}
-T {shift sink, 27 uA at tt} 600 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=MGP l=1u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shift sink, 31 uA unclamped} 600 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=MGP l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l49 lab=gp}
 C {lab_pin.sym} 620 520 0 0 {name=l50 lab=vbs}
 C {lab_pin.sym} 660 550 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 660 520 0 1 {name=l52 lab=vss}
 T {matched to MGP} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=MGN l=1u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=MGN l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 490 0 1 {name=l53 lab=gn}
 C {lab_pin.sym} 840 520 0 0 {name=l54 lab=vbs}
 C {lab_pin.sym} 880 550 0 1 {name=l55 lab=vss}
@@ -114,3 +114,33 @@ C {lab_pin.sym} 200 810 0 0 {name=l62 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 420 780 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 420 810 0 0 {name=l64 lab=vss}
+T {output mean, 50 kOhm each, light on the outputs} 160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1040 0 0 {name=ROP w=0.5e-6 l=97.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1010 0 0 {name=l65 lab=outp}
+C {lab_pin.sym} 200 1070 0 0 {name=l66 lab=ocm}
+T {matched to ROP} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RON w=0.5e-6 l=97.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1010 0 0 {name=l67 lab=outn}
+C {lab_pin.sym} 420 1070 0 0 {name=l68 lab=ocm}
+T {shift sense, weak inversion, same L as the loads so its threshold tracks theirs} 600 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MCP l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1010 0 1 {name=l69 lab=ocm}
+C {lab_pin.sym} 620 1040 0 0 {name=l70 lab=cm}
+C {lab_pin.sym} 660 1070 0 1 {name=l71 lab=sd}
+C {lab_pin.sym} 660 1040 0 1 {name=l72 lab=vdd}
+T {sense diode} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1010 0 1 {name=l73 lab=sd}
+C {lab_pin.sym} 840 1040 0 0 {name=l74 lab=sd}
+C {lab_pin.sym} 880 1070 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 880 1040 0 1 {name=l76 lab=vss}
+T {12x, steals from the shift reference} 1040 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MSM l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 1 {name=l77 lab=vbs}
+C {lab_pin.sym} 1060 1040 0 0 {name=l78 lab=sd}
+C {lab_pin.sym} 1100 1070 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1100 1040 0 1 {name=l80 lab=vss}
+T {0.3 pF, dominant pole of the clamp loop} 1260 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1040 0 0 {name=CSD model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l81 lab=sd}
+C {lab_pin.sym} 1300 1070 0 0 {name=l82 lab=vss}
