@@ -313,13 +313,13 @@ R_TH at 15 kOhm left 50.05 dB; neither was kept.
 | `peakdet` | xschem, drawn | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
 | `ota5t` | xschem, drawn | inp inn out vbn vdd vss | five-transistor OTA |
 | `eq` | xschem | in outp outn vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair with Rs (446 Ohm) and Cs (356 pF), constant-gm tails |
-| `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads |
+| `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads and a clamp on their gate shift |
 | `la_dcoc` | xschem | sp sn op on vbn vdd vss | offset-loop low-pass and injector |
 | `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH (10 kOhm), C_LOOP, drive replica and rest clamp |
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
 | `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel |
 
-The channel holds 0.385 mm^2 of cap_cmim, most of it the equaliser's Cs (0.24 mm^2), the offset
+The channel holds 0.386 mm^2 of cap_cmim, most of it the equaliser's Cs (0.24 mm^2), the offset
 loop's low-pass (0.06 mm^2) and C_LOOP (0.035 mm^2), summed from the netlists' w and l.
 
 Leaf cells are xschem schematics in `xschem/`, and `make netlist` writes their netlists to
@@ -345,6 +345,20 @@ which lowers the gain and moves the output pole up, and it carries no DC current
 the dark level and the window of `out` stay put. MA's source sits at vss so that the whole supply
 drives its gate. In the dark MA is off and `out` sees only CA in series with the small capacitance
 of its lower node.
+
+### Limiting amplifier
+
+Each stage's diode loads MDP and MDN take their gates from their drains through RGP and RGN
+(13 kOhm), pulled down by a sink, so the gate sits below the drain and the output level rises by
+that shift. This leaves the next stage's tail room at ss and 1.08 V. A fixed shift is too large at
+fast and hot, where the loads' threshold falls: at ff_hot with wcs rppd the 0.38 V shift left the
+loads 0.13 V of V_SD, in triode, and each stage gained 2.6 dB. The shift is therefore clamped on
+the loads' own threshold. MCP, a wide PMOS of the loads' length in weak inversion, sees the shift
+between the output mean `ocm` (ROP, RON, 50 kOhm each) and the gate mean `cm`. When the shift
+nears its threshold, its current, mirrored 12 times by MSD and MSM, steals from the shift
+reference, and the sink current falls. At ss the clamp is idle and the sink's full 31 uA gives up
+to 0.37 V. The clamp acts on common-mode nodes only, so the differential path is the linear RGP
+and RCP network as before. CSD (0.3 pF) makes `sd` the loop's dominant pole.
 
 ### Layout
 
