@@ -5,7 +5,9 @@ The plan of the channel was reviewed before design by reviewers who had no part 
 only the requirements and the plan. They worked each case by hand and reported only faults they
 could show. A second review of the plan added cases S1 to S6. Changes made to the plan while designing are
 entered as C1 to C3, each checked by the simulation that it names. The first channel was then
-reviewed on its netlists and waveforms (N1 to N5), and the revised plan by hand (V1 to V4). The table keeps each failing case,
+reviewed on its netlists and waveforms (N1 to N5), and the revised plan by hand (V1 to V4). The drawn
+core was reviewed at corners outside the lock (P1 to P5), and revision 3 of the plan by hand (W3
+and W4; W1, W2 and W5 belong to the adaptive equaliser and enter with it). The table keeps each failing case,
 its severity, what was done about it and the bench or run that covers it. Where a fix is not yet
 built or a case still fails, the status says so and the item stands in ``signoff/pending``. Figures
 are from the whole channel in the sign-off run named in the README (extracted core, the rest
@@ -241,3 +243,63 @@ schematic) unless a schematic run or a block bench is named.
        rides at the end of the ``prbs`` and ``thd`` records, and the start-up step is coarse. The
        extracted core makes every transient slower, and the measured CI time is in the README.
      - CI time in the README
+   * - P1
+     - ff MOS, 1.08 V, 105 C, wcs passives, dark: ``h`` rested at 0.264 V against MK's 0.347 V
+       threshold, MK pulled ``sense`` to 0.56 V through RK, ME lifted ``enable`` to 0.97 V and the
+       5.4 pF RC load hung on ``out``. The channel gave 512 MHz and 3.13 dB of flatness, and the
+       model's TIA fit stopped at 3.4%.
+     - serious
+     - MK now sits on ``g``, MS's own gate, as a copy of MG, and it is compared with a reference
+       current from ``vbn`` (MB, MR, MQ) instead of RK. The switch closes once MS sinks twice the
+       reference (3 to 6 uA over the corners), and CS slows ``sense`` to about 0.2 us so that the
+       switch follows the mean. ff_hot is a locked corner. In the dark MA's gate is at least
+       352 mV below its threshold, and MS and ML carry at most 0.02% and 0.53% of M1's current
+       (ff_hot, extracted core).
+     - ``dc`` rows ``shunt_off_ms``, ``shunt_off_ml``, ``switch_off`` at every corner and crossing;
+       ``ac`` and ``model`` at ff_hot
+   * - P2
+     - ss MOS with bcs passives, 1.08 V, 105 C: noise 296.9 nA, with 105 nA in quadrature from
+       parts outside the TIA (equaliser input 59.7, pair 64.9, equaliser bias 38.5, bias cell
+       37.3 nA, schematic budget).
+     - serious
+     - Partly fixed. The bias cell's PMOS diode runs at 400 uA with degenerated mirrors, and MP4's
+       gate in the equaliser is filtered, which halves the bias cell's and the equaliser bias's
+       shares. Outside the TIA 94.9 nA remain, against a target of 50 nA, because the equaliser's
+       input device and pair would need about 2.5 times their gm. The TIA's own bound is written
+       in the README, and the noise row stays in ``signoff/pending``.
+     - ``noise`` and ``budget`` at the crossing in ``make crossings``; README noise bound
+   * - P3
+     - ff MOS, 1.08 V, 105 C, wcs passives: each LA stage gained 2.6 dB at 100 MHz, because RGP's
+       fixed shift held the diode loads 0.38 V below their drains and left them in triode. The
+       LA gave 127 mV at 10 uA pp, and ``stab`` stopped on the offset loop.
+     - serious
+     - A slow common-mode clamp (MCP, MSD, MSM, CSD) takes current from the shift's sink once the
+       shift nears the loads' own threshold, so V_SD follows V_SG. Each stage gains 7.8 dB at
+       ff_hot, ``func`` swings about 1 V there, and the offset loop's margin is measured.
+     - ``func`` rows ``func_swing`` and ``func_swing_mismatch``; ``stab`` dcl_pm_deg at ff_hot
+   * - P4
+     - The dynamic range held at ss_hot by 0.03 dB.
+     - moderate
+     - Target of 51 dB at the lock's corners and 50 dB at the slow, bcs crossing. The README
+       gives the figures reached and the margin that is still missing.
+     - ``model`` dr_db at every corner and in ``make crossings``
+   * - P5
+     - CI on a fresh clone took 2124 s at four corners, and a fifth corner adds about a quarter.
+     - moderate
+     - The power figure and the detector's own settling row use a light-on record that stops one
+       pattern after settling, the THD window ends at 0.7 us with a check that the loop no longer
+       moves there, and records whose figures do not need 25 ps run at a coarser step cap
+       (THD at 100 ps, ``func`` and light-on at 50 ps), each compared with the 25 ps run at tt.
+     - CI time of each bench in the README
+   * - W3
+     - With about 85 nA outside the TIA, a bandwidth target of 730 MHz at ss_hot costs about 9 nA
+       against the 700 MHz limit, so the two targets cannot both hold.
+     - serious
+     - The bandwidth target is the limit. At ss_hot the channel sits at 703 MHz.
+     - ``ac``, ``noise`` and ``budget`` at ss_hot
+   * - W4
+     - The plan's bound divided only the Rf term by 0.6 squared.
+     - moderate
+     - Both terms are divided by it, as the model does. The README compares the bound's terms
+       with the ``budget`` bench at every corner and at the crossing.
+     - README noise bound, ``model`` and ``budget`` figures

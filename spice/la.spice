@@ -13,7 +13,7 @@ XCPN inn vss cparasitic C=80f
 
 * stage 1 bias from the output mean
 * Every stage has the same output level, so the LA's own output mean is the right input level
-* for stage 1. 10 kOhm keeps the injector's 1.4 uA from pulling vcm more than 7 mV low.
+* for stage 1. 10 kOhm keeps the injector's 2.8 uA from pulling vcm more than 14 mV low.
 XRVP outp vcm vss rppd w=0.5e-6 l=19.46e-6 m=1 b=0
 XRVN outn vcm vss rppd w=0.5e-6 l=19.46e-6 m=1 b=0
 XCVCM vcm vss cap_cmim w=40e-6 l=40e-6 m=1
