@@ -36,7 +36,7 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l11 lab=on}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=fn}
 C {lab_pin.sym} 1100 30 0 1 {name=l13 lab=si}
 C {lab_pin.sym} 1100 0 0 1 {name=l14 lab=vss}
-T {injector tail, about 2 uA, 40 mV drop in the 40 kOhm bias resistors. 0.4u gave 15.3 mV of untrimmed offset at ss_hot, 0.8u gives 10.4 mV} 1260 -90 0 0 0.2 0.2 {}
+T {injector tail, about 2 uA, 40 mV drop in the 40 kOhm bias resistors. Its loop gain holds the untrimmed offset near 10 mV at ss_hot} 1260 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MTI l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l15 lab=si}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=vbn}
