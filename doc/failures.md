@@ -207,12 +207,39 @@ the injector's 1.4 uA and starved stage 1's tail. The resistors are 10 kOhm.
 the light-on step and left about 9 mV at the LA input. The loop's low-pass pole was moved to 3.4 kHz
 (crossover 34 to 82 kHz), since the coupling capacitors now remove the signal mean.
 
+**The diode loads fell into triode at ff_hot.** RGP's fixed shift (27 uA in wcs rppd) held the
+loads' gates 0.38 V below their drains, while at ff and 105 C the loads' V_SG fell to 0.51 V, so
+each stage gained 2.6 dB at 100 MHz and the LA gave 127 mV at 10 uA pp. A slow common-mode clamp
+now takes current from the shift's sink once the shift nears the loads' threshold (7.8 dB a stage
+at ff_hot). On the way:
+a PMOS diode in place of RGP gave about 60 mV too much shift; a diode shift could not pull its gate
+down on a falling output, so the output overshot and the eye at tt closed to 50 ps; a resistor
+divider across the diode starved it and the shift ran the wrong way over corners; a 32 um
+single-finger sensing PMOS showed a 0.60 V threshold against 0.44 V for 2 um fingers, so it is
+split into 2 um fingers; and the first clamp loop had 36 degrees of margin at ff_hot until CSD
+(0.3 pF) made `sd` its dominant pole (85 degrees or more).
+
+**The new LA stage cost the dynamic range 0.1 dB at ss_hot.** Its small-signal eye closure at
+ss_hot rose from 12.8 to 15.5%, and the model's dynamic range fell from 50.09 to 49.99 dB. The
+offset injector's tail went from 0.4 to 0.8 um, which lowers the untrimmed offset there from 15.7
+to 10.4 mV and brings the figure to 50.15 dB.
+
 **A long low-pass resistor loaded the LA output.** A 1 MOhm rppd (1.9 mm) carried about 90 fF of its
 own, taking stage 4 from 1.33 to 1.03 GHz. It is now 250 kOhm with 94 pF.
 
 **The coupling capacitor's bottom plate loaded the equaliser.** A 16 pF coupling capacitor (about
 300 fF of plate) against the 700 Ohm loads gave 605 MHz. The coupling is now 4 pF with 40 kOhm,
 with the bottom plate on the driven side.
+
+**Lower noise outside the TIA cost bandwidth at ss_hot.** A separate filtered vbp line for MP
+took ss_hot to 685 MHz, because MP's gate impedance at high frequency sets how much `out` feeds
+back through MP's C_gd, and the larger filter capacitor that restored it raised the flatness at
+ff_cold to 2.53 dB. A larger C2 on the shared vbp lifted the TIA's response near 700 MHz and raised
+the total. A filter on the cascode gate `vcas` and 4 MOhm gate resistors each cut noise, but
+together cost about 30 MHz at ss_hot, where the response sits almost exactly at -3 dB over a wide
+range. A PMOS-assisted pre-stage load halved the pair's noise but needed more HF boost, which
+raised the TIA's share, so the total did not fall. What was kept: a 400 uA degenerated vbp diode
+in the bias cell and a filtered gate on MP4 in the equaliser, which leave the bandwidth as it was.
 
 ## Layout
 
@@ -265,15 +292,31 @@ dark-level node.
 
 ## Integration
 
-**The ff, 1.08 V, 105 C crossing misses the bandwidth row.** It gives 644 MHz on the extracted core
-and 688 MHz on the schematic, below ss_hot's 707 MHz (`make crossings`). The cause is not found
-yet, and the case stands open in `signoff/pending`.
+**The shunt's load switch closed in the dark at ff and 105 C.** At ff_hot `h` rested at 0.264 V
+against MK's 0.347 V threshold, MK pulled `sense` to 0.57 V through RK, and ME lifted `enable` to
+0.97 V, so the 5.4 pF RC load hung on `out`. The channel gave 512 MHz and 3.13 dB with wcs passives
+and 644 MHz with typical ones, and the model's TIA fit stopped. The switch tripped on a MOS
+threshold against a resistor, while `h` rests at a level set by MU2 from the rest clamp. MK is now a
+copy of MG on `g`, compared with a reference current from `vbn`, so the switch closes on an amount
+of current in MS. ff_hot is 728 MHz and 0.85 dB on the extracted core.
+
+**MK on `g` against RK left the switch open at ss_cold.** With MK on MS's gate but still against RK
+(12 or 24 um), MK's current times RK barely passed ME's threshold at ss_cold, the switch stayed open
+at 100 uA of light, where MS carries 14 uA, and the TIA's margin fell to 45 degrees. A larger RK
+would close the switch on MK's leakage at ff_hot. The reference current fixed both ends (63.8
+degrees at that point on the schematic).
 
 **The first whole-channel run counted 126 errors in 254 bits.** `out` falls with light, so the
 channel was inverted. `out` now drives the equaliser's inverting input.
 
 **The offset loop had a 0 V source in the LA as a break point.** An ideal source has no place in
 the IP, so it was removed, and the loop-gain bench cuts the loop in a copy of the netlist.
+
+**A fifth corner pushed CI past 30 minutes.** Four corners took 2124 s on a fresh clone, and
+ff_hot adds about a quarter. The `power` row reran the whole 1.68 us `prbs` record, and `thd` ran to
+1.58 us. The power figure and the detector's settling now come from a light-on record of 1.05 us,
+the THD window ends at 0.7 us, and the THD, `func` and light-on records run at a coarser step cap
+after a comparison with 25 ps at tt (THD within 0.01 dB at 100 ps in a third of the time).
 
 ## Model
 
