@@ -32,6 +32,14 @@ turns on and rests 50 mV above it.
 **The cathode resistor of the bench photodiode added noise.** Its noise reaches `in` through the
 1 pF junction and added about 82 uV at `out`. The bench resistor is noiseless.
 
+**The revised plan's noise route closed the TIA too slowly.** M1 at 320 um with MP at 2880 um over
+a 9 Ohm source resistor met the f^2 budget (144 nA against 165 nA) and gave 245.5 nA at ss_hot, but
+703 MHz on the schematic, and Rf of 2 to 2.5 kOhm closed the TIA alone at 305 to 376 MHz. A cascode
+on M1 does not fit at 1.08 V: at 105 C M1 and the cascode each need about 0.15 V of V_DSsat, which
+leaves -12 to -40 mV with `out` 250 mV below `ref`. The narrow TIA was kept, because its layout
+loads `out` less and the bandwidth row holds after extraction. The noise row stays open with every
+attempt in `signoff/pending`.
+
 ## Compression loop
 
 **A plain PMOS follower detected the wrong level.** In weak inversion it reports the minimum plus
@@ -312,6 +320,13 @@ channel was inverted. `out` now drives the equaliser's inverting input.
 **The offset loop had a 0 V source in the LA as a break point.** An ideal source has no place in
 the IP, so it was removed, and the loop-gain bench cuts the loop in a copy of the netlist.
 
+**Long transients timed out on a loaded machine.** A `.ci/run` of commit 1157eff with `make
+model-records` running beside it voided every `prbs` run at the 30-minute limit, and on an idle
+machine the `prbs` runs at tt and ss_cold of commit 4d3dcb6 took 22 and 28 minutes, so that run
+took 57 min 24 s. The long transients have 60 minutes each, the model records run alone, and
+`signoff run --only faults`, which reruns the whole clean spec inside the faults check, is not used
+on its own.
+
 **A fifth corner pushed CI past 30 minutes.** Four corners took 2124 s on a fresh clone, and
 ff_hot adds about a quarter. The `power` row reran the whole 1.68 us `prbs` record, and `thd` ran to
 1.58 us. The power figure and the detector's settling now come from a light-on record of 1.05 us,
@@ -325,3 +340,11 @@ zero-run levels 0.5 mA apart, but the margin it crosses is the lower of two curv
 steady light, MP in the zero run), which bends between those levels. The dynamic range read
 49.5 dB at ss_hot, where 0.1 mA steps give a largest input of 1.84 mA pp rather than 1.74. The
 zero runs now step by 0.1 mA from 1 to 6 mA.
+
+**The model's noise row could not be moved by a slip.** The model takes its parameters from the
+same circuit as the transistors, so the bias cell's vbn or vbp filter resistor at 1/100 moved both
+figures alike (within 1%), and vbp's filter capacitor at a tenth traded bandwidth for noise
+(650 MHz at ss_hot). The model's planted fault is aimed at the dynamic range instead. Two slips
+tried for that row were too weak and not kept: the offset loop's pair at L = 0.2 um raised the
+3-sigma offset from 15.3 to 21.7 mV but left dr at 50.6 dB at ss_hot, because the noise term
+outweighs it, and R_TH at 15 kOhm left 50.05 dB.
