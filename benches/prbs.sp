@@ -9,7 +9,7 @@ save outp outn xdut.vc xdut.out xdut.ref xdut.g
 * saturation margins of the TIA, from its schematic copy (magnitudes for the PMOS)
 save @n.xprobe.xm1.nsg13_lv_nmos[vds] @n.xprobe.xm1.nsg13_lv_nmos[vdss]
 save @n.xprobe.xmp.nsg13_lv_pmos[vds] @n.xprobe.xmp.nsg13_lv_pmos[vdss]
-tran 25p 1.681u 0 25p
+tran 25p 1.681u 0 50p
 let m1_margin = @n.xprobe.xm1.nsg13_lv_nmos[vds] - @n.xprobe.xm1.nsg13_lv_nmos[vdss]
 let mp_margin = abs(@n.xprobe.xmp.nsg13_lv_pmos[vds]) - abs(@n.xprobe.xmp.nsg13_lv_pmos[vdss])
 wrdata prbs.txt v(outp)-v(outn) v(xdut.vc) v(xdut.out) v(xdut.ref) v(xdut.g) m1_margin mp_margin

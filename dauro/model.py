@@ -1,6 +1,6 @@
 """Budget model of the Dauro channel: noise by block, eye closure, sensitivity and dynamic range.
 
-Runs as the sign-off command bench `model`. Its parameters come from two ngspice runs at the
+Runs as the sign-off command bench `model`. Its parameters come from its own ngspice runs at the
 corner it is given: the whole channel (operating point, AC, noise, loop-closed DC transfer and a
 zero run after steady light) and copies of single devices and of the equaliser held at the
 channel's operating point. It prints dr_db and noise_err_pct, with the figures behind them.
@@ -43,11 +43,14 @@ NOISE_NORMAL = 100e6
 DECISION_HIGH = 20e9
 
 # largest input: levels of the zero run after steady light, and the longest zero run.
-# The margin is the lower of two curves, so a straight line between coarse levels read it
-# 0.1 mA low at ss_hot with 0.5 mA steps; hence 0.1 mA steps (Design failures, Model).
-LEVEL_STEP = 0.1e-3
+# The margin is the lower of two curves, so a straight line between 0.5 mA levels read it
+# 0.1 mA low at ss_hot (Design failures, Model). The zero runs step by 0.5 mA, and the interval
+# where the margin first goes negative is run again in 0.1 mA steps. The margin has fallen with
+# level in every record so far, so this finds the crossing of a 0.1 mA sweep in 15 runs, not 51.
+COARSE_STEP = 0.5e-3
+FINE_STEP = 0.1e-3
 TRANSFER_TOP = 6e-3
-LEVELS = [round(k * LEVEL_STEP, 7) for k in range(10, round(TRANSFER_TOP / LEVEL_STEP) + 1)]
+LEVELS = [round(k * COARSE_STEP, 7) for k in range(2, round(TRANSFER_TOP / COARSE_STEP) + 1)]
 ZERO_RUN = 8e-9
 
 # channel nodes read at the operating point
@@ -397,13 +400,38 @@ def channel_deck(header, texts, fixture, probe):
              f"dc vlight 0 {TRANSFER_TOP:.6g} 50u",
              f"let m1 = {margins(PROBE['m1'])}", f"let mp = {margins(PROBE['mp'])}",
              "wrdata model_transfer.txt m1 mp"]
-    for index, level in enumerate(LEVELS):
+    lines += zero_run_lines(LEVELS, "model_zero") + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def zero_run_lines(levels, stem):
+    """Control lines of one zero run after steady light at each level, written to STEM_INDEX.txt."""
+    lines = []
+    for index, level in enumerate(levels):
         lines += [f"alter @vlight[pwl] = [ {zero_run_pwl(level)} ]",
                   f"tran 10p {ZERO_RUN + 1.5e-9:.6g}",
                   f"let m1 = {margins(PROBE['m1'])}", f"let mp = {margins(PROBE['mp'])}",
-                  f"wrdata model_zero_{index}.txt m1 mp"]
-    lines += [".endc", ".end"]
+                  f"wrdata {stem}_{index}.txt m1 mp"]
+    return lines
+
+
+def fine_deck(header, texts, fixture, probe, levels):
+    """The zero runs again at finer levels, from the channel's own deck lines."""
+    lines = ["* Dauro model: zero runs at fine levels", header, *texts.values(), fixture, probe,
+             f"vlight light 0 dc 0 pwl({zero_run_pwl(levels[0])})",
+             ".control", "set num_threads=1",
+             "save " + " ".join(f"@{device}[{key}]" for device in PROBE.values() for key in ("vds", "vdss"))]
+    lines += zero_run_lines(levels, "model_fine") + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def refined_levels(levels, margins, step):
+    """Levels strictly between the last coarse level with a margin and the first without; [] if none fails."""
+    for k in range(1, len(levels)):
+        if margins[k] < 0:
+            count = round((levels[k] - levels[k - 1]) / step)
+            return [round(levels[k - 1] + j * step, 7) for j in range(1, count)]
+    return []
 
 
 def zero_run_pwl(level):
@@ -606,11 +634,14 @@ def build(folder, root, header, texts, temperature):
 
     # largest input from the TIA's margins, steady light and a zero run after it
     transfer = margin_sweep(folder / "model_transfer.txt")
-    zero_margins = []
-    for index in range(len(LEVELS)):
-        time, margin = margin_sweep(folder / f"model_zero_{index}.txt")
-        zero_margins.append(margin.min())
-    largest, open_ended = largest_input(transfer, (np.array(LEVELS), np.array(zero_margins)))
+    zero_margins = [margin_sweep(folder / f"model_zero_{index}.txt")[1].min() for index in range(len(LEVELS))]
+    fine = refined_levels(LEVELS, zero_margins, FINE_STEP)
+    zero_run = dict(zip(LEVELS, zero_margins))
+    if fine:
+        run_deck(folder, "model_fine", fine_deck(header, texts, fixture, probe, fine))
+        zero_run |= {level: margin_sweep(folder / f"model_fine_{index}.txt")[1].min() for index, level in enumerate(fine)}
+    levels = sorted(zero_run)
+    largest, open_ended = largest_input(transfer, (np.array(levels), np.array([zero_run[level] for level in levels])))
 
     figures.update({
         "tia_fit_err_pct": 100 * tia_error, "eq_fit_err_pct": 100 * eq_error, "la_fit_err_pct": 100 * la_error,

@@ -192,6 +192,26 @@ def test_largest_input_takes_the_lower_limit_in_both_orders():
     assert model.largest_input(flat, flat) == (pytest.approx(3.0), True)
 
 
+def test_refined_levels_fill_the_first_failing_interval():
+    levels = [1e-3, 1.5e-3, 2e-3, 2.5e-3]
+    assert model.refined_levels(levels, [0.2, 0.1, -0.05, -0.2], 0.1e-3) == pytest.approx([1.6e-3, 1.7e-3, 1.8e-3, 1.9e-3])
+    # a later failure does not move the interval
+    assert model.refined_levels(levels, [0.2, -0.1, 0.1, -0.2], 0.1e-3) == pytest.approx([1.1e-3, 1.2e-3, 1.3e-3, 1.4e-3])
+    assert model.refined_levels(levels, [0.2, 0.1, 0.05, 0.01], 0.1e-3) == []
+
+
+def test_fine_levels_give_the_fine_sweep_crossing():
+    # margin falling faster above 1.7 mA: a straight line between coarse levels reads the crossing early
+    def margin(level):
+        return 0.1 - 50 * (level - 1e-3) if level <= 1.7e-3 else 0.065 - 400 * (level - 1.7e-3)
+    coarse = [1e-3, 1.5e-3, 2e-3]
+    fine = model.refined_levels(coarse, [margin(level) for level in coarse], 0.1e-3)
+    levels = sorted(coarse + fine)
+    found = model.first_crossing(levels, [margin(level) for level in levels])
+    assert found == pytest.approx(1.7e-3 + 0.065 / 400, rel=1e-6)
+    assert model.first_crossing(coarse, [margin(level) for level in coarse]) < found - 0.05e-3
+
+
 def test_margin_sweep_reads_the_lower_margin():
     levels, margin = model.margin_sweep(CASES / "margins.txt")
     assert list(levels) == pytest.approx([0.0, 1e-3, 2e-3])
