@@ -5,7 +5,7 @@ Dauro func: 10 uA pp PRBS7 at 1 Gb/s through the whole channel
 .control
 set num_threads=1
 save outp outn
-tran 25p 0.45u 0 50p
+tran 25p 0.45u 0 100p
 wrdata func.txt v(outp)-v(outn)
 .endc
 .end
