@@ -289,7 +289,9 @@ schematic) unless a schematic run or a block bench is named.
      - The power figure and the detector's own settling row use a light-on record that stops one
        pattern after settling, the THD window ends at 0.7 us with a check that the loop no longer
        moves there, and records whose figures do not need 25 ps run at a coarser step cap
-       (THD at 100 ps, ``func`` and light-on at 50 ps), each compared with the 25 ps run at tt.
+       (THD and ``func`` at 100 ps, ``prbs`` and light-on at 50 ps), each compared with a finer
+       run. The model runs its zero runs in 0.5 mA steps and refines only the first
+       failing interval, and the channel takes seven runs at a time in CI.
      - CI time of each bench in the README
    * - W3
      - With about 85 nA outside the TIA, a bandwidth target of 730 MHz at ss_hot costs about 9 nA

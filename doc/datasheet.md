@@ -26,14 +26,16 @@ where MS turns on, so light-on finds no dead travel.
 
 Under compression the shunt raises the TIA's loop gain, so two parts of `shunt` follow `vc`. The
 ML branch steers current away from M1, and a series RC load (5.4 pF and 100 Ohm, switched by MA)
-is placed on `out` once the shunt conducts. The replica carries a 1/8 ML branch on the same `vc`,
+is placed on `out` once MS sinks more than twice a reference of 3 to 6 uA taken from the bias. A
+copy of MS's gate drive sets that threshold, so the load stays off in the dark at every corner. The replica carries a 1/8 ML branch on the same `vc`,
 so `ref` follows the TIA and the loop cannot latch.
 
 The photodiode delivers 40% of its current through a diffusion tail with a 1 MHz pole. The
 equaliser (`eq`) takes `out` through a coupling capacitor into a cascoded pre-stage and then a
 source-degenerated pair whose zero (Rs 446 Ohm, Cs 356 pF) cancels that tail. Its outputs `eqp`
 and `eqn` reach the limiting amplifier (`la`) through 4 pF coupling capacitors with a 1 MHz corner,
-which remove the signal's mean. Four gain stages with diode-connected PMOS loads limit the signal,
+which remove the signal's mean. Four gain stages with diode-connected PMOS loads, whose gate shift
+is clamped on the loads' own threshold, limit the signal,
 and an RC offset loop (`la_dcoc`, 3.4 kHz pole) corrects device offsets only. The equaliser
 inverts, so `outp` - `outn` is positive with light. The bias cell mirrors every bias from IBIAS.
 
@@ -88,7 +90,7 @@ The top cell is `dauro_rx in outp outn ibias ith vdd vss` (`spice/dauro_rx.spice
 The photodiode is the specification's: a 1 pF junction with 40% of its current arriving through a
 single pole at 1 MHz, a 4.4 dB shelf. The testbenches drive it with PRBS7 at 150 ps edges.
 
-The characteristics below are given at four corners. The passives (rppd and MIM) take the kit's
+The characteristics below are given at five corners. The passives (rppd and MIM) take the kit's
 worst (wcs) or best (bcs) case with the MOS corner.
 
 | corner | MOS | vdd | temperature | passives |
@@ -97,6 +99,7 @@ worst (wcs) or best (bcs) case with the MOS corner.
 | ss_hot | slow | 1.08 V | 105 C | wcs |
 | ss_cold | slow | 1.08 V | -40 C | wcs |
 | ff_cold | fast | 1.32 V | -40 C | bcs |
+| ff_hot | fast | 1.08 V | 105 C | wcs |
 
 ## Runs behind the figures
 
@@ -107,63 +110,67 @@ schematic", because five cells are not drawn yet.
 
 | key | run | design | netlist |
 |---|---|---|---|
-| S | `signoff run signoff/dauro.toml`, all corners and ten mismatch samples at tt | commit be65b85 | extracted core |
-| D | `make datasheet`: `signoff sim signoff/dauro.toml ac transfer prbs func model --corner tt --samples 0` and `signoff sim signoff/dauro.toml noise --corner tt` | commit a6849c0 | extracted core, and the model for the BER curve |
-| B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit bb0211b | extracted core |
-| L | `.ci/run` on a fresh clone, `signoff run signoff/CELL.toml` for each drawn cell | commit f204e90 | layout |
-| X | `make crossings` | commit be65b85 | extracted core |
-| M | `make model-records`: `signoff sim signoff/dauro.toml model` at the four corners | commit 1fbda91 | model, with its parameters from runs of the extracted core |
+| S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench | commit 0e78287 | extracted core, and the model |
+| L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit 0e78287 | layout |
+| D | `make datasheet`: `signoff sim signoff/dauro.toml ac transfer prbs func model --corner tt --samples 0` and `signoff sim signoff/dauro.toml noise --corner tt` | commit c5871d8 | extracted core, and the model for the BER curve |
+| B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit c5871d8 | extracted core |
+| X | `make crossings` | commit c5871d8 | extracted core, and the model |
 | E | `make model-records`: `signoff sim signoff/dauro.toml eye --at eye_level=...` at tt and ss_hot | commit a6849c0 | extracted core |
 
-No circuit, cell or layout has changed between be65b85 and 1fbda91. The `dc` bench and the
-compression loop's sweep in the `stab` bench changed, the `ac` and `noise` benches gained the
-lines that write their records, and the `model` and `eye` benches were added. At 1fbda91 the model
-steps its zero runs by 0.1 mA in place of 0.5 mA, which changes only its largest input and dynamic
-range.
+The circuits of c5871d8 and 0e78287 are the same. Between them the `prbs` record went to a 50 ps
+step cap and the model's zero runs to a coarse search refined in 0.1 mA steps, which gives the same
+largest input. Run E is older: it predates the shunt's new switch reference, the LA's shift clamp,
+the bias cell's 400 uA diode and the filtered gate in the equaliser.
 
 ## Electrical characteristics
 
-Limits are the specification's. A row with a limit at tt alone is judged at tt only.
+Limits are the specification's, and rows marked as the project's hold the design's own checks. A
+row with a limit at tt alone is judged at tt only. Every figure is from run S.
 
-| parameter | conditions | limit | tt | ss_hot | ss_cold | ff_cold | unit | run |
+| parameter | conditions | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth, -3 dB | photocurrent to equaliser output, dark, against the 100 MHz gain | at least 700 | 828 | 707 | 761 | 945 | MHz | S |
-| flatness | 1 to 500 MHz, tail present | at most 2.5 | 1.03 | 0.86 | 1.07 | 1.76 | dB | S |
-| input-referred noise | 10 kHz to 1 GHz at the equaliser output, over the 100 MHz transimpedance | at most 250 | **253.0** | **258.5** | 210.4 | 242.3 | nA rms | S |
-| transimpedance at 100 MHz | photocurrent to equaliser output, dark | | 70.3 | | | | dB Ohm | D |
-| compression loop settling | light-on to 1.5 mA pp PRBS7 | at most 1 | 0.48 | 0.53 | 0.44 | 0.47 | us | S |
-| bit errors, 1.5 mA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | bits | S |
-| bit errors, 10 uA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | bits | S |
-| pulse-width distortion | 1.5 mA pp | at most 15 | 2.7 | 7.0 | 10.9 | 2.9 | % UI | S |
-| output swing, differential | 1.5 mA pp, into 50 fF | at least 300 | 1065 | 1120 | 1198 | 969 | mV pp | S |
-| TIA saturation margin | lowest V_DS - V_DSsat of M1 and MP over the checked PRBS | at least 0 | 182.5 | 41.6 | 114.1 | 203.3 | mV | S |
-| TIA output THD | 400 uA pp at 50 MHz on 200 uA, loop settled | at most -30 | -38.6 | -42.7 | -38.6 | -35.6 | dBc | S |
-| TIA loop phase margin | dark to 1.5 mA | at least 45 | 56.0 | 57.8 | 51.6 | 54.4 | deg | S |
-| compression loop phase margin | | at least 45 | 87.9 | 91.7 | 92.2 | 86.4 | deg | S |
-| offset loop phase margin | | at least 45 | 86.2 | 89.3 | 80.7 | 84.2 | deg | S |
-| compression loop margin from its damping | 2 uA step of I_TH under 1.5 mA pp PRBS7 | at least 45 | 85.6 | 84.3 | 72.0 | 85.1 | deg | S |
-| compression loop margin from its damping | 2 uA step of I_TH under the THD tone | at least 45 | 87.5 | 87.6 | 85.7 | 87.4 | deg | S |
-| start-up, `vc` from rest | 2.7 us after a 0.3 us supply ramp, dark | at most 60 | 0.12 | 0.37 | 0.28 | 0.03 | mV | S |
-| supply power | the larger of dark and PRBS | at most 20 at tt | 18.2 | | | | mW | S |
-| dynamic range | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.76 | 50.03 | 53.74 | 58.54 | dB | M |
-| sensitivity, BER 1e-12 | untrimmed offset at 3 sigma, eye closure | | 6.46 | 5.79 | 4.69 | 6.57 | uA pp | M |
-| largest input, M1 and MP saturated | loop-closed DC transfer and zero runs | | 3.54 | 1.84 | 2.28 | 5.55 | mA pp | M |
-| model noise against transistors | integrated input noise, 10 kHz to 1 GHz | at most 15 | 0.40 | 0.63 | 0.42 | 0.17 | % | M |
+| bandwidth, -3 dB | photocurrent to equaliser output, dark, against the 100 MHz gain | at least 700 | 817 | 703 | 760 | 922 | 713 | MHz |
+| flatness | 1 to 500 MHz, tail present | at most 2.5 | 1.06 | 0.88 | 1.08 | 1.80 | 0.87 | dB |
+| input-referred noise | 10 kHz to 1 GHz at the equaliser output, over the 100 MHz transimpedance | at most 250 | **251.8** | **256.6** | 208.9 | 242.6 | **256.6** | nA rms |
+| compression loop settling | light-on to 1.5 mA pp PRBS7 | at most 1 | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 | us |
+| bit errors, 1.5 mA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | 0 | bits |
+| bit errors, 10 uA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | 0 | bits |
+| pulse-width distortion | 1.5 mA pp | at most 15 | 2.5 | 6.3 | 11.0 | 2.8 | 4.0 | % UI |
+| output swing, differential | 1.5 mA pp, into 50 fF | at least 300 | 1175 | 1215 | 1103 | 1124 | 1174 | mV pp |
+| output swing, differential | 10 uA pp, into 50 fF | at least 300 | 1194 | 1195 | 1149 | 1155 | 1122 | mV pp |
+| TIA saturation margin | lowest V_DS - V_DSsat of M1 and MP over the checked PRBS | at least 0 | 173.5 | 44.6 | 115.4 | 190.3 | 55.1 | mV |
+| TIA output THD | 400 uA pp at 50 MHz on 200 uA, loop settled | at most -30 | -39.2 | -43.2 | -38.7 | -36.2 | -38.0 | dBc |
+| TIA loop phase margin | dark to 1.5 mA | at least 45 | 55.5 | 57.2 | 50.5 | 54.0 | 59.9 | deg |
+| compression loop phase margin |  | at least 45 | 87.5 | 91.5 | 90.8 | 85.3 | 86.2 | deg |
+| offset loop phase margin |  | at least 45 | 81.5 | 85.3 | 75.6 | 77.8 | 85.9 | deg |
+| compression loop margin from its damping | 2 uA step of I_TH under 1.5 mA pp PRBS7 | at least 45 | 85.6 | 84.3 | 82.0 | 84.7 | 80.4 | deg |
+| compression loop margin from its damping | 2 uA step of I_TH under the THD tone | at least 45 | 87.4 | 87.4 | 89.9 | 87.0 | 84.8 | deg |
+| load switch MA, V_GS - V_T | dark | at most -200 | -441 | -456 | -509 | -411 | -352 | mV |
+| ML current in the dark | share of M1's current | at most 1 | 0.027 | 0.022 | 0.000 | 0.047 | 0.530 | % |
+| start-up, `vc` from rest | 2.7 us after a 0.3 us supply ramp, dark | at most 60 | 0.05 | 0.18 | 0.15 | 0.01 | 0.18 | mV |
+| supply power | the larger of dark and PRBS | at most 20 at tt | 17.70 |  |  |  |  | mW |
+| dynamic range (model) | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.77 | 50.15 | 53.75 | 57.31 | 51.22 | dB |
+| model noise against transistors | integrated input noise, 10 kHz to 1 GHz | at most 15 | 0.98 | 1.10 | 0.95 | 0.83 | 4.99 | % |
 
-The input-referred noise is not met: 253.0 nA at tt and 258.5 nA at ss_hot exceed the 250 nA
-limit, and the row stands in `signoff/pending` with its attempts. Most of the noise is the TIA's.
-Rf's thermal noise counts 1/0.6 times, because only the fast 60% of the photocurrent passes the
-TIA at full gain, and the f^2 noise of M1 and MP acts on the photodiode's 1 pF. The README gives
-the budget by part and the attempts. The stretch targets are missed too: 180 nA of noise at every
-corner, and -40 dBc of THD at tt, ss_cold and ff_cold.
+The input-referred noise is not met at tt, ss_hot and ff_hot, and the row stands in
+`signoff/pending` with its attempts. Most of the noise is the TIA's. Rf's thermal noise counts
+1/0.6 times, because only the fast 60% of the photocurrent passes the TIA at full gain, and the f^2
+noise of M1 and MP acts on the photodiode's 1 pF. The README gives the budget by part and the
+TIA's own bound, which is 248 nA at ss_hot and 251 nA at ff_hot. The stretch targets are missed
+too: 180 nA of noise at every corner, and -40 dBc of THD at four corners.
 
-The dynamic range is met at every corner, with the least margin at ss_hot: 50.03 dB against 50,
-where the compression holds M1 and MP in saturation to 1.84 mA pp (run M). There the `eye` bench
-(run E) finds the TIA 41.6 mV inside saturation at 1.5 mA pp and 17.9 mV outside it at 2 mA pp,
-still without a bit error in the checked bits.
-After be65b85 the `stab` bench's compression-loop sweep was moved to start at 150 uA, and its run on
-the extracted core then gives 90.8 degrees at ss_cold in place of 92.2 (README). The table keeps
-the figure of run S.
+The dynamic range is met at every corner, with the least margin at ss_hot (50.15 dB), where the
+compression holds M1 and MP in saturation to 1.84 mA pp and the sensitivity is 5.71 uA pp.
+
+| model figure (run S) | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| sensitivity at a BER of 1e-12 | 6.43 | 5.71 | 4.68 | 6.72 | 6.50 | uA pp |
+| largest input, M1 and MP saturated | 3.52 | 1.84 | 2.28 | 4.93 | 2.37 | mA pp |
+| eye closure, PRBS7, small signal | 9.3 | 15.3 | 6.2 | 34.4 | 9.1 | % |
+| noise at the decision point, rms | 57.5 | 42.0 | 55.5 | 69.7 | 47.5 | mV |
+| Rf term of the input noise | 174.2 | 173.5 | 143.1 | 169.9 | 176.3 | nA |
+| equaliser's input noise | 66.1 | 75.2 | 58.2 | 58.2 | 70.9 | nA |
+| TIA, equaliser and LA fit errors | 1.20, 0.33, 0.15 | 1.17, 0.31, 0.11 | 1.02, 0.34, 0.13 | 1.25, 0.34, 0.19 | 1.90, 0.37, 0.18 | % |
 
 ### Frequency response and noise
 
@@ -171,7 +178,7 @@ the figure of run S.
 
 The response is the `ac` bench at tt (run D), from the photocurrent to `eqp` - `eqn` with every
 loop closed and the limiting amplifier connected. The tail's 1 MHz shelf is cancelled, and the
-small rise below 500 MHz is the equaliser's HF zero.
+small rise below 500 MHz is the equaliser's HF zero. The transimpedance at 100 MHz is 70.2 dB Ohm.
 
 ![Input-referred noise density](img/noise_tt.png)
 
@@ -230,32 +237,33 @@ bench) the check window is 186 to 440 ns, with the pattern started at its own me
 ## Untrimmed offsets and mismatch
 
 There is no trim, so every offset is quoted untrimmed. The function and THD rows run ten
-fixed-seed mismatch samples at tt.
+fixed-seed mismatch samples at tt (run S).
 
-| figure | value | unit | run |
-|---|---|---|---|
-| offset at the LA output, untrimmed, 3 sigma | 12.1, 15.3, 10.9 and 9.6 at tt, ss_hot, ss_cold and ff_cold | mV | M |
-| the same, as the photocurrent whose eye separation equals it | 94, 134, 53 and 58 | nA pp | M |
-| bit errors at 10 uA pp, ten mismatch samples | 0 in every sample | bits | S |
-| TIA output THD, ten mismatch samples (limit -30) | -39.9 to -32.3 (worst: sample 7) | dBc | S |
+| figure | value | unit |
+|---|---|---|
+| offset at the LA output, untrimmed, 3 sigma (model) | 9.0, 10.4, 7.8, 7.9, 9.8 at tt, ss_hot, ss_cold, ff_cold and ff_hot | mV |
+| the same, as the photocurrent whose eye separation equals it | 63, 83, 43, 35, 85 | nA pp |
+| bit errors at 10 uA pp, ten mismatch samples | 0 in every sample | bits |
+| output swing at 10 uA pp, ten mismatch samples (limit 300) | 1175 to 1228 | mV pp |
+| TIA output THD, ten mismatch samples (limit -30) | -41.6 to -35.7 (worst: tt sample 6) | dBc |
 
 ## Power
 
-The channel takes 18.2 mW at tt, the larger of the dark state and the PRBS state (run S, `power`
+The channel takes 17.70 mW at tt, the larger of the dark state and the PRBS state (run S, `power`
 bench). The photodiode's current comes from VPD and is not counted. The split by block is from the
 `power_budget` bench, which feeds each block from its own ammeter.
 
 | block | dark (mW) | PRBS (mW) | extra under PRBS (mW) |
 |---|---|---|---|
-| TIA | 7.43 | 7.43 | 0.00 |
-| limiting amplifier | 3.80 | 3.96 | 0.16 |
-| equaliser | 2.74 | 3.45 | 0.71 |
-| shunt (drive, ML branch, load switch) | 0.46 | 2.01 | 1.55 |
-| replica | 0.95 | 1.01 | 0.06 |
-| compression loop | 0.16 | 0.13 | -0.02 |
-| bias cell | 0.13 | 0.13 | 0.00 |
+| TIA | 6.92 | 6.92 | 0.00 |
+| limiting amplifier | 3.46 | 3.66 | 0.20 |
+| equaliser | 2.72 | 3.43 | 0.71 |
+| shunt (drive, ML branch, load switch) | 0.45 | 1.98 | 1.53 |
+| replica | 0.88 | 0.95 | 0.06 |
+| compression loop | 0.15 | 0.12 | -0.02 |
+| bias cell | 0.54 | 0.54 | 0.00 |
 | bench IBIAS | 0.12 | 0.12 | 0.00 |
-| total | 15.78 | 18.24 | 2.46 |
+| total | 15.24 | 17.72 | 2.48 |
 
 The split is run B.
 
@@ -266,13 +274,13 @@ The four drawn cells are clean in DRC (the kit's KLayout deck) and LVS (netgen).
 | cell | area | unit | run |
 |---|---|---|---|
 | `tia` | 3131 | um^2 | L |
-| `shunt` | 8018 | um^2 | L |
+| `shunt` | 8954 | um^2 | L |
 | `peakdet` (two are used) | 2972 | um^2 | L |
 | `ota5t` | 1349 | um^2 | L |
 
 The equaliser, the limiting amplifier, the replica, the bias cell and the loop's passives are not
 drawn yet, so there is no channel area. Their MIM capacitors set a floor: the channel holds
-0.385 mm^2 of cap_cmim, most of it the equaliser's Cs (0.24 mm^2), the offset loop's low-pass
+0.386 mm^2 of cap_cmim, most of it the equaliser's Cs (0.24 mm^2), the offset loop's low-pass
 (0.06 mm^2) and C_LOOP (0.035 mm^2). This total is summed from the netlists' w, l and m, not from
 a run.
 
@@ -280,13 +288,17 @@ a run.
 
 The picture shows the drawn core (`make layout-png`, from `layout/core.tcl`).
 
-## Outside the four corners
+## Outside the five corners
 
-`make crossings` (run X) runs the short benches at the crossings of the specification's ranges.
-The fast MOS corner at 1.08 V and 105 C misses the bandwidth row with 644 MHz on the extracted core
-(688 MHz on the schematic), below ss_hot's 707 MHz. Its cause is not found yet, and it stands in
-`signoff/pending`. The other crossings hold every row but noise, which misses at the slow MOS case
-with bcs passives (272.1 nA) as at ss_hot.
+`make crossings` (run X) runs the short benches at the crossings of the specification's ranges
+(slow MOS with bcs passives, hot, at 1.08 V; slow and cold at 1.32 V; sf and fs at 1.08 V at both
+temperature ends; fast and hot at 1.08 V with typical passives). Every row holds in the cold cases.
+In the four hot cases at 1.08 V the noise is 273 to 294 nA, and at the slow MOS, bcs case and at sf
+and fs the dynamic range is 48.7 to 48.9 dB, where M1 (slow NMOS) or MP (slow PMOS) leaves
+saturation at 1.73 to 1.78 mA pp.
+The shunt is off in the dark in every case (MA at least 352 mV below its threshold), and the LA
+swings at least 1042 mV at 10 uA pp. The README gives the table, and the misses stand in
+`signoff/pending`.
 
 ## Bit error ratio
 
@@ -294,7 +306,7 @@ with bcs passives (272.1 nA) as at ss_hot.
 
 The model (run D, tt) gives the bit error ratio against the input level from the noise at the
 decision point, the untrimmed 3-sigma offset and the small-signal eye opening:
-BER = Q((A opening / 2 - V_os) / sigma), with Q the Gaussian tail. It reaches 1e-12 at 6.46 uA pp
+BER = Q((A opening / 2 - V_os) / sigma), with Q the Gaussian tail. It reaches 1e-12 at 6.43 uA pp
 at tt. `make model-records` writes the same curve at every corner in `build/model/ber_CORNER.csv`.
 
 ## Generation

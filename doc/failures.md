@@ -331,7 +331,17 @@ on its own.
 ff_hot adds about a quarter. The `power` row reran the whole 1.68 us `prbs` record, and `thd` ran to
 1.58 us. The power figure and the detector's settling now come from a light-on record of 1.05 us,
 the THD window ends at 0.7 us, and the THD, `func` and light-on records run at a coarser step cap
-after a comparison with 25 ps at tt (THD within 0.01 dB at 100 ps in a third of the time).
+after a comparison with 25 ps at tt (THD within 0.01 dB at 100 ps in a third of the time). Even so
+the channel's spec check of a fresh-clone `.ci/run` of commit a86b292 took 2032 s. Its `prbs` runs
+took about 1000 s each, and each `model` run 405 s, of which its 51 zero runs in 0.1 mA steps took
+380 s, and the planted model fault runs the model again at every corner. The model now steps its
+zero runs by 0.5 mA and runs only the first failing interval again in 0.1 mA steps (the same
+largest input at tt, ss_hot and ff_cold, in about 2 minutes), `prbs` runs at a 50 ps step cap
+(at tt 2.67% UI of pwd, 1069 mV of swing and 182.7 mV of TIA margin against 2.7%, 1065 mV and 182.5 mV at 25 ps), and the channel takes
+seven runs at a time, since the drawn blocks' configurations finish within 20 minutes. That
+`.ci/run` (commit 0e78287) took 30 min 32 s, with the spec check at 1495 s and the faults check at
+311 s, so `func` went to a 100 ps step cap (swing within 0.4% of the 50 ps run at tt, ss_hot and
+ff_hot, and no errors) and the `stab` and `model` benches start beside the long transients.
 
 ## Model
 
