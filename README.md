@@ -27,7 +27,7 @@ coupling capacitors, so the offset loop only corrects device offsets.
 ## Results
 
 Every figure below is from `signoff run signoff/dauro.toml` inside `.ci/run` on a fresh clone of
-commit 0e78287, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
+commit 234ff72, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
 schematics, which the tool prints as "on the schematic". Two rows are the model's and the rest
 transistors. The noise row misses and stands in `signoff/pending` with its attempts.
 
@@ -52,14 +52,14 @@ transistors. The noise row misses and stands in `signoff/pending` with its attem
 | MS in the dark, share of M1's current (project) | at most 1% | 0.0209 % | ff_hot | 0.0003 | 0.0007 | 0.0000 | 0.0001 | 0.0209 |
 | ML in the dark, share of M1's current (project) | at most 1% | 0.530 % | ff_hot | 0.027 | 0.022 | 0.000 | 0.047 | 0.530 |
 | load switch MA, V_GS - V_T in the dark (project) | at most -200 mV | -352 mV | ff_hot | -441 | -456 | -509 | -411 | -352 |
-| output swing at 10 uA pp (project) | at least 300 mV | 1122 mV | ff_hot | 1194 | 1195 | 1149 | 1155 | 1122 |
+| output swing at 10 uA pp (project) | at least 300 mV | 1123 mV | ff_hot | 1195 | 1200 | 1149 | 1154 | 1123 |
 | compression loop margin from its damping, PRBS (project) | at least 45 deg | 80.4 deg | ff_hot | 85.6 | 84.3 | 82.0 | 84.7 | 80.4 |
 | compression loop margin from its damping, THD (project) | at least 45 deg | 84.8 deg | ff_hot | 87.4 | 87.4 | 89.9 | 87.0 | 84.8 |
 | start-up, vc from rest after a 0.3 us ramp (project) | at most 60 mV | 0.18 mV | ss_hot | 0.05 | 0.18 | 0.15 | 0.01 | 0.18 |
 | start-up, out - ref from rest (project) | at most 30 mV | 0.004 mV | ff_hot | 0.002 | 0.000 | 0.001 | 0.000 | 0.004 |
 | THD in ten mismatch samples at tt | at most -30 dBc | -35.7 | tt sample 6 | -41.6 to -35.7 | | | | |
 | bit errors at 10 uA pp, ten mismatch samples | 0 | 0 | every sample | 0 in every sample | | | | |
-| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1175 | tt sample 1 | 1175 to 1228 | | | | |
+| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1176 | tt sample 1 | 1176 to 1227 | | | | |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_cold (1.08 V, -40 C,
 wcs), ff_cold (1.32 V, -40 C, bcs) and ff_hot (1.08 V, 105 C, wcs). The stretch targets print too:
@@ -247,7 +247,7 @@ a deliberate test bug: `eq_cd_tenth` gives the equaliser's CD a tenth of its are
 moves up tenfold; `la_coupling_tenth` sizes the LA's coupling capacitors for 15 fF/um^2 MIM, so the
 input corner moves to 10 MHz; and `ca_shield` draws a Metal4 shield at vss under the shunt's CA,
 265 fF in place of 39 fF on its lower node. The channel has no logic, so there is no logic fault.
-In the `.ci/run` of commit 0e78287 the faults check caught all three (311 s): `eq_cd_tenth`
+In the `.ci/run` of commit 234ff72 the faults check caught all three (277 s): `eq_cd_tenth`
 by the bandwidth (535.6 MHz at ff_hot), `la_coupling_tenth` by the dynamic range
 (47.6 dB at ss_hot) and `ca_shield` by the bandwidth after extraction
 (685.2 MHz at ss_hot). 
@@ -278,16 +278,16 @@ packages (numpy, scipy, control, matplotlib, pytest) come from PyPI (`requiremen
 
 | bench | prints | what it does | runs in CI | run time in CI, sum (longest) |
 |---|---|---|---|---|
-| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.2 min (0.1) |
+| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.3 min (0.1) |
 | `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet | 5 | 0.3 min (0.1) |
-| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 50 ps step cap | 5 | 78.9 min (17.0) |
-| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled | 1 | 9.8 min (9.8) |
-| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 36.4 min (3.2) |
-| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 30.7 min (2.5) |
-| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 3.2 min (0.7) |
-| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 9.5 min (2.2) |
+| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 50 ps step cap | 5 | 68.3 min (14.9) |
+| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled | 1 | 7.6 min (7.6) |
+| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 33.5 min (2.8) |
+| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 24.3 min (2.1) |
+| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 3.5 min (0.8) |
+| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 9.1 min (2.0) |
 | `dc` | ms_dark_pct, ml_dark_pct, ma_overdrive_mv, margin_*_mv, tia_margin_*_mv | operating points dark, at 750 uA and at 1.5 mA; the shunt's dark state from its probe | 5 | 0.6 min (0.1) |
-| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 1.1 min (0.2) |
+| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 1.0 min (0.2) |
 
 Outside CI, `transfer`, `eye`, `budget`, `power_budget` serve the plots, the records and the budgets.
 
@@ -298,10 +298,10 @@ I_TH step. The measurement code is in `dauro/`, with its tests in `tests/`.
 
 ## Run time
 
-`.ci/run` on a fresh clone of commit 0e78287 with an empty home took 30 min 32 s on this machine's 8
-cores. The channel's spec check took 1495 s and its faults check 311 s. The drawn blocks'
-configurations ran beside it, two runs at a time: `peakdet` 1133 s, `ota5t` 173 s, `shunt`
-101 s and `tia` 50 s, with DRC, LVS and extraction. The bench table gives each bench's
+`.ci/run` on a fresh clone of commit 234ff72 with an empty home took 26 min 42 s on this machine's 8
+cores. The channel's spec check took 1300 s and its faults check 277 s. The drawn blocks'
+configurations ran beside it, two runs at a time: `peakdet` 685 s, `ota5t` 150 s, `shunt`
+100 s and `tia` 40 s, with DRC, LVS and extraction. The bench table gives each bench's
 runs and their summed time in that run, with nine simulations sharing the eight cores. The `prbs` runs
 are the longest and start first. `make crossings` takes about 20 minutes with four runs at a time,
 and the model records of `make model-records` should run alone.

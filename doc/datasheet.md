@@ -110,16 +110,16 @@ schematic", because five cells are not drawn yet.
 
 | key | run | design | netlist |
 |---|---|---|---|
-| S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench | commit 0e78287 | extracted core, and the model |
-| L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit 0e78287 | layout |
+| S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench | commit 234ff72 | extracted core, and the model |
+| L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit 234ff72 | layout |
 | D | `make datasheet`: `signoff sim signoff/dauro.toml ac transfer prbs func model --corner tt --samples 0` and `signoff sim signoff/dauro.toml noise --corner tt` | commit c5871d8 | extracted core, and the model for the BER curve |
 | B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit c5871d8 | extracted core |
 | X | `make crossings` | commit c5871d8 | extracted core, and the model |
 | E | `make model-records`: `signoff sim signoff/dauro.toml eye --at eye_level=...` at tt and ss_hot | commit a6849c0 | extracted core |
 
-The circuits of c5871d8 and 0e78287 are the same. Between them the `prbs` record went to a 50 ps
-step cap and the model's zero runs to a coarse search refined in 0.1 mA steps, which gives the same
-largest input. Run E is older: it predates the shunt's new switch reference, the LA's shift clamp,
+The circuits of c5871d8 and 234ff72 are the same. Between them the `prbs` record went to a 50 ps
+and `func` to a 100 ps step cap, and the model's zero runs to a coarse search refined in 0.1 mA
+steps, which gives the same largest input. Run E is older: it predates the shunt's new switch reference, the LA's shift clamp,
 the bias cell's 400 uA diode and the filtered gate in the equaliser.
 
 ## Electrical characteristics
@@ -137,7 +137,7 @@ row with a limit at tt alone is judged at tt only. Every figure is from run S.
 | bit errors, 10 uA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | 0 | bits |
 | pulse-width distortion | 1.5 mA pp | at most 15 | 2.5 | 6.3 | 11.0 | 2.8 | 4.0 | % UI |
 | output swing, differential | 1.5 mA pp, into 50 fF | at least 300 | 1175 | 1215 | 1103 | 1124 | 1174 | mV pp |
-| output swing, differential | 10 uA pp, into 50 fF | at least 300 | 1194 | 1195 | 1149 | 1155 | 1122 | mV pp |
+| output swing, differential | 10 uA pp, into 50 fF | at least 300 | 1195 | 1200 | 1149 | 1154 | 1123 | mV pp |
 | TIA saturation margin | lowest V_DS - V_DSsat of M1 and MP over the checked PRBS | at least 0 | 173.5 | 44.6 | 115.4 | 190.3 | 55.1 | mV |
 | TIA output THD | 400 uA pp at 50 MHz on 200 uA, loop settled | at most -30 | -39.2 | -43.2 | -38.7 | -36.2 | -38.0 | dBc |
 | TIA loop phase margin | dark to 1.5 mA | at least 45 | 55.5 | 57.2 | 50.5 | 54.0 | 59.9 | deg |
@@ -244,7 +244,7 @@ fixed-seed mismatch samples at tt (run S).
 | offset at the LA output, untrimmed, 3 sigma (model) | 9.0, 10.4, 7.8, 7.9, 9.8 at tt, ss_hot, ss_cold, ff_cold and ff_hot | mV |
 | the same, as the photocurrent whose eye separation equals it | 63, 83, 43, 35, 85 | nA pp |
 | bit errors at 10 uA pp, ten mismatch samples | 0 in every sample | bits |
-| output swing at 10 uA pp, ten mismatch samples (limit 300) | 1175 to 1228 | mV pp |
+| output swing at 10 uA pp, ten mismatch samples (limit 300) | 1176 to 1227 | mV pp |
 | TIA output THD, ten mismatch samples (limit -30) | -41.6 to -35.7 (worst: tt sample 6) | dBc |
 
 ## Power

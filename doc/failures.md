@@ -341,7 +341,8 @@ largest input at tt, ss_hot and ff_cold, in about 2 minutes), `prbs` runs at a 5
 seven runs at a time, since the drawn blocks' configurations finish within 20 minutes. That
 `.ci/run` (commit 0e78287) took 30 min 32 s, with the spec check at 1495 s and the faults check at
 311 s, so `func` went to a 100 ps step cap (swing within 0.4% of the 50 ps run at tt, ss_hot and
-ff_hot, and no errors) and the `stab` and `model` benches start beside the long transients.
+ff_hot, and no errors) and the `stab` and `model` benches start beside the long transients. The `.ci/run` of commit 234ff72 then took
+26 min 42 s.
 
 ## Model
 
