@@ -73,17 +73,11 @@ layout-png: layout
 netlist: $(foreach cell,$(CELLS),$(NETLIST_DIR)/$(cell).spice) $(NETLIST_DIR)/tia_probe.spice \
   $(NETLIST_DIR)/shunt_probe.spice
 
-# the TIA's schematic under another name, for the benches' saturation probe
-$(NETLIST_DIR)/tia_probe.spice: $(NETLIST_DIR)/tia.spice
-	sed -e 's/^\.subckt tia /.subckt tia_probe /' $< >$@
-	@grep -q '^\.subckt tia_probe ' $@ || { echo "no .subckt tia in $<"; exit 1; }
-	@sed -i '1i * Generated from $< by make netlist: the TIA renamed for the saturation probe.' $@
-
-# the shunt's schematic under another name, for the dc bench's dark state
-$(NETLIST_DIR)/shunt_probe.spice: $(NETLIST_DIR)/shunt.spice
-	sed -e 's/^\.subckt shunt /.subckt shunt_probe /' $< >$@
-	@grep -q '^\.subckt shunt_probe ' $@ || { echo "no .subckt shunt in $<"; exit 1; }
-	@sed -i '1i * Generated from $< by make netlist: the shunt renamed for the dark-state probe.' $@
+# a drawn cell's schematic under another name, for the benches' probes (TIA margins, shunt dark state)
+$(NETLIST_DIR)/%_probe.spice: $(NETLIST_DIR)/%.spice
+	sed -e 's/^\.subckt $* /.subckt $*_probe /' $< >$@
+	@grep -q '^\.subckt $*_probe ' $@ || { echo "no .subckt $* in $<"; exit 1; }
+	@sed -i '1i * Generated from $< by make netlist: renamed for the benches'"'"' probes.' $@
 
 $(NETLIST_DIR)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST_DIR) build/xschem_home/.xschem

@@ -216,7 +216,7 @@ sink, so the output level rises by that shift and the next stage's tail has room
 The shift is clamped on the loads' own threshold: MCP, a wide PMOS of the loads' length, sees it
 between the output and gate means, and once it nears its threshold MSD and MSM steal from the
 sink's reference. CSD (0.3 pF) makes the clamp loop slow. Each stage gains 8.6 dB at 100 MHz at tt
-and 7.8 dB at ff_hot (`benches/blocks/la_ac.sp`, schematic).
+and 7.8 dB at ff_hot (`benches/blocks/la_ac.sp` at commit 9c748f4, schematic).
 
 ### Layout
 
