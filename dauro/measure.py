@@ -253,9 +253,9 @@ def second_order_margin(zeta):
     return math.degrees(math.atan2(2 * zeta, math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
-def moving_mean(time, value, span):
-    """Trailing mean over `span` on a uniform grid of span/64; returns (grid, mean), starting one span in."""
-    grid = np.arange(time[0], time[-1], span / 64)
+def moving_mean(time, value, span, origin=None):
+    """Trailing mean over `span` on a uniform grid of span/64 from `origin`; returns (grid, mean), one span in."""
+    grid = np.arange(time[0] if origin is None else origin, time[-1], span / 64)
     total = np.concatenate(([0.0], np.cumsum(np.interp(grid, time, value))))
     return grid[64:], (total[65:] - total[1:-64]) / 64
 
@@ -265,21 +265,24 @@ def moving_mean(time, value, span):
 MAX_ZETA = 10.0
 
 
-def step_damping(time, value, t_step, period, stop=None):
+def step_damping(time, value, t_step, period, stop=None, disturbance=False):
     """Damping of a loop's small step response under a periodic pattern: (zeta, margin, step).
 
     The record is averaged over one pattern period, which removes the pattern's ripple exactly,
     and a second-order step response, averaged the same way, is fitted to it. The margin is the
     phase margin of the two-pole loop with that damping. The record needs one settled period
-    before t_step.
+    before t_step. With `disturbance`, the loop's own variable is knocked off at t_step and
+    returns: the record jumps by `step` there and falls back through the same closed-loop step
+    response, 1 - y(t).
     """
     time, value = np.asarray(time, float), np.asarray(value, float)
     stop = time[-1] if stop is None else stop
     if t_step - period < time[0] or stop - t_step < 2 * period:
         raise MeasureError("the step needs one period before it and two after it in the record")
-    keep = (time >= t_step - period) & (time <= stop)
-    grid, smooth = moving_mean(time[keep], value[keep], period)
-    start = smooth[0]
+    keep = (time >= t_step - 2 * period) & (time <= stop)
+    grid, smooth = moving_mean(time[keep], value[keep], period, origin=t_step - period)
+    settled = (time >= t_step - period) & (time < t_step)
+    start = time_mean(time[settled], value[settled])
     after = grid - t_step
 
     def model(parameters):
@@ -289,14 +292,21 @@ def step_damping(time, value, t_step, period, stop=None):
         system = signal.lti([omega ** 2], [1.0, 2 * zeta * omega, omega ** 2])
         response = np.zeros_like(fine)
         _, response[64:] = system.step(T=fine[64:] - fine[64])
+        if disturbance:
+            response[64:] = 1 - response[64:]
         total = np.concatenate(([0.0], np.cumsum(response)))
         averaged = (total[65:] - total[1:-64]) / 64
         return start + step * np.interp(after, fine[64:], averaged)
 
-    final = float(np.mean(smooth[after > after[-1] - period]))
-    if abs(final - start) < 1e-4:
-        raise MeasureError(f"the step moved the record by only {(final - start) * 1e3:.3g} mV")
-    guess = [final - start, 0.7, math.log(2 * math.pi / (4 * period))]
+    if disturbance:
+        raw = time[keep] - t_step
+        jump = value[keep][(raw > 0) & (raw < period / 8)]
+        guess_step = float(jump[np.argmax(np.abs(jump - start))] - start) if len(jump) else 0.0
+    else:
+        guess_step = float(np.mean(smooth[after > after[-1] - period])) - start
+    if abs(guess_step) < 1e-4:
+        raise MeasureError(f"the step moved the record by only {guess_step * 1e3:.3g} mV")
+    guess = [guess_step, 0.7, math.log(2 * math.pi / (4 * period))]
     bounds = ([-np.inf, 0.05, math.log(2 * math.pi / (1000 * period))], [np.inf, MAX_ZETA, math.log(2 * math.pi / (period / 20))])
     fit = optimize.least_squares(lambda p: model(p) - smooth, guess, bounds=bounds, x_scale=[abs(guess[0]), 0.5, 1.0])
     step, zeta, _ = fit.x

@@ -417,6 +417,17 @@ def test_step_damping_under_pattern_ripple(zeta, frequency, sign):
     assert step == pytest.approx(sign * 0.02, rel=0.03)
 
 
+@pytest.mark.parametrize("zeta, frequency", [(0.4, 2e6), (0.8, 3e6)])
+def test_disturbance_damping_under_pattern_ripple(zeta, frequency):
+    period, start = 127e-9, 1.9e-6
+    time = np.arange(0, start + 3 * period, 0.2e-9)
+    ripple = 0.002 * np.sign(np.sin(2 * math.pi * 5 * time / period))
+    knocked = np.where(time >= start, 1 - second_order(time, start, zeta, frequency), 0.0)
+    found, margin, step = measure.step_damping(time, 0.7 - 0.015 * knocked + ripple, start, period, disturbance=True)
+    assert found == pytest.approx(zeta, rel=0.04)
+    assert step == pytest.approx(-0.015, rel=0.03)
+
+
 def test_step_damping_orders_two_loops():
     period, start = 20e-9, 1.2e-6
     time = np.arange(0, start + 400e-9, 0.1e-9)
