@@ -37,324 +37,350 @@ C {lab_pin.sym} 880 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 1 {name=l16 lab=vss}
 T {detector bias, 5 uA} 1040 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MNB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l17 lab=vgb0}
+C {lab_pin.sym} 1100 -30 0 1 {name=l17 lab=vgb}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1100 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l20 lab=vss}
 T {bias diode, a detector device at its current} 1260 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPB l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vgb0}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vgb0}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vgb}
+C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vgb}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {bias filter, 50 kOhm} 160 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=RGF w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 230 0 0 {name=l25 lab=vgb0}
-C {lab_pin.sym} 200 290 0 0 {name=l26 lab=vgb}
-T {2 pF, AC ground for the gate resistors} 380 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=CGF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 230 0 0 {name=l27 lab=vgb}
-C {lab_pin.sym} 420 290 0 0 {name=l28 lab=vdd}
-T {high-band detector, 5 uA in weak inversion, 14 um^2 against offset} 600 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MHP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 620 260 0 0 {name=l30 lab=ghp}
-C {lab_pin.sym} 660 290 0 1 {name=l31 lab=vh}
-C {lab_pin.sym} 660 260 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 260 0 0 {name=MHN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 230 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 840 260 0 0 {name=l34 lab=ghn}
-C {lab_pin.sym} 880 290 0 1 {name=l35 lab=vh}
-C {lab_pin.sym} 880 260 0 1 {name=l36 lab=vdd}
-T {whole-band detector, matched to MHP} 1040 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=MWP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1060 260 0 0 {name=l38 lab=gwp}
-C {lab_pin.sym} 1100 290 0 1 {name=l39 lab=vw}
-C {lab_pin.sym} 1100 260 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MWN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=gwn}
-C {lab_pin.sym} 1320 290 0 1 {name=l43 lab=vw}
-C {lab_pin.sym} 1320 260 0 1 {name=l44 lab=vdd}
-T {no-signal replica} 160 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MRP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 180 520 0 0 {name=l46 lab=vgb}
-C {lab_pin.sym} 220 550 0 1 {name=l47 lab=vr}
-C {lab_pin.sym} 220 520 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MRN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 400 520 0 0 {name=l50 lab=vgb}
-C {lab_pin.sym} 440 550 0 1 {name=l51 lab=vr}
-C {lab_pin.sym} 440 520 0 1 {name=l52 lab=vdd}
-T {high band, five units in} 600 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CHP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+T {2 pF, AC ground for the gate resistors} 160 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=CGF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 230 0 0 {name=l25 lab=vgb}
+C {lab_pin.sym} 200 290 0 0 {name=l26 lab=vdd}
+T {high-band detector, 5 uA in weak inversion, 14 um^2 against offset} 380 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MHP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 230 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 400 260 0 0 {name=l28 lab=ghp}
+C {lab_pin.sym} 440 290 0 1 {name=l29 lab=vh}
+C {lab_pin.sym} 440 260 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MHN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 230 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 620 260 0 0 {name=l32 lab=ghn}
+C {lab_pin.sym} 660 290 0 1 {name=l33 lab=vh}
+C {lab_pin.sym} 660 260 0 1 {name=l34 lab=vdd}
+T {whole-band detector, matched to MHP} 820 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 260 0 0 {name=MWP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 230 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 840 260 0 0 {name=l36 lab=gwp}
+C {lab_pin.sym} 880 290 0 1 {name=l37 lab=vw}
+C {lab_pin.sym} 880 260 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=MWN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 230 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=gwn}
+C {lab_pin.sym} 1100 290 0 1 {name=l41 lab=vw}
+C {lab_pin.sym} 1100 260 0 1 {name=l42 lab=vdd}
+T {no-signal replica} 1260 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MRP l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1280 260 0 0 {name=l44 lab=vgb}
+C {lab_pin.sym} 1320 290 0 1 {name=l45 lab=vr}
+C {lab_pin.sym} 1320 260 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MRN l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 490 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 180 520 0 0 {name=l48 lab=vgb}
+C {lab_pin.sym} 220 550 0 1 {name=l49 lab=vr}
+C {lab_pin.sym} 220 520 0 1 {name=l50 lab=vdd}
+T {high band, five units in} 380 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 520 0 0 {name=CHP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 490 0 0 {name=l51 lab=sp}
+C {lab_pin.sym} 420 550 0 0 {name=l52 lab=ghp}
+C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CHP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l53 lab=sp}
 C {lab_pin.sym} 640 550 0 0 {name=l54 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 860 520 0 0 {name=CHP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 520 0 0 {name=CHP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 490 0 0 {name=l55 lab=sp}
 C {lab_pin.sym} 860 550 0 0 {name=l56 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 1080 520 0 0 {name=CHP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 520 0 0 {name=CHP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 490 0 0 {name=l57 lab=sp}
 C {lab_pin.sym} 1080 550 0 0 {name=l58 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CHP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CHP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 1300 550 0 0 {name=l60 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CHP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+T {whole band, two units in and three to vdd: k = 2/5} 160 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CWP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l61 lab=sp}
-C {lab_pin.sym} 200 810 0 0 {name=l62 lab=ghp}
-T {whole band, two units in and three to vdd: k = 2/5} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=CWP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 810 0 0 {name=l62 lab=gwp}
+C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=CWP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l63 lab=sp}
 C {lab_pin.sym} 420 810 0 0 {name=l64 lab=gwp}
-C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CWP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 750 0 0 {name=l65 lab=sp}
-C {lab_pin.sym} 640 810 0 0 {name=l66 lab=gwp}
-C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CWP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CWP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 750 0 0 {name=l65 lab=gwp}
+C {lab_pin.sym} 640 810 0 0 {name=l66 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CWP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 750 0 0 {name=l67 lab=gwp}
 C {lab_pin.sym} 860 810 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1080 780 0 0 {name=CWP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 780 0 0 {name=CWP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 750 0 0 {name=l69 lab=gwp}
 C {lab_pin.sym} 1080 810 0 0 {name=l70 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CWP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 0 {name=l71 lab=gwp}
-C {lab_pin.sym} 1300 810 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CHN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CHN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 0 {name=l71 lab=sn}
+C {lab_pin.sym} 1300 810 0 0 {name=l72 lab=ghn}
+C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CHN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1010 0 0 {name=l73 lab=sn}
 C {lab_pin.sym} 200 1070 0 0 {name=l74 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CHN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CHN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1010 0 0 {name=l75 lab=sn}
 C {lab_pin.sym} 420 1070 0 0 {name=l76 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CHN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CHN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l77 lab=sn}
 C {lab_pin.sym} 640 1070 0 0 {name=l78 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 860 1040 0 0 {name=CHN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 1040 0 0 {name=CHN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l79 lab=sn}
 C {lab_pin.sym} 860 1070 0 0 {name=l80 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 1080 1040 0 0 {name=CHN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1040 0 0 {name=CWN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1010 0 0 {name=l81 lab=sn}
-C {lab_pin.sym} 1080 1070 0 0 {name=l82 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 1300 1040 0 0 {name=CWN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1070 0 0 {name=l82 lab=gwn}
+C {sg13g2_pr/cap_cmim.sym} 1300 1040 0 0 {name=CWN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 0 {name=l83 lab=sn}
 C {lab_pin.sym} 1300 1070 0 0 {name=l84 lab=gwn}
-C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CWN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1270 0 0 {name=l85 lab=sn}
-C {lab_pin.sym} 200 1330 0 0 {name=l86 lab=gwn}
-C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=CWN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CWN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1270 0 0 {name=l85 lab=gwn}
+C {lab_pin.sym} 200 1330 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=CWN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 0 {name=l87 lab=gwn}
 C {lab_pin.sym} 420 1330 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1270 0 0 {name=l89 lab=gwn}
 C {lab_pin.sym} 640 1330 0 0 {name=l90 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 860 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=gwn}
-C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vdd}
-T {high-pass resistor, tuned for balance at the fixed response} 1040 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHP w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1270 0 0 {name=l93 lab=ghp}
+T {high-pass resistor, tuned for balance at the fixed response} 820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
+C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vgb}
+C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 1270 0 0 {name=l93 lab=ghn}
 C {lab_pin.sym} 1080 1330 0 0 {name=l94 lab=vgb}
-C {sg13g2_pr/rppd.sym} 1300 1300 0 0 {name=RHN w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 1270 0 0 {name=l95 lab=ghn}
+T {gate bias 200 kOhm on every detector gate, so the gate loads match} 1260 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1300 0 0 {name=RBHP w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1270 0 0 {name=l95 lab=ghp}
 C {lab_pin.sym} 1300 1330 0 0 {name=l96 lab=vgb}
-T {gate bias 200 kOhm on every detector gate, so the gate loads match} 160 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1560 0 0 {name=RBHP w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1530 0 0 {name=l97 lab=ghp}
+C {sg13g2_pr/rppd.sym} 200 1560 0 0 {name=RBHN w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1530 0 0 {name=l97 lab=ghn}
 C {lab_pin.sym} 200 1590 0 0 {name=l98 lab=vgb}
-C {sg13g2_pr/rppd.sym} 420 1560 0 0 {name=RBHN w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 1530 0 0 {name=l99 lab=ghn}
+C {sg13g2_pr/rppd.sym} 420 1560 0 0 {name=RBWP w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1530 0 0 {name=l99 lab=gwp}
 C {lab_pin.sym} 420 1590 0 0 {name=l100 lab=vgb}
-C {sg13g2_pr/rppd.sym} 640 1560 0 0 {name=RBWP w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1530 0 0 {name=l101 lab=gwp}
+C {sg13g2_pr/rppd.sym} 640 1560 0 0 {name=RBWN w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1530 0 0 {name=l101 lab=gwn}
 C {lab_pin.sym} 640 1590 0 0 {name=l102 lab=vgb}
-C {sg13g2_pr/rppd.sym} 860 1560 0 0 {name=RBWN w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 1530 0 0 {name=l103 lab=gwn}
-C {lab_pin.sym} 860 1590 0 0 {name=l104 lab=vgb}
-T {load 50 kOhm, 0.5 V at rest} 1040 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 1560 0 0 {name=RLH w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1530 0 0 {name=l105 lab=vh}
+T {load 65 kOhm, 0.6 V at rest, room for the preamplifier pair at ss and -40 C} 820 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 1560 0 0 {name=RLH w=1e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1530 0 0 {name=l103 lab=vh}
+C {lab_pin.sym} 860 1590 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/rppd.sym} 1080 1560 0 0 {name=RLW w=1e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 1530 0 0 {name=l105 lab=vw}
 C {lab_pin.sym} 1080 1590 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=RLW w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 1530 0 0 {name=l107 lab=vw}
+T {replica load 5% high, the presence threshold} 1260 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=RLR w=1e-6 l=262.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1530 0 0 {name=l107 lab=vr}
 C {lab_pin.sym} 1300 1590 0 0 {name=l108 lab=vss}
-T {replica load 5% high, the presence threshold} 160 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1820 0 0 {name=RLR w=1e-6 l=201.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1790 0 0 {name=l109 lab=vr}
+T {1.5 pF, 100 ns with the load, so the pattern ripple stays in the linear range} 160 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1820 0 0 {name=CFH model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1790 0 0 {name=l109 lab=vh}
 C {lab_pin.sym} 200 1850 0 0 {name=l110 lab=vss}
-T {0.5 pF, 25 ns with the load} 380 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1820 0 0 {name=CFH model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1790 0 0 {name=l111 lab=vh}
+C {sg13g2_pr/cap_cmim.sym} 420 1820 0 0 {name=CFW model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1790 0 0 {name=l111 lab=vw}
 C {lab_pin.sym} 420 1850 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CFW model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1790 0 0 {name=l113 lab=vw}
+C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CFR model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l113 lab=vr}
 C {lab_pin.sym} 640 1850 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 860 1820 0 0 {name=CFR model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 1790 0 0 {name=l115 lab=vr}
-C {lab_pin.sym} 860 1850 0 0 {name=l116 lab=vss}
-T {preamplifier tail} 1040 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MAT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1790 0 1 {name=l117 lab=at}
-C {lab_pin.sym} 1060 1820 0 0 {name=l118 lab=vbn}
-C {lab_pin.sym} 1100 1850 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1100 1820 0 1 {name=l120 lab=vss}
-T {preamplifier, gain near 10, 20 um^2 against offset} 1260 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=MAP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1790 0 1 {name=l121 lab=ap}
-C {lab_pin.sym} 1280 1820 0 0 {name=l122 lab=vh}
-C {lab_pin.sym} 1320 1850 0 1 {name=l123 lab=at}
-C {lab_pin.sym} 1320 1820 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2080 0 0 {name=MAN l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2050 0 1 {name=l125 lab=an}
-C {lab_pin.sym} 180 2080 0 0 {name=l126 lab=vw}
-C {lab_pin.sym} 220 2110 0 1 {name=l127 lab=at}
-C {lab_pin.sym} 220 2080 0 1 {name=l128 lab=vss}
-T {500 kOhm} 380 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=RAP w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {preamplifier tail} 820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1820 0 0 {name=MAT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1790 0 1 {name=l115 lab=at}
+C {lab_pin.sym} 840 1820 0 0 {name=l116 lab=vbn}
+C {lab_pin.sym} 880 1850 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 880 1820 0 1 {name=l118 lab=vss}
+T {preamplifier, gain near 10, 20 um^2 against offset} 1040 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MAP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1790 0 1 {name=l119 lab=ap}
+C {lab_pin.sym} 1060 1820 0 0 {name=l120 lab=vh}
+C {lab_pin.sym} 1100 1850 0 1 {name=l121 lab=at}
+C {lab_pin.sym} 1100 1820 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=MAN l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1790 0 1 {name=l123 lab=an}
+C {lab_pin.sym} 1280 1820 0 0 {name=l124 lab=vw}
+C {lab_pin.sym} 1320 1850 0 1 {name=l125 lab=at}
+C {lab_pin.sym} 1320 1820 0 1 {name=l126 lab=vss}
+T {500 kOhm} 160 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RAP w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2050 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 200 2110 0 0 {name=l128 lab=ap}
+C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=RAN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2050 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 420 2110 0 0 {name=l130 lab=ap}
-C {sg13g2_pr/rppd.sym} 640 2080 0 0 {name=RAN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2110 0 0 {name=l130 lab=an}
+T {0.1 pF, 50 ns} 600 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2080 0 0 {name=CAP model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 2050 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 640 2110 0 0 {name=l132 lab=an}
-T {tail, the output current limit} 820 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 2080 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 2050 0 1 {name=l133 lab=t1}
-C {lab_pin.sym} 840 2080 0 0 {name=l134 lab=vbn}
-C {lab_pin.sym} 880 2110 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 880 2080 0 1 {name=l136 lab=vss}
-T {off in fixed mode} 1040 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2080 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2050 0 1 {name=l137 lab=t2}
-C {lab_pin.sym} 1060 2080 0 0 {name=l138 lab=adapt}
-C {lab_pin.sym} 1100 2110 0 1 {name=l139 lab=t1}
-C {lab_pin.sym} 1100 2080 0 1 {name=l140 lab=vss}
-T {off without signal} 1260 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2080 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2050 0 1 {name=l141 lab=ts}
-C {lab_pin.sym} 1280 2080 0 0 {name=l142 lab=pres}
-C {lab_pin.sym} 1320 2110 0 1 {name=l143 lab=t2}
-C {lab_pin.sym} 1320 2080 0 1 {name=l144 lab=vss}
-T {transconductor pair} 160 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=MIX l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2310 0 1 {name=l145 lab=dx}
-C {lab_pin.sym} 180 2340 0 0 {name=l146 lab=ap}
-C {lab_pin.sym} 220 2370 0 1 {name=l147 lab=ts}
-C {lab_pin.sym} 220 2340 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2340 0 0 {name=MIY l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2310 0 1 {name=l149 lab=dy}
-C {lab_pin.sym} 400 2340 0 0 {name=l150 lab=an}
-C {lab_pin.sym} 440 2370 0 1 {name=l151 lab=ts}
-C {lab_pin.sym} 440 2340 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2340 0 0 {name=MPDX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 2310 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 620 2340 0 0 {name=l154 lab=dx}
-C {lab_pin.sym} 660 2370 0 1 {name=l155 lab=dx}
-C {lab_pin.sym} 660 2340 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 2340 0 0 {name=MPDY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 2310 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 840 2340 0 0 {name=l158 lab=dy}
-C {lab_pin.sym} 880 2370 0 1 {name=l159 lab=dy}
-C {lab_pin.sym} 880 2340 0 1 {name=l160 lab=vdd}
-T {sources into vq} 1040 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2340 0 0 {name=MPQ l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2310 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1060 2340 0 0 {name=l162 lab=dx}
-C {lab_pin.sym} 1100 2370 0 1 {name=l163 lab=vq}
-C {lab_pin.sym} 1100 2340 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2340 0 0 {name=MPY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 2310 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 1280 2340 0 0 {name=l166 lab=dy}
-C {lab_pin.sym} 1320 2370 0 1 {name=l167 lab=ny}
-C {lab_pin.sym} 1320 2340 0 1 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MNY l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 1 {name=l169 lab=ny}
-C {lab_pin.sym} 180 2600 0 0 {name=l170 lab=ny}
-C {lab_pin.sym} 220 2630 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 220 2600 0 1 {name=l172 lab=vss}
-T {sinks from vq} 380 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MNQ l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2570 0 1 {name=l173 lab=vq}
-C {lab_pin.sym} 400 2600 0 0 {name=l174 lab=ny}
-C {lab_pin.sym} 440 2630 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 440 2600 0 1 {name=l176 lab=vss}
-T {hold, 4 pF} 600 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 2600 0 0 {name=CHOLD model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 2570 0 0 {name=l177 lab=vq}
-C {lab_pin.sym} 640 2630 0 0 {name=l178 lab=vss}
-T {presence comparator tail} 820 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 2600 0 0 {name=MCT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 2570 0 1 {name=l179 lab=cs}
-C {lab_pin.sym} 840 2600 0 0 {name=l180 lab=vbn}
-C {lab_pin.sym} 880 2630 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 880 2600 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2600 0 0 {name=MCL l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2570 0 1 {name=l183 lab=cl}
-C {lab_pin.sym} 1060 2600 0 0 {name=l184 lab=vr}
-C {lab_pin.sym} 1100 2630 0 1 {name=l185 lab=cs}
-C {lab_pin.sym} 1100 2600 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2600 0 0 {name=MCR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2570 0 1 {name=l187 lab=co}
-C {lab_pin.sym} 1280 2600 0 0 {name=l188 lab=vw}
-C {lab_pin.sym} 1320 2630 0 1 {name=l189 lab=cs}
-C {lab_pin.sym} 1320 2600 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MCDL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2830 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 180 2860 0 0 {name=l192 lab=cl}
-C {lab_pin.sym} 220 2890 0 1 {name=l193 lab=cl}
-C {lab_pin.sym} 220 2860 0 1 {name=l194 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2860 0 0 {name=MCDR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 2830 0 1 {name=l195 lab=vdd}
-C {lab_pin.sym} 400 2860 0 0 {name=l196 lab=cl}
-C {lab_pin.sym} 440 2890 0 1 {name=l197 lab=co}
-C {lab_pin.sym} 440 2860 0 1 {name=l198 lab=vdd}
-T {long inverter, little crowbar current} 600 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 2830 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 620 2860 0 0 {name=l200 lab=co}
-C {lab_pin.sym} 660 2890 0 1 {name=l201 lab=pres}
-C {lab_pin.sym} 660 2860 0 1 {name=l202 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 2860 0 0 {name=MI1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 2830 0 1 {name=l203 lab=pres}
-C {lab_pin.sym} 840 2860 0 0 {name=l204 lab=co}
-C {lab_pin.sym} 880 2890 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 880 2860 0 1 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2830 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 1060 2860 0 0 {name=l208 lab=adapt}
-C {lab_pin.sym} 1100 2890 0 1 {name=l209 lab=adapt_b}
-C {lab_pin.sym} 1100 2860 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2830 0 1 {name=l211 lab=adapt_b}
-C {lab_pin.sym} 1280 2860 0 0 {name=l212 lab=adapt}
-C {lab_pin.sym} 1320 2890 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 1320 2860 0 1 {name=l214 lab=vss}
-T {fixed-mode switch} 160 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3120 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3090 0 1 {name=l215 lab=vq}
-C {lab_pin.sym} 180 3120 0 0 {name=l216 lab=adapt_b}
-C {lab_pin.sym} 220 3150 0 1 {name=l217 lab=vfix}
-C {lab_pin.sym} 220 3120 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3120 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3090 0 1 {name=l219 lab=vfix}
-C {lab_pin.sym} 400 3120 0 0 {name=l220 lab=adapt}
-C {lab_pin.sym} 440 3150 0 1 {name=l221 lab=vq}
-C {lab_pin.sym} 440 3120 0 1 {name=l222 lab=vdd}
-T {stand-in for the fixed-mode bias, 0.7 V from the rails} 600 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 3120 0 0 {name=RF1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 3090 0 0 {name=l223 lab=vdd}
-C {lab_pin.sym} 640 3150 0 0 {name=l224 lab=vfix}
-C {sg13g2_pr/rppd.sym} 860 3120 0 0 {name=RF2 w=0.5e-6 l=269e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 3090 0 0 {name=l225 lab=vfix}
-C {lab_pin.sym} 860 3150 0 0 {name=l226 lab=vss}
-T {wire loads} 1040 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 3120 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 3090 0 0 {name=l227 lab=inp}
-C {lab_pin.sym} 1080 3150 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 3120 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 3090 0 0 {name=l229 lab=inn}
-C {lab_pin.sym} 1300 3150 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 3380 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 3350 0 0 {name=l231 lab=sp}
-C {lab_pin.sym} 200 3410 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 3380 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 3350 0 0 {name=l233 lab=sn}
-C {lab_pin.sym} 420 3410 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 640 2110 0 0 {name=l132 lab=ap}
+C {sg13g2_pr/cap_cmim.sym} 860 2080 0 0 {name=CAN model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 2050 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 860 2110 0 0 {name=l134 lab=an}
+T {tail, the output current limit} 1040 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2080 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2050 0 1 {name=l135 lab=t1}
+C {lab_pin.sym} 1060 2080 0 0 {name=l136 lab=vbn}
+C {lab_pin.sym} 1100 2110 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1100 2080 0 1 {name=l138 lab=vss}
+T {off in fixed mode} 1260 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2080 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2050 0 1 {name=l139 lab=t2}
+C {lab_pin.sym} 1280 2080 0 0 {name=l140 lab=adapt}
+C {lab_pin.sym} 1320 2110 0 1 {name=l141 lab=t1}
+C {lab_pin.sym} 1320 2080 0 1 {name=l142 lab=vss}
+T {off without signal} 160 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2310 0 1 {name=l143 lab=ts}
+C {lab_pin.sym} 180 2340 0 0 {name=l144 lab=pres}
+C {lab_pin.sym} 220 2370 0 1 {name=l145 lab=t2}
+C {lab_pin.sym} 220 2340 0 1 {name=l146 lab=vss}
+T {transconductor pair} 380 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2340 0 0 {name=MIX l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2310 0 1 {name=l147 lab=dx}
+C {lab_pin.sym} 400 2340 0 0 {name=l148 lab=ap}
+C {lab_pin.sym} 440 2370 0 1 {name=l149 lab=ts}
+C {lab_pin.sym} 440 2340 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=MIY l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 1 {name=l151 lab=dy}
+C {lab_pin.sym} 620 2340 0 0 {name=l152 lab=an}
+C {lab_pin.sym} 660 2370 0 1 {name=l153 lab=ts}
+C {lab_pin.sym} 660 2340 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 2340 0 0 {name=MPDX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 2310 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 840 2340 0 0 {name=l156 lab=dx}
+C {lab_pin.sym} 880 2370 0 1 {name=l157 lab=dx}
+C {lab_pin.sym} 880 2340 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2340 0 0 {name=MPDY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2310 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 1060 2340 0 0 {name=l160 lab=dy}
+C {lab_pin.sym} 1100 2370 0 1 {name=l161 lab=dy}
+C {lab_pin.sym} 1100 2340 0 1 {name=l162 lab=vdd}
+T {sources into vq} 1260 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2340 0 0 {name=MPQ l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2310 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 1280 2340 0 0 {name=l164 lab=dx}
+C {lab_pin.sym} 1320 2370 0 1 {name=l165 lab=vq}
+C {lab_pin.sym} 1320 2340 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 180 2600 0 0 {name=l168 lab=dy}
+C {lab_pin.sym} 220 2630 0 1 {name=l169 lab=ny}
+C {lab_pin.sym} 220 2600 0 1 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MNY l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2570 0 1 {name=l171 lab=ny}
+C {lab_pin.sym} 400 2600 0 0 {name=l172 lab=ny}
+C {lab_pin.sym} 440 2630 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 440 2600 0 1 {name=l174 lab=vss}
+T {sinks from vq} 600 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MNQ l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2570 0 1 {name=l175 lab=vq}
+C {lab_pin.sym} 620 2600 0 0 {name=l176 lab=ny}
+C {lab_pin.sym} 660 2630 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 660 2600 0 1 {name=l178 lab=vss}
+T {hold, 8 pF: 0.2 V/us at 1.6 uA} 820 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 2600 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 2570 0 0 {name=l179 lab=vq}
+C {lab_pin.sym} 860 2630 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 2600 0 0 {name=CHOLD2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 2570 0 0 {name=l181 lab=vq}
+C {lab_pin.sym} 1080 2630 0 0 {name=l182 lab=vss}
+T {presence comparator tail} 1260 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2600 0 0 {name=MCT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2570 0 1 {name=l183 lab=cs}
+C {lab_pin.sym} 1280 2600 0 0 {name=l184 lab=vbn}
+C {lab_pin.sym} 1320 2630 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 1320 2600 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2860 0 0 {name=MCL l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2830 0 1 {name=l187 lab=cl}
+C {lab_pin.sym} 180 2860 0 0 {name=l188 lab=vr}
+C {lab_pin.sym} 220 2890 0 1 {name=l189 lab=cs}
+C {lab_pin.sym} 220 2860 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2860 0 0 {name=MCR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 1 {name=l191 lab=co}
+C {lab_pin.sym} 400 2860 0 0 {name=l192 lab=vw}
+C {lab_pin.sym} 440 2890 0 1 {name=l193 lab=cs}
+C {lab_pin.sym} 440 2860 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=MCDL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2830 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 620 2860 0 0 {name=l196 lab=cl}
+C {lab_pin.sym} 660 2890 0 1 {name=l197 lab=cl}
+C {lab_pin.sym} 660 2860 0 1 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 2860 0 0 {name=MCDR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 2830 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 840 2860 0 0 {name=l200 lab=cl}
+C {lab_pin.sym} 880 2890 0 1 {name=l201 lab=co}
+C {lab_pin.sym} 880 2860 0 1 {name=l202 lab=vdd}
+T {three long inverters, little crowbar current, enough gain to decide at a few mV} 1040 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2830 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1060 2860 0 0 {name=l204 lab=co}
+C {lab_pin.sym} 1100 2890 0 1 {name=l205 lab=pa}
+C {lab_pin.sym} 1100 2860 0 1 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MI1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=pa}
+C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=co}
+C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3090 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 180 3120 0 0 {name=l212 lab=pa}
+C {lab_pin.sym} 220 3150 0 1 {name=l213 lab=pb}
+C {lab_pin.sym} 220 3120 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3120 0 0 {name=MI4N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3090 0 1 {name=l215 lab=pb}
+C {lab_pin.sym} 400 3120 0 0 {name=l216 lab=pa}
+C {lab_pin.sym} 440 3150 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 440 3120 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3120 0 0 {name=MI5P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3090 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 620 3120 0 0 {name=l220 lab=pb}
+C {lab_pin.sym} 660 3150 0 1 {name=l221 lab=pres}
+C {lab_pin.sym} 660 3120 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 3120 0 0 {name=MI5N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 3090 0 1 {name=l223 lab=pres}
+C {lab_pin.sym} 840 3120 0 0 {name=l224 lab=pb}
+C {lab_pin.sym} 880 3150 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 880 3120 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3120 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3090 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1060 3120 0 0 {name=l228 lab=adapt}
+C {lab_pin.sym} 1100 3150 0 1 {name=l229 lab=adapt_b}
+C {lab_pin.sym} 1100 3120 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3120 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3090 0 1 {name=l231 lab=adapt_b}
+C {lab_pin.sym} 1280 3120 0 0 {name=l232 lab=adapt}
+C {lab_pin.sym} 1320 3150 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 1320 3120 0 1 {name=l234 lab=vss}
+T {fixed-mode switch} 160 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3380 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3350 0 1 {name=l235 lab=vq}
+C {lab_pin.sym} 180 3380 0 0 {name=l236 lab=adapt_b}
+C {lab_pin.sym} 220 3410 0 1 {name=l237 lab=vfix}
+C {lab_pin.sym} 220 3380 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3380 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3350 0 1 {name=l239 lab=vfix}
+C {lab_pin.sym} 400 3380 0 0 {name=l240 lab=adapt}
+C {lab_pin.sym} 440 3410 0 1 {name=l241 lab=vq}
+C {lab_pin.sym} 440 3380 0 1 {name=l242 lab=vdd}
+T {stand-in for the fixed-mode bias, 0.7 V from the rails} 600 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 3380 0 0 {name=RF1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 3350 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 640 3410 0 0 {name=l244 lab=vfix}
+C {sg13g2_pr/rppd.sym} 860 3380 0 0 {name=RF2 w=0.5e-6 l=269e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 3350 0 0 {name=l245 lab=vfix}
+C {lab_pin.sym} 860 3410 0 0 {name=l246 lab=vss}
+T {wire loads} 1040 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 3380 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 3350 0 0 {name=l247 lab=inp}
+C {lab_pin.sym} 1080 3410 0 0 {name=l248 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 3380 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 3350 0 0 {name=l249 lab=inn}
+C {lab_pin.sym} 1300 3410 0 0 {name=l250 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 3640 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 3610 0 0 {name=l251 lab=sp}
+C {lab_pin.sym} 200 3670 0 0 {name=l252 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 3640 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 3610 0 0 {name=l253 lab=sn}
+C {lab_pin.sym} 420 3670 0 0 {name=l254 lab=vss}

@@ -19,6 +19,10 @@ vad adapt 0 {vdd}
 vsup vdd vdda 0
 xdut inp inn adapt vq vbn vbp vdda 0 eq_adapt
 
+* vq held at 0.7 V: without signal the transconductor is off, and this current is the droop's
+vmeas vq vqs 0
+vqs vqs 0 0.7
+
 .control
 set num_threads=1
 let fail = 0
@@ -30,15 +34,19 @@ let vr_v = v(xdut.vr)
 let vgb_v = v(xdut.vgb)
 let co_v = v(xdut.co)
 let pres_v = v(xdut.pres)
+let leak_na = 1e9*i(vmeas)
+let droop_mv_per_pattern = 1e3*leak_na*1e-9*127e-9/8e-12
 let id_det_ua = -1e6*@n.xdut.xmhp.nsg13_lv_pmos[ids]
 let gm_id_det = @n.xdut.xmhp.nsg13_lv_pmos[gm]/@n.xdut.xmhp.nsg13_lv_pmos[ids]
 let sf_ua = 1e6*@n.xdut.xmsfp.nsg13_lv_nmos[ids]
 let cgg_det_ff = 1e15*@n.xdut.xmhp.nsg13_lv_pmos[cgg]
 let sp_v = v(xdut.sp)
+let at_v = v(xdut.at)
+let cs_v = v(xdut.cs)
 let ap_v = v(xdut.ap)
 let tail_ua = 1e6*@n.xdut.xmt.nsg13_lv_nmos[ids]
 let comp_tail_ua = 1e6*@n.xdut.xmct.nsg13_lv_nmos[ids]
-print supply_ua vh_v vw_v vr_v vgb_v sp_v ap_v co_v pres_v id_det_ua gm_id_det cgg_det_ff sf_ua tail_ua comp_tail_ua
+print supply_ua leak_na droop_mv_per_pattern vh_v vw_v vr_v vgb_v sp_v at_v cs_v ap_v co_v pres_v id_det_ua gm_id_det cgg_det_ff sf_ua tail_ua comp_tail_ua
 
 ac dec 40 100k 10g
 let hh = v(xdut.ghp)/(v(inp)-v(cm))

@@ -56,7 +56,7 @@ vqs vqs 0 0.7
 .control
 set num_threads=1
 let fail = 0
-save v(xdut.vh) v(xdut.vw) v(xdut.vr) v(xdut.pres) v(vq) i(vmeas) i(vsup) v(eqp) v(eqn)
+save v(xdut.vh) v(xdut.vw) v(xdut.vr) v(xdut.pres) v(vq) i(vmeas) i(vsup) v(eqp) v(eqn) v(vdd)
 
 * held vq: detector difference and output current, four levels behind each fibre
 foreach fibre 1e-18 216.5e-15 461e-15
@@ -67,8 +67,12 @@ foreach fibre 1e-18 216.5e-15 461e-15
     reset
     tran 10p 460n 0 100p
     let d = 1000*(v(xdut.vh)-v(xdut.vw))
+    let rise = 1000*(v(xdut.vw)-v(xdut.vw)[0])
+    let margin = 1000*(v(xdut.vr)-v(xdut.vw))
     let guard = 1e30
     let dmean = guard
+    let wrise = guard
+    let pmargin = guard
     let dmax = guard
     let dmin = guard
     let iout = guard
@@ -76,6 +80,8 @@ foreach fibre 1e-18 216.5e-15 461e-15
     let isup = guard
     let eqpp = guard
     meas tran dmean avg d from=200n to=454n
+    meas tran wrise avg rise from=200n to=454n
+    meas tran pmargin avg margin from=200n to=454n
     meas tran dmax max d from=200n to=454n
     meas tran dmin min d from=200n to=454n
     meas tran iout avg i(vmeas) from=200n to=454n
@@ -84,6 +90,9 @@ foreach fibre 1e-18 216.5e-15 461e-15
     let eqd = v(eqp)-v(eqn)
     meas tran eqmax max eqd from=200n to=454n
     meas tran eqmin min eqd from=200n to=454n
+    if wrise > 1e29 or pmargin > 1e29
+      let fail = 1
+    end
     if dmean > 1e29 or dmax > 1e29 or dmin > 1e29 or iout > 1e29 or pmean > 1e29 or isup > 1e29
       let fail = 1
     end
@@ -91,22 +100,21 @@ foreach fibre 1e-18 216.5e-15 461e-15
     let ripple_mv = dmax - dmin
     let iout_na = 1e9*iout
     let pres_v = pmean
-    let power_uw = 1e6*{vdd}*isup
+    let power_uw = 1e6*v(vdd)[0]*isup
     let eq_pp_mv = 1000*(eqmax - eqmin)
-    echo "held: amp $level V pp, fibre C $fibre F"
-    print diff_mv ripple_mv iout_na pres_v power_uw eq_pp_mv
+    echo "held amp $level cfib $fibre: diff_mv $&diff_mv ripple_mv $&ripple_mv vw_rise_mv $&wrise vr_minus_vw_mv $&pmargin iout_na $&iout_na pres_v $&pres_v power_uw $&power_uw eq_pp_mv $&eq_pp_mv"
   end
 end
 
-* free vq: slew with the 400 MHz fibre at two levels, droop at 10 uA pp without fibre
+* free vq: slew without fibre at 150 uA and 1.5 mA pp, droop at 10 uA pp
 foreach case 1 2 3
   if $case = 1
     alterparam amp = 0.4
-    alterparam cfib = 461e-15
+    alterparam cfib = 1e-18
   end
   if $case = 2
-    alterparam amp = 0.041
-    alterparam cfib = 461e-15
+    alterparam amp = 0.123
+    alterparam cfib = 1e-18
   end
   if $case = 3
     alterparam amp = 0.008
@@ -127,8 +135,7 @@ foreach case 1 2 3
   let slew_v_per_us = (v2 - v0)/0.2
   let droop_mv_per_pattern = 1000*(v1 - v0)
   let vq_start = v0
-  echo "free: case $case"
-  print vq_start slew_v_per_us droop_mv_per_pattern
+  echo "free case $case: vq_start $&vq_start slew_v_per_us $&slew_v_per_us droop_mv_per_pattern $&droop_mv_per_pattern"
 end
 
 if fail > 0
