@@ -312,17 +312,19 @@ C {lab_pin.sym} 880 2830 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 840 2860 0 0 {name=l200 lab=cl}
 C {lab_pin.sym} 880 2890 0 1 {name=l201 lab=co}
 C {lab_pin.sym} 880 2860 0 1 {name=l202 lab=vdd}
-T {three long inverters, little crowbar current, enough gain to decide at a few mV} 1040 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MI1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, a copy of MCDL, so the comparator trips within 1 mV of balance} 1040 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2830 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 1060 2860 0 0 {name=l204 lab=co}
 C {lab_pin.sym} 1100 2890 0 1 {name=l205 lab=pa}
 C {lab_pin.sym} 1100 2860 0 1 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MI1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {its load, below MCDL's current} 1260 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MNS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=pa}
-C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=co}
+C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=vbn}
 C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
+T {long inverters, little crowbar current} 160 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3090 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 180 3120 0 0 {name=l212 lab=pa}
