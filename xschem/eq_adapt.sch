@@ -147,10 +147,10 @@ C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9
 C {lab_pin.sym} 640 1270 0 0 {name=l89 lab=gwn}
 C {lab_pin.sym} 640 1330 0 0 {name=l90 lab=vdd}
 T {high-pass resistor, tuned for balance at the fixed response} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
 C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vgb}
-C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1270 0 0 {name=l93 lab=ghn}
 C {lab_pin.sym} 1080 1330 0 0 {name=l94 lab=vgb}
 T {gate bias 200 kOhm on every detector gate, so the gate loads match} 1260 1210 0 0 0.2 0.2 {}
@@ -187,202 +187,246 @@ C {lab_pin.sym} 420 1850 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CFR model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 0 {name=l113 lab=vr}
 C {lab_pin.sym} 640 1850 0 0 {name=l114 lab=vss}
-T {preamplifier tail} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1820 0 0 {name=MAT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 1790 0 1 {name=l115 lab=at}
+T {tail reference, 10 uA at the length of vbn's diode; narrower copies drift with the corner} 820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1820 0 0 {name=MNT0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1790 0 1 {name=l115 lab=tb}
 C {lab_pin.sym} 840 1820 0 0 {name=l116 lab=vbn}
 C {lab_pin.sym} 880 1850 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 880 1820 0 1 {name=l118 lab=vss}
-T {preamplifier, gain near 10, 20 um^2 against offset} 1040 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MAP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1790 0 1 {name=l119 lab=ap}
-C {lab_pin.sym} 1060 1820 0 0 {name=l120 lab=vh}
-C {lab_pin.sym} 1100 1850 0 1 {name=l121 lab=at}
-C {lab_pin.sym} 1100 1820 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=MAN l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1790 0 1 {name=l123 lab=an}
-C {lab_pin.sym} 1280 1820 0 0 {name=l124 lab=vw}
-C {lab_pin.sym} 1320 1850 0 1 {name=l125 lab=at}
-C {lab_pin.sym} 1320 1820 0 1 {name=l126 lab=vss}
-T {500 kOhm} 160 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RAP w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 2050 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 200 2110 0 0 {name=l128 lab=ap}
-C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=RAN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 2050 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 420 2110 0 0 {name=l130 lab=an}
-T {0.1 pF, 50 ns} 600 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 2080 0 0 {name=CAP model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 2050 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 640 2110 0 0 {name=l132 lab=ap}
-C {sg13g2_pr/cap_cmim.sym} 860 2080 0 0 {name=CAN model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 860 2110 0 0 {name=l134 lab=an}
-T {tail, the output current limit} 1040 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2080 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2050 0 1 {name=l135 lab=t1}
-C {lab_pin.sym} 1060 2080 0 0 {name=l136 lab=vbn}
-C {lab_pin.sym} 1100 2110 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 1100 2080 0 1 {name=l138 lab=vss}
-T {off in fixed mode} 1260 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2080 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2050 0 1 {name=l139 lab=t2}
-C {lab_pin.sym} 1280 2080 0 0 {name=l140 lab=adapt}
-C {lab_pin.sym} 1320 2110 0 1 {name=l141 lab=t1}
-C {lab_pin.sym} 1320 2080 0 1 {name=l142 lab=vss}
-T {off without signal} 160 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2340 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2310 0 1 {name=l143 lab=ts}
-C {lab_pin.sym} 180 2340 0 0 {name=l144 lab=pres}
-C {lab_pin.sym} 220 2370 0 1 {name=l145 lab=t2}
-C {lab_pin.sym} 220 2340 0 1 {name=l146 lab=vss}
-T {transconductor pair} 380 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2340 0 0 {name=MIX l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2310 0 1 {name=l147 lab=dx}
-C {lab_pin.sym} 400 2340 0 0 {name=l148 lab=ap}
-C {lab_pin.sym} 440 2370 0 1 {name=l149 lab=ts}
-C {lab_pin.sym} 440 2340 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=MIY l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 2310 0 1 {name=l151 lab=dy}
-C {lab_pin.sym} 620 2340 0 0 {name=l152 lab=an}
-C {lab_pin.sym} 660 2370 0 1 {name=l153 lab=ts}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1820 0 0 {name=MPT0 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1790 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 1060 1820 0 0 {name=l120 lab=tb}
+C {lab_pin.sym} 1100 1850 0 1 {name=l121 lab=tb}
+C {lab_pin.sym} 1100 1820 0 1 {name=l122 lab=vdd}
+T {an eighth by width, 1.25 uA} 1260 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1820 0 0 {name=MPT1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1790 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 1280 1820 0 0 {name=l124 lab=tb}
+C {lab_pin.sym} 1320 1850 0 1 {name=l125 lab=tn}
+C {lab_pin.sym} 1320 1820 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2080 0 0 {name=MNT1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 1 {name=l127 lab=tn}
+C {lab_pin.sym} 180 2080 0 0 {name=l128 lab=tn}
+C {lab_pin.sym} 220 2110 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 220 2080 0 1 {name=l130 lab=vss}
+T {preamplifier tail} 380 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=MAT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2050 0 1 {name=l131 lab=at}
+C {lab_pin.sym} 400 2080 0 0 {name=l132 lab=tn}
+C {lab_pin.sym} 440 2110 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 440 2080 0 1 {name=l134 lab=vss}
+T {preamplifier, gain near 10, 20 um^2 against offset} 600 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2080 0 0 {name=MAP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2050 0 1 {name=l135 lab=ap}
+C {lab_pin.sym} 620 2080 0 0 {name=l136 lab=vh}
+C {lab_pin.sym} 660 2110 0 1 {name=l137 lab=at}
+C {lab_pin.sym} 660 2080 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 2080 0 0 {name=MAN l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2050 0 1 {name=l139 lab=an}
+C {lab_pin.sym} 840 2080 0 0 {name=l140 lab=vw}
+C {lab_pin.sym} 880 2110 0 1 {name=l141 lab=at}
+C {lab_pin.sym} 880 2080 0 1 {name=l142 lab=vss}
+T {500 kOhm} 1040 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 2080 0 0 {name=RAP w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 2050 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 1080 2110 0 0 {name=l144 lab=ap}
+C {sg13g2_pr/rppd.sym} 1300 2080 0 0 {name=RAN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 2050 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1300 2110 0 0 {name=l146 lab=an}
+T {0.1 pF, 50 ns} 160 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2340 0 0 {name=CAP model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2310 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 200 2370 0 0 {name=l148 lab=ap}
+C {sg13g2_pr/cap_cmim.sym} 420 2340 0 0 {name=CAN model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2310 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 420 2370 0 0 {name=l150 lab=an}
+T {second gain stage, so the output saturates at about 2 mV} 600 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=MBT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 1 {name=l151 lab=bt}
+C {lab_pin.sym} 620 2340 0 0 {name=l152 lab=tn}
+C {lab_pin.sym} 660 2370 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 660 2340 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 2340 0 0 {name=MPDX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 2310 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 840 2340 0 0 {name=l156 lab=dx}
-C {lab_pin.sym} 880 2370 0 1 {name=l157 lab=dx}
-C {lab_pin.sym} 880 2340 0 1 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2340 0 0 {name=MPDY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2310 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1060 2340 0 0 {name=l160 lab=dy}
-C {lab_pin.sym} 1100 2370 0 1 {name=l161 lab=dy}
-C {lab_pin.sym} 1100 2340 0 1 {name=l162 lab=vdd}
-T {sources into vq} 1260 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2340 0 0 {name=MPQ l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 2310 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} 1280 2340 0 0 {name=l164 lab=dx}
-C {lab_pin.sym} 1320 2370 0 1 {name=l165 lab=vq}
-C {lab_pin.sym} 1320 2340 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 180 2600 0 0 {name=l168 lab=dy}
-C {lab_pin.sym} 220 2630 0 1 {name=l169 lab=ny}
-C {lab_pin.sym} 220 2600 0 1 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MNY l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2570 0 1 {name=l171 lab=ny}
-C {lab_pin.sym} 400 2600 0 0 {name=l172 lab=ny}
-C {lab_pin.sym} 440 2630 0 1 {name=l173 lab=vss}
-C {lab_pin.sym} 440 2600 0 1 {name=l174 lab=vss}
-T {sinks from vq} 600 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MNQ l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 2570 0 1 {name=l175 lab=vq}
-C {lab_pin.sym} 620 2600 0 0 {name=l176 lab=ny}
-C {lab_pin.sym} 660 2630 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 660 2600 0 1 {name=l178 lab=vss}
-T {hold, 8 pF: 0.2 V/us at 1.6 uA} 820 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 2600 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 2570 0 0 {name=l179 lab=vq}
-C {lab_pin.sym} 860 2630 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1080 2600 0 0 {name=CHOLD2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 2570 0 0 {name=l181 lab=vq}
-C {lab_pin.sym} 1080 2630 0 0 {name=l182 lab=vss}
-T {presence comparator tail} 1260 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2600 0 0 {name=MCT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2570 0 1 {name=l183 lab=cs}
-C {lab_pin.sym} 1280 2600 0 0 {name=l184 lab=vbn}
-C {lab_pin.sym} 1320 2630 0 1 {name=l185 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 2340 0 0 {name=MBP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2310 0 1 {name=l155 lab=cn}
+C {lab_pin.sym} 840 2340 0 0 {name=l156 lab=ap}
+C {lab_pin.sym} 880 2370 0 1 {name=l157 lab=bt}
+C {lab_pin.sym} 880 2340 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2340 0 0 {name=MBN l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2310 0 1 {name=l159 lab=cp}
+C {lab_pin.sym} 1060 2340 0 0 {name=l160 lab=an}
+C {lab_pin.sym} 1100 2370 0 1 {name=l161 lab=bt}
+C {lab_pin.sym} 1100 2340 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 2340 0 0 {name=RCP w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 2310 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 1300 2370 0 0 {name=l164 lab=cp}
+C {sg13g2_pr/rppd.sym} 200 2600 0 0 {name=RCN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 2570 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 200 2630 0 0 {name=l166 lab=cn}
+T {tail, the output current limit} 380 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2570 0 1 {name=l167 lab=t1}
+C {lab_pin.sym} 400 2600 0 0 {name=l168 lab=tn}
+C {lab_pin.sym} 440 2630 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 440 2600 0 1 {name=l170 lab=vss}
+T {off in fixed mode} 600 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2570 0 1 {name=l171 lab=t2}
+C {lab_pin.sym} 620 2600 0 0 {name=l172 lab=adapt}
+C {lab_pin.sym} 660 2630 0 1 {name=l173 lab=t1}
+C {lab_pin.sym} 660 2600 0 1 {name=l174 lab=vss}
+T {off without signal} 820 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 2600 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2570 0 1 {name=l175 lab=ts}
+C {lab_pin.sym} 840 2600 0 0 {name=l176 lab=pres}
+C {lab_pin.sym} 880 2630 0 1 {name=l177 lab=t2}
+C {lab_pin.sym} 880 2600 0 1 {name=l178 lab=vss}
+T {transconductor pair} 1040 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2600 0 0 {name=MIX l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2570 0 1 {name=l179 lab=dx}
+C {lab_pin.sym} 1060 2600 0 0 {name=l180 lab=cp}
+C {lab_pin.sym} 1100 2630 0 1 {name=l181 lab=ts}
+C {lab_pin.sym} 1100 2600 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2600 0 0 {name=MIY l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2570 0 1 {name=l183 lab=dy}
+C {lab_pin.sym} 1280 2600 0 0 {name=l184 lab=cn}
+C {lab_pin.sym} 1320 2630 0 1 {name=l185 lab=ts}
 C {lab_pin.sym} 1320 2600 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2860 0 0 {name=MCL l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2830 0 1 {name=l187 lab=cl}
-C {lab_pin.sym} 180 2860 0 0 {name=l188 lab=vr}
-C {lab_pin.sym} 220 2890 0 1 {name=l189 lab=cs}
-C {lab_pin.sym} 220 2860 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2860 0 0 {name=MCR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2830 0 1 {name=l191 lab=co}
-C {lab_pin.sym} 400 2860 0 0 {name=l192 lab=vw}
-C {lab_pin.sym} 440 2890 0 1 {name=l193 lab=cs}
-C {lab_pin.sym} 440 2860 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=MCDL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MPDX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2830 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 180 2860 0 0 {name=l188 lab=dx}
+C {lab_pin.sym} 220 2890 0 1 {name=l189 lab=dx}
+C {lab_pin.sym} 220 2860 0 1 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2860 0 0 {name=MPDY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 400 2860 0 0 {name=l192 lab=dy}
+C {lab_pin.sym} 440 2890 0 1 {name=l193 lab=dy}
+C {lab_pin.sym} 440 2860 0 1 {name=l194 lab=vdd}
+T {sources into vq} 600 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=MPQ l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 2830 0 1 {name=l195 lab=vdd}
-C {lab_pin.sym} 620 2860 0 0 {name=l196 lab=cl}
-C {lab_pin.sym} 660 2890 0 1 {name=l197 lab=cl}
+C {lab_pin.sym} 620 2860 0 0 {name=l196 lab=dx}
+C {lab_pin.sym} 660 2890 0 1 {name=l197 lab=vq}
 C {lab_pin.sym} 660 2860 0 1 {name=l198 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 2860 0 0 {name=MCDR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 2860 0 0 {name=MPY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 2830 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 840 2860 0 0 {name=l200 lab=cl}
-C {lab_pin.sym} 880 2890 0 1 {name=l201 lab=co}
+C {lab_pin.sym} 840 2860 0 0 {name=l200 lab=dy}
+C {lab_pin.sym} 880 2890 0 1 {name=l201 lab=ny}
 C {lab_pin.sym} 880 2860 0 1 {name=l202 lab=vdd}
-T {second stage, a copy of MCDL, so the comparator trips within 1 mV of balance} 1040 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2830 0 1 {name=l203 lab=vdd}
-C {lab_pin.sym} 1060 2860 0 0 {name=l204 lab=co}
-C {lab_pin.sym} 1100 2890 0 1 {name=l205 lab=pa}
-C {lab_pin.sym} 1100 2860 0 1 {name=l206 lab=vdd}
-T {its load, below MCDL's current} 1260 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MNS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=pa}
-C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2860 0 0 {name=MNY l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2830 0 1 {name=l203 lab=ny}
+C {lab_pin.sym} 1060 2860 0 0 {name=l204 lab=ny}
+C {lab_pin.sym} 1100 2890 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1100 2860 0 1 {name=l206 lab=vss}
+T {sinks from vq} 1260 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=MNQ l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=vq}
+C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=ny}
 C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
-T {long inverters, little crowbar current} 160 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3090 0 1 {name=l211 lab=vdd}
-C {lab_pin.sym} 180 3120 0 0 {name=l212 lab=pa}
-C {lab_pin.sym} 220 3150 0 1 {name=l213 lab=pb}
-C {lab_pin.sym} 220 3120 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3120 0 0 {name=MI4N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3090 0 1 {name=l215 lab=pb}
-C {lab_pin.sym} 400 3120 0 0 {name=l216 lab=pa}
-C {lab_pin.sym} 440 3150 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 440 3120 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 3120 0 0 {name=MI5P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 3090 0 1 {name=l219 lab=vdd}
-C {lab_pin.sym} 620 3120 0 0 {name=l220 lab=pb}
-C {lab_pin.sym} 660 3150 0 1 {name=l221 lab=pres}
-C {lab_pin.sym} 660 3120 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 3120 0 0 {name=MI5N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 3090 0 1 {name=l223 lab=pres}
-C {lab_pin.sym} 840 3120 0 0 {name=l224 lab=pb}
-C {lab_pin.sym} 880 3150 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 880 3120 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3120 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 3090 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 1060 3120 0 0 {name=l228 lab=adapt}
-C {lab_pin.sym} 1100 3150 0 1 {name=l229 lab=adapt_b}
-C {lab_pin.sym} 1100 3120 0 1 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3120 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3090 0 1 {name=l231 lab=adapt_b}
-C {lab_pin.sym} 1280 3120 0 0 {name=l232 lab=adapt}
-C {lab_pin.sym} 1320 3150 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 1320 3120 0 1 {name=l234 lab=vss}
-T {fixed-mode switch} 160 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3380 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3350 0 1 {name=l235 lab=vq}
-C {lab_pin.sym} 180 3380 0 0 {name=l236 lab=adapt_b}
-C {lab_pin.sym} 220 3410 0 1 {name=l237 lab=vfix}
-C {lab_pin.sym} 220 3380 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 3380 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 3350 0 1 {name=l239 lab=vfix}
-C {lab_pin.sym} 400 3380 0 0 {name=l240 lab=adapt}
-C {lab_pin.sym} 440 3410 0 1 {name=l241 lab=vq}
-C {lab_pin.sym} 440 3380 0 1 {name=l242 lab=vdd}
-T {stand-in for the fixed-mode bias, 0.7 V from the rails} 600 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 3380 0 0 {name=RF1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 3350 0 0 {name=l243 lab=vdd}
-C {lab_pin.sym} 640 3410 0 0 {name=l244 lab=vfix}
-C {sg13g2_pr/rppd.sym} 860 3380 0 0 {name=RF2 w=0.5e-6 l=269e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 3350 0 0 {name=l245 lab=vfix}
-C {lab_pin.sym} 860 3410 0 0 {name=l246 lab=vss}
-T {wire loads} 1040 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 3380 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 3350 0 0 {name=l247 lab=inp}
-C {lab_pin.sym} 1080 3410 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 3380 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 3350 0 0 {name=l249 lab=inn}
-C {lab_pin.sym} 1300 3410 0 0 {name=l250 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 3640 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 3610 0 0 {name=l251 lab=sp}
-C {lab_pin.sym} 200 3670 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 3640 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 3610 0 0 {name=l253 lab=sn}
-C {lab_pin.sym} 420 3670 0 0 {name=l254 lab=vss}
+T {hold, 8 pF: 0.2 V/us at 1.6 uA} 160 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3090 0 0 {name=l211 lab=vq}
+C {lab_pin.sym} 200 3150 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 3120 0 0 {name=CHOLD2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 0 {name=l213 lab=vq}
+C {lab_pin.sym} 420 3150 0 0 {name=l214 lab=vss}
+T {presence comparator tail} 600 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MCT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3090 0 1 {name=l215 lab=cs}
+C {lab_pin.sym} 620 3120 0 0 {name=l216 lab=tn}
+C {lab_pin.sym} 660 3150 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 660 3120 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 3120 0 0 {name=MCL l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 3090 0 1 {name=l219 lab=cl}
+C {lab_pin.sym} 840 3120 0 0 {name=l220 lab=vr}
+C {lab_pin.sym} 880 3150 0 1 {name=l221 lab=cs}
+C {lab_pin.sym} 880 3120 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3120 0 0 {name=MCR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3090 0 1 {name=l223 lab=co}
+C {lab_pin.sym} 1060 3120 0 0 {name=l224 lab=vw}
+C {lab_pin.sym} 1100 3150 0 1 {name=l225 lab=cs}
+C {lab_pin.sym} 1100 3120 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3120 0 0 {name=MCDL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3090 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1280 3120 0 0 {name=l228 lab=cl}
+C {lab_pin.sym} 1320 3150 0 1 {name=l229 lab=cl}
+C {lab_pin.sym} 1320 3120 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3380 0 0 {name=MCDR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3350 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 180 3380 0 0 {name=l232 lab=cl}
+C {lab_pin.sym} 220 3410 0 1 {name=l233 lab=co}
+C {lab_pin.sym} 220 3380 0 1 {name=l234 lab=vdd}
+T {second stage, a copy of MCDL, so the comparator trips within 1 mV of balance} 380 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3380 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3350 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 400 3380 0 0 {name=l236 lab=co}
+C {lab_pin.sym} 440 3410 0 1 {name=l237 lab=pa}
+C {lab_pin.sym} 440 3380 0 1 {name=l238 lab=vdd}
+T {its load, below MCDL's current} 600 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3380 0 0 {name=MNS l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3350 0 1 {name=l239 lab=pa}
+C {lab_pin.sym} 620 3380 0 0 {name=l240 lab=tn}
+C {lab_pin.sym} 660 3410 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 660 3380 0 1 {name=l242 lab=vss}
+T {long inverters, little crowbar current} 820 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 3380 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3350 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 840 3380 0 0 {name=l244 lab=pa}
+C {lab_pin.sym} 880 3410 0 1 {name=l245 lab=pb}
+C {lab_pin.sym} 880 3380 0 1 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3380 0 0 {name=MI4N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3350 0 1 {name=l247 lab=pb}
+C {lab_pin.sym} 1060 3380 0 0 {name=l248 lab=pa}
+C {lab_pin.sym} 1100 3410 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 1100 3380 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3380 0 0 {name=MI5P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3350 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 1280 3380 0 0 {name=l252 lab=pb}
+C {lab_pin.sym} 1320 3410 0 1 {name=l253 lab=pres}
+C {lab_pin.sym} 1320 3380 0 1 {name=l254 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3640 0 0 {name=MI5N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3610 0 1 {name=l255 lab=pres}
+C {lab_pin.sym} 180 3640 0 0 {name=l256 lab=pb}
+C {lab_pin.sym} 220 3670 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 220 3640 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3640 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3610 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 400 3640 0 0 {name=l260 lab=adapt}
+C {lab_pin.sym} 440 3670 0 1 {name=l261 lab=adapt_b}
+C {lab_pin.sym} 440 3640 0 1 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3640 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3610 0 1 {name=l263 lab=adapt_b}
+C {lab_pin.sym} 620 3640 0 0 {name=l264 lab=adapt}
+C {lab_pin.sym} 660 3670 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 660 3640 0 1 {name=l266 lab=vss}
+T {fixed-mode switch} 820 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 3640 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 3610 0 1 {name=l267 lab=vq}
+C {lab_pin.sym} 840 3640 0 0 {name=l268 lab=adapt_b}
+C {lab_pin.sym} 880 3670 0 1 {name=l269 lab=vfix}
+C {lab_pin.sym} 880 3640 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3640 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3610 0 1 {name=l271 lab=vfix}
+C {lab_pin.sym} 1060 3640 0 0 {name=l272 lab=adapt}
+C {lab_pin.sym} 1100 3670 0 1 {name=l273 lab=vq}
+C {lab_pin.sym} 1100 3640 0 1 {name=l274 lab=vdd}
+T {stand-in for the fixed-mode bias, 0.7 V from the rails} 1260 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 3640 0 0 {name=RF1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 3610 0 0 {name=l275 lab=vdd}
+C {lab_pin.sym} 1300 3670 0 0 {name=l276 lab=vfix}
+C {sg13g2_pr/rppd.sym} 200 3900 0 0 {name=RF2 w=0.5e-6 l=269e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3870 0 0 {name=l277 lab=vfix}
+C {lab_pin.sym} 200 3930 0 0 {name=l278 lab=vss}
+T {wire loads} 380 3810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 3900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 3870 0 0 {name=l279 lab=inp}
+C {lab_pin.sym} 420 3930 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 3900 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 3870 0 0 {name=l281 lab=inn}
+C {lab_pin.sym} 640 3930 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 3900 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 860 3870 0 0 {name=l283 lab=sp}
+C {lab_pin.sym} 860 3930 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3900 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1080 3870 0 0 {name=l285 lab=sn}
+C {lab_pin.sym} 1080 3930 0 0 {name=l286 lab=vss}

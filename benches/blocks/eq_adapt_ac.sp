@@ -44,9 +44,13 @@ let sp_v = v(xdut.sp)
 let at_v = v(xdut.at)
 let cs_v = v(xdut.cs)
 let ap_v = v(xdut.ap)
+let cp_v = v(xdut.cp)
 let tail_ua = 1e6*@n.xdut.xmt.nsg13_lv_nmos[ids]
 let comp_tail_ua = 1e6*@n.xdut.xmct.nsg13_lv_nmos[ids]
-print supply_ua leak_na droop_mv_per_pattern vh_v vw_v vr_v vgb_v sp_v at_v cs_v ap_v co_v pres_v id_det_ua gm_id_det cgg_det_ff sf_ua tail_ua comp_tail_ua
+let sink_ua = 1e6*@n.xdut.xmns.nsg13_lv_nmos[ids]
+let mirror_ua = -1e6*@n.xdut.xmcdl.nsg13_lv_pmos[ids]
+let ref_ua = 1e6*@n.xdut.xmnt0.nsg13_lv_nmos[ids]
+print supply_ua leak_na droop_mv_per_pattern vh_v vw_v vr_v vgb_v sp_v at_v cs_v ap_v cp_v co_v pres_v id_det_ua gm_id_det cgg_det_ff sf_ua tail_ua comp_tail_ua sink_ua mirror_ua ref_ua
 
 ac dec 40 100k 10g
 let hh = v(xdut.ghp)/(v(inp)-v(cm))
