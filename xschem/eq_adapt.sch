@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {eq_adapt: high-band and whole-band square-law detectors, signal presence, limited transconductor, vq hold, mode switch} 0 -260 0 0 0.3 0.3 {}
+T {eq_adapt: square-law detectors, signal presence, limited transconductor, vq hold, mode switch} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -220 0 0 {name=p1 lab=inp}
 C {iopin.sym} 0 -200 0 0 {name=p2 lab=inn}
 C {iopin.sym} 0 -180 0 0 {name=p3 lab=adapt}
@@ -13,7 +13,7 @@ C {iopin.sym} 0 -140 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 0 -120 0 0 {name=p6 lab=vbp}
 C {iopin.sym} 0 -100 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 0 -80 0 0 {name=p8 lab=vss}
-T {input followers, 80 uA: small gate load on the eq outputs} 160 -90 0 0 0.2 0.2 {}
+T {input followers, 80 uA, light load on the eq outputs} 160 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MSFP l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=inp}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 420 1330 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1270 0 0 {name=l89 lab=gwn}
 C {lab_pin.sym} 640 1330 0 0 {name=l90 lab=vdd}
-T {high-pass resistor, tuned for balance at the fixed response} 820 1210 0 0 0.2 0.2 {}
+T {high-pass resistor, set for balance on the fixed channel} 820 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
 C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vgb}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 420 1590 0 0 {name=l100 lab=vgb}
 C {sg13g2_pr/rppd.sym} 640 1560 0 0 {name=RBWN w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1530 0 0 {name=l101 lab=gwn}
 C {lab_pin.sym} 640 1590 0 0 {name=l102 lab=vgb}
-T {load 65 kOhm, 0.6 V at rest, room for the preamplifier pair at ss and -40 C} 820 1470 0 0 0.2 0.2 {}
+T {load 65 kOhm, 0.6 V at rest for the preamplifier at ss and -40 C} 820 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 860 1560 0 0 {name=RLH w=1e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1530 0 0 {name=l103 lab=vh}
 C {lab_pin.sym} 860 1590 0 0 {name=l104 lab=vss}
@@ -177,7 +177,7 @@ T {replica load 5% high, the presence threshold} 1260 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 1560 0 0 {name=RLR w=1e-6 l=262.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1530 0 0 {name=l107 lab=vr}
 C {lab_pin.sym} 1300 1590 0 0 {name=l108 lab=vss}
-T {1.5 pF, 100 ns with the load, so the pattern ripple stays in the linear range} 160 1730 0 0 0.2 0.2 {}
+T {1.5 pF, 100 ns, keeps the pattern ripple small} 160 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1820 0 0 {name=CFH model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1790 0 0 {name=l109 lab=vh}
 C {lab_pin.sym} 200 1850 0 0 {name=l110 lab=vss}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 420 1850 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CFR model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 0 {name=l113 lab=vr}
 C {lab_pin.sym} 640 1850 0 0 {name=l114 lab=vss}
-T {tail reference, 10 uA at the length of vbn's diode; narrower copies drift with the corner} 820 1730 0 0 0.2 0.2 {}
+T {tail reference, 10 uA from vbn} 820 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 1820 0 0 {name=MNT0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1790 0 1 {name=l115 lab=tb}
 C {lab_pin.sym} 840 1820 0 0 {name=l116 lab=vbn}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 440 2050 0 1 {name=l131 lab=at}
 C {lab_pin.sym} 400 2080 0 0 {name=l132 lab=tn}
 C {lab_pin.sym} 440 2110 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 440 2080 0 1 {name=l134 lab=vss}
-T {preamplifier, gain near 10, 20 um^2 against offset} 600 1990 0 0 0.2 0.2 {}
+T {preamplifier, gain near 8, 10 um^2 against offset} 600 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2080 0 0 {name=MAP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2050 0 1 {name=l135 lab=ap}
 C {lab_pin.sym} 620 2080 0 0 {name=l136 lab=vh}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=vq}
 C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=ny}
 C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
-T {hold, 8 pF: 0.2 V/us at 1.6 uA} 160 3030 0 0 0.2 0.2 {}
+T {hold 8 pF, 0.16 V/us at 1.25 uA} 160 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3090 0 0 {name=l211 lab=vq}
 C {lab_pin.sym} 200 3150 0 0 {name=l212 lab=vss}

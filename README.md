@@ -189,6 +189,7 @@ of the extra power.
 | `eq` | xschem | in outp outn vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair with Rs (446 Ohm) and Cs (356 pF), constant-gm tails |
 | `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads and a clamp on their gate shift |
 | `la_dcoc` | xschem | sp sn op on vbn vdd vss | offset-loop low-pass and injector |
+| `eq_adapt` | xschem | inp inn adapt vq vbn vbp vdd vss | input followers, high-band and whole-band detectors, presence comparator, limited transconductor, 8 pF hold on `vq`, fixed-mode switch and a stand-in for its bias |
 | `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH (10 kOhm), C_LOOP, drive replica and rest clamp |
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
 | `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel |
@@ -217,6 +218,59 @@ The shift is clamped on the loads' own threshold: MCP, a wide PMOS of the loads'
 between the output and gate means, and once it nears its threshold MSD and MSM steal from the
 sink's reference. CSD (0.3 pF) makes the clamp loop slow. Each stage gains 8.6 dB at 100 MHz at tt
 and 7.8 dB at ff_hot (`benches/blocks/la_ac.sp` at commit 9c748f4, schematic).
+
+### Adaptive equaliser detectors
+
+`eq_adapt` is built and benched open loop on today's equaliser, which has no `vq` input yet, so
+its loop has not been closed. Two NMOS source followers (80 uA each) take `eqp` and `eqn`, which
+keeps the load on each output at 14.5 fF at 100 MHz (`benches/blocks/eq_adapt_ac.sp`). Each
+follower drives a high band, five unit MIM capacitors into a detector gate with about 1.1 kOhm to
+the detector bias, and a whole band, two units into a matched gate and three to vdd. The whole
+band is therefore scaled by k = 2/5, so at balance both detectors see about the same amplitude and
+run on the same law. Every detector gate also carries 200 kOhm to the bias, which sets the whole
+band's corner near 3 MHz and matches the gate loads.
+
+The detectors are PMOS pairs (28/0.5 um, 5 uA each, gm/Id 24 at tt) whose drains add both sides,
+so the rise of their common drain is close to square law at small amplitude. They balance when
+the high band carries k^2 = 0.16 of the whole band's power. `scripts/adapt_ratio.py` reads the
+channel's response and the cell's own two paths from the AC bench and gives that ratio for random
+NRZ; the first-order high-pass at 500 MHz gives 0.239 there. Through the 400 MHz and 700 MHz
+fibres the ratio falls by 1.7 and 0.6 dB. On the transistors of the whole channel at tt
+(`benches/blocks/eq_adapt_channel.sp`) the detectors read about 0.3 dB more high band than the
+power ratio says, so the high-pass resistor was set 0.3 dB below the power balance.
+
+The detectors' difference goes through two resistor-loaded gain stages into a symmetric OTA whose
+output current is limited by its tail, mirrored by width from `vbn`, into 8 pF. A replica detector
+without signal, with a load 5% higher, and a comparator decide whether the whole band carries
+signal, and without signal or with `adapt` low the OTA's tail is off. With `adapt` low `vq` is also
+switched to `vfix`, which a divider of the rails stands in for. The `eq_adapt_tran.sp` bench drives
+the equaliser through 200 Ohm with PRBS7 behind one pole at 1.3 GHz for the TIA and an RC for the
+fibre, and reads the detectors with `vq` held or left on its capacitor.
+
+At tt on the schematic (commit 7327086), the detector difference `vh - vw` and the output current
+into `vq` held at 0.7 V, averaged over two pattern periods, are as below. The whole band's rise
+sets the scale, and a positive difference asks for less boost.
+
+| equaliser input, pp | equaliser output, pp | whole-band rise | difference, no fibre / 700 MHz / 400 MHz | output current, no fibre / 700 MHz / 400 MHz |
+|---|---|---|---|---|
+| 8 mV | 41 mV | 0.27 mV | +0.04 / -0.01 / -0.04 mV | off |
+| 41 mV | 207 mV | 6.8 mV | +0.56 / -0.52 / -1.38 mV | off |
+| 123 mV | 499 mV | 34.4 mV | +1.43 / -1.57 / -6.32 mV | -947 / +248 / +422 nA |
+| 400 mV | 640 mV | 45.8 mV | +1.17 / +0.72 / -1.07 mV | -1371 / -1269 / -467 nA |
+
+On the whole channel the difference is -0.05 mV at 50 uA pp and +0.40 mV at 150 uA pp, against
+whole-band rises of 4.3 and 10.0 mV. `vq` slews at 0.179 V/us at the top level and 0.146 V/us at
+123 mV, where the presence gate is on for 91% of the time. Without signal the leakage into `vq`
+is 0.45 nA at tt and 25.5 nA at ff_hot, 0.007 and 0.41 mV per pattern period on 8 pF. The cell
+takes 213 uA at tt (256.6 uW in the transient) and 243 uA at ff_cold.
+
+Three things keep the loop from working as planned. The detectors' offsets, from the kit's
+Pelgrom figures, are 8.8 mV at `vh - vw` (1 sigma), about twice the whole-band rise at 50 uA pp
+and 1.8 dB of boost error at 123 mV, so the presence threshold sits at 3.2 sigma and the loop holds
+below about 0.5 V pp at the equaliser output. At 400 mV the equaliser limits, the fibre moves the
+difference by only 2.2 mV, and the 15 mV pp pattern ripple rectified by the saturating gain gives
+the wrong sign with the 400 MHz fibre. The high-pass corner is an absolute RC, so the power
+balance moves from -1.4 dB to +0.6 dB across the corners.
 
 ### Layout
 
