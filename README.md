@@ -266,7 +266,7 @@ takes 213 uA at tt (256.6 uW in the transient) and 243 uA at ff_cold.
 
 Three things keep the loop from working as planned. The detectors' offsets, from the kit's
 Pelgrom figures, are 8.8 mV at `vh - vw` (1 sigma), about twice the whole-band rise at 50 uA pp
-and 1.8 dB of boost error at 123 mV, so the presence threshold sits at 3.2 sigma and the loop holds
+and 1.9 dB of boost error at 123 mV, so the presence threshold sits at 3.2 sigma and the loop holds
 below about 0.5 V pp at the equaliser output. At 400 mV the equaliser limits, the fibre moves the
 difference by only 2.2 mV, and the 15 mV pp pattern ripple rectified by the saturating gain gives
 the wrong sign with the 400 MHz fibre. The high-pass corner is an absolute RC, so the power
