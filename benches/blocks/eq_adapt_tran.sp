@@ -43,7 +43,7 @@ xeq inn eqp eqn vbn vdd 0 eq
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
 
-* the loop opens at 150 ns, after the detectors' filters have settled
+* adapt rises at 150 ns, after the detectors' filters have settled
 vadapt adapt 0 pwl(0 0 150n 0 150.1n {vdd})
 vsup vdd vdda 0
 xdut eqp eqn adapt vq vbn vbp vdda 0 eq_adapt
