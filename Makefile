@@ -1,6 +1,6 @@
 # Dauro receiver front end: netlists, benches, tests.
 
-CELLS := bias tia shunt tia_rep peakdet ota5t eq la_stage la_dcoc
+CELLS := bias tia shunt tia_rep peakdet ota5t eq eq_qbias la_stage la_dcoc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 PYTHON ?= python3

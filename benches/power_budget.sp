@@ -18,7 +18,10 @@ xtia in out vbp vdd_tia vss tia
 xshunt in out vc g vbn vdd_shunt vss shunt
 xrep ref vc vbp vdd_rep vss tia_rep
 xagc out ref vc ith vbn vbp vdd_agc vss agc
-xeq out eqp eqn vbn vdd_eq vss eq
+xeq out eqp eqn vq vbn vdd_eq vss eq
+xqb vq vbn vbp vdd_eq vss eq_qbias
+xcdp eqp vss cap_cmim w=5.16e-6 l=5.16e-6 m=1
+xcdn eqn vss cap_cmim w=5.16e-6 l=5.16e-6 m=1
 xla eqp eqn outp outn vbn vbp vdd_la vss la
 .ends dauro_rx_split
 

@@ -463,7 +463,7 @@ def devices_deck(header, texts, sizes, point, source_resistance):
     # the equaliser fed like `out` and loaded with the LA
     lines += [f"veqs eqs 0 dc {point['v_out']:.6g} ac 1", f"reqs eqs eqi {source_resistance:.6g} noisy=0",
               f"veqbn eqbn 0 {point['v_vbn']:.6g}", f"veqbp eqbp 0 {point['v_vbp']:.6g}",
-              "xeq eqi eqp eqn eqbn vdd 0 eq", "xla eqp eqn lap lan eqbn eqbp vdd 0 la", "cla lap lan 50f",
+              "xeq eqi eqp eqn eqvq eqbn vdd 0 eq", "xqb eqvq eqbn eqbp vdd 0 eq_qbias", "xcdp eqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1", "xcdn eqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1", "xla eqp eqn lap lan eqbn eqbp vdd 0 la", "cla lap lan 50f",
               ".control", "set num_threads=1", "op",
               "print " + " ".join(f"@n.x{name}.n{sizes[name][0]}[{key}]" for name in copies for key in ("gm", "ids")),
               "print i(vrb)"]

@@ -8,6 +8,7 @@ T {eq: AC-coupled cascode pre-stage, degenerated pair with constant-gm tails} 0 
 C {iopin.sym} 0 -180 0 0 {name=p2 lab=in}
 C {iopin.sym} 0 -160 0 0 {name=p3 lab=outp}
 C {iopin.sym} 0 -140 0 0 {name=p4 lab=outn}
+C {iopin.sym} 0 -130 0 0 {name=p8 lab=vq}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=vbn}
 C {iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
@@ -85,50 +86,74 @@ C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp4}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
-T {pair, 400 uA, gm 4.5 mS, core density} 160 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, 700 uA, gm 7.9 mS, core density} 160 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 750 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 180 780 0 0 {name=l46 lab=paf}
 C {lab_pin.sym} 220 810 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 220 780 0 1 {name=l48 lab=vss}
 T {pair, matched to M1} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M2 l=0.3u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 400 780 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 440 810 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 440 780 0 1 {name=l52 lab=vss}
-T {Rs 446 Ohm, shelf 1.67, zero 1.0 MHz} 600 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=13.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 750 0 0 {name=l53 lab=sa}
-C {lab_pin.sym} 640 810 0 0 {name=l54 lab=sm}
-T {Cs 356 pF, Rs Cs = 159 ns} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=114.8e-6 l=114.8e-6 m=18 spiceprefix=X}
-C {lab_pin.sym} 860 750 0 0 {name=l55 lab=sa}
-C {lab_pin.sym} 860 810 0 0 {name=l56 lab=sm}
-T {RD 222 Ohm, 3.5 dB peak above 300 MHz} 1040 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RD w=16e-6 l=13.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 750 0 0 {name=l57 lab=sm}
-C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=sb}
-T {CD 2.4 pF, zero 300 MHz} 160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CD model=cap_cmim w=39.9e-6 l=39.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1010 0 0 {name=l59 lab=sm}
-C {lab_pin.sym} 200 1070 0 0 {name=l60 lab=sb}
-T {load 350 Ohm, pole near 2.7 GHz} 380 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 422 Ohm, gm Rs/2 = 1.67 (1 + gm RD/2) keeps the 1/0.6 shelf} 600 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=12.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 750 0 0 {name=l53 lab=ma}
+C {lab_pin.sym} 640 810 0 0 {name=l54 lab=mb}
+T {Cs 377 pF, Rs Cs = 159 ns, zero 1.0 MHz} 820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=118.1e-6 l=118.1e-6 m=18 spiceprefix=X}
+C {lab_pin.sym} 860 750 0 0 {name=l55 lab=ma}
+C {lab_pin.sym} 860 810 0 0 {name=l56 lab=mb}
+T {RD in two halves of 190 Ohm, gm RD/2 = 1.5} 1040 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RDA w=16e-6 l=11.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 750 0 0 {name=l57 lab=sa}
+C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=ma}
+C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=11.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 750 0 0 {name=LRDBa lab=mb}
+C {lab_pin.sym} 1240 810 0 0 {name=LRDBb lab=sb}
+T {CE 0.6 pF across each half of RD, the part of the HF zero that stays with vq low} 1400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 750 0 0 {name=LCEAa lab=sa}
+C {lab_pin.sym} 1440 810 0 0 {name=LCEAb lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 750 0 0 {name=LCEBa lab=mb}
+C {lab_pin.sym} 1600 810 0 0 {name=LCEBb lab=sb}
+T {CD 1.7 pF in each half, in series with a triode: only the HF zero moves with vq} 160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CDA model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1010 0 0 {name=l59 lab=sa}
+C {lab_pin.sym} 200 1070 0 0 {name=l60 lab=qa}
+C {sg13g2_pr/cap_cmim.sym} 280 1040 0 0 {name=CDB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 280 1010 0 0 {name=LCDBa lab=sb}
+C {lab_pin.sym} 280 1070 0 0 {name=LCDBb lab=qb}
+T {MQ 40/0.13 um, near its threshold in the fixed mode. Sources on ma and mb, which CS ties to the network's quiet middle above 2 MHz, so the signal does not modulate V_GS} 160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MQA l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1150 0 1 {name=LMQAd lab=qa}
+C {lab_pin.sym} 180 1180 0 0 {name=LMQAg lab=vq}
+C {lab_pin.sym} 220 1210 0 1 {name=LMQAs lab=ma}
+C {lab_pin.sym} 220 1180 0 1 {name=LMQAb lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MQB l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1150 0 1 {name=LMQBd lab=qb}
+C {lab_pin.sym} 280 1180 0 0 {name=LMQBg lab=vq}
+C {lab_pin.sym} 320 1210 0 1 {name=LMQBs lab=mb}
+C {lab_pin.sym} 320 1180 0 1 {name=LMQBb lab=vss}
+T {load 332 Ohm, gm RL/(1 + gm RD/2) = 1.05 as before} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1010 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 1070 0 0 {name=l62 lab=outp}
 T {matched to RLP} 600 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=outn}
-T {tail, 20x MT0, 400 uA} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MTA l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 35x MT0, 700 uA} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MTA l=1u w=175u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1010 0 1 {name=l65 lab=sa}
 C {lab_pin.sym} 840 1040 0 0 {name=l66 lab=gt}
 C {lab_pin.sym} 880 1070 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 880 1040 0 1 {name=l68 lab=vss}
-T {tail, 20x MT0, 400 uA} 1040 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MTB l=1u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 35x MT0, 700 uA} 1040 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MTB l=1u w=175u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l69 lab=sb}
 C {lab_pin.sym} 1060 1040 0 0 {name=l70 lab=gt}
 C {lab_pin.sym} 1100 1070 0 1 {name=l71 lab=vss}
@@ -197,8 +222,8 @@ C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=CW5 model=cparasitic C=15f spicep
 C {lab_pin.sym} 640 1790 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 640 1850 0 0 {name=l112 lab=vss}
 T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.71p spiceprefix=X}
-C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=sm}
+C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.81p spiceprefix=X}
+C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=mb}
 C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}
 T {MP4's gate filtered, 200 kOhm and 10 pF: the bias core's noise otherwise reaches pb through vcas and MC} 160 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RG4 w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

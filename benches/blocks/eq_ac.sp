@@ -1,9 +1,10 @@
-* eq: shelf, bandwidth, tail flatness and input noise, loaded by the la
+* eq: shelf, bandwidth, tail flatness and input noise in the fixed mode, and the boost over vq, loaded by the la
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/eq.spice
+.include ../../build/netlist/eq_qbias.spice
 .include ../../build/netlist/la_stage.spice
 .include ../../build/netlist/la_dcoc.spice
 .include ../../spice/la.spice
@@ -24,11 +25,29 @@ edk s0 0 dkf 0 1
 vac s1 s0 dc 0 ac 1
 rsrc s1 inn 200 noisy=0
 
-* own supply so the equaliser current can be read
+* own supplies so the currents can be read; vq from eq_qbias, the fixed mode
 veq vdd vdde 0
-xeq inn eqp eqn vbn vdde 0 eq
+vqb vdd vddq 0
+xeq inn eqp eqn vfix vbn vdde 0 eq
+xqb vfix vbn vbp vddq 0 eq_qbias
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
+* the detectors' inputs
+xcdp eqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
+xcdn eqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
+
+* a second equaliser with vq from a source, for the sweep, fed through its own 200 Ohm
+rsrcs s1 ins 200 noisy=0
+vq vqs 0 0
+xeqs ins sqp sqn vqs vbn vdd 0 eq
+xlas sqp sqn sop son vbn vbp vdd 0 la
+cloads sop son 50f
+xcsp sqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
+xcsn sqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
+
+* one detector load alone
+vcd cdt 0 dc 0 ac 1
+xcdt cdt 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
 
 * photodiode shape alone, into 1 Ohm
 vlight light 0 dc 0 ac 1
@@ -46,7 +65,14 @@ let pre_gm_id = @n.xeq.xmb.nsg13_lv_nmos[gm]/@n.xeq.xmb.nsg13_lv_nmos[ids]
 let pair_gm_ms = @n.xeq.xm2.nsg13_lv_nmos[gm]*1000
 let pre_out_v = v(xeq.pb)
 let pair_src_v = v(xeq.sb)
+let vq_fix_v = v(vfix)
+let qbias_src_v = v(xqb.sr)
+let qbias_idd_ua = 1e6*i(vqb)
 print eq_idd_ma pre_gm_ms pre_gm_id pair_gm_ms pre_out_v pair_src_v
+print vq_fix_v qbias_src_v qbias_idd_ua
+set vqfix = "$&vq_fix_v"
+let vq_hi_v = v(vdd)
+set vqhi = "$&vq_hi_v"
 
 ac dec 40 10k 20g
 let h = v(eqp)-v(eqn)
@@ -72,8 +98,62 @@ if f3 < 1 or f_zero < 1
 end
 print g100k g1m g100m shelf_db eq_fzero_mhz eq_bw_mhz flat_db
 
+* the fixed mode's boost
+meas ac g2m find hdb at=2meg
+meas ac g500m find hdb at=500meg
+let g2m_rel_db_fix = g2m - g100m
+let g500m_rel_db_fix = g500m - g100m
+set fix500 = "$&g500m_rel_db_fix"
+print g2m_rel_db_fix g500m_rel_db_fix
+
+* one detector load: capacitance and its shunt reactance at 500 MHz
+let ccd = -imag(i(vcd))/(2*pi*frequency)
+meas ac cdet find ccd at=500meg
+let cdet_ff = cdet*1e15
+let cdet_shunt_ohm = 1/(2*pi*500e6*cdet)
+print cdet_ff cdet_shunt_ohm
+
+* the sweep copy at vq = vss, vdd and the fixed value
+let vq_lo_v = 0
+print vq_lo_v
+alter @vq[dc] = 0
+ac dec 40 10k 20g
+let hs = db(v(sqp)-v(sqn))
+meas ac s2 find hs at=2meg
+meas ac s100 find hs at=100meg
+meas ac s500 find hs at=500meg
+let g2m_rel_db_lo = s2 - s100
+let g500m_rel_db_lo = s500 - s100
+let boost_over_fix_db_lo = g500m_rel_db_lo - $fix500
+print g2m_rel_db_lo g500m_rel_db_lo boost_over_fix_db_lo
+alter @vq[dc] = $vqhi
+ac dec 40 10k 20g
+let hs = db(v(sqp)-v(sqn))
+meas ac s2 find hs at=2meg
+meas ac s100 find hs at=100meg
+meas ac s500 find hs at=500meg
+let g2m_rel_db_hi = s2 - s100
+let g500m_rel_db_hi = s500 - s100
+let boost_over_fix_db_hi = g500m_rel_db_hi - $fix500
+print g2m_rel_db_hi g500m_rel_db_hi boost_over_fix_db_hi
+alter @vq[dc] = $vqfix
+ac dec 40 10k 20g
+let hs = db(v(sqp)-v(sqn))
+meas ac s2 find hs at=2meg
+meas ac s100 find hs at=100meg
+meas ac s500 find hs at=500meg
+let g2m_rel_db_fix = s2 - s100
+let g500m_rel_db_fix = s500 - s100
+let boost_over_fix_db_fix = g500m_rel_db_fix - $fix500
+print g2m_rel_db_fix g500m_rel_db_fix boost_over_fix_db_fix
+echo "vq_hi_v = $vqhi"
+* the copy at vq_fix must give the fixed mode's figure
+if abs(boost_over_fix_db_fix) > 0.01
+  let fail = 1
+  echo "the sweep copy at vq_fix does not agree with the fixed mode"
+end
+
 noise v(eqp,eqn) vac dec 20 10k 1g 1000
-setplot noise2
 let vn_uv = inoise_total*1e6
 let na = "inoise_total_n.xeq.xmb.nsg13_lv_nmos "
 let pre_uv = 1e6*na
@@ -88,6 +168,11 @@ let ref_uv = 1e6*sqrt(na^2 + nb^2 + nc^2)
 let na = "inoise_total_n.xeq.xm1.nsg13_lv_nmos "
 let nb = "inoise_total_n.xeq.xm2.nsg13_lv_nmos "
 let pair_uv = 1e6*sqrt(na^2 + nb^2)
+let na = "inoise_total_n.xeq.xrda.nr1 "
+let nb = "inoise_total_n.xeq.xrdb.nr1 "
+let nc = "inoise_total_n.xeq.xmqa.nsg13_lv_nmos "
+let nd = "inoise_total_n.xeq.xmqb.nsg13_lv_nmos "
+let boost_uv = 1e6*sqrt(na^2 + nb^2 + nc^2 + nd^2)
 let na = "inoise_total_n.xeq.xrlp.nr1 "
 let nb = "inoise_total_n.xeq.xrln.nr1 "
 let load_uv = 1e6*sqrt(na^2 + nb^2)
@@ -97,7 +182,7 @@ let nc = "inoise_total_n.xeq.xrs.nr1 "
 let tail_uv = 1e6*sqrt(na^2 + nb^2 + nc^2)
 * as photocurrent through 2 kOhm of Rf at the 0.6 fast share
 let in_eq_na = inoise_total/1.2e3*1e9
-print vn_uv pre_uv preload_uv bias_uv ref_uv pair_uv load_uv tail_uv in_eq_na
+print vn_uv pre_uv preload_uv bias_uv ref_uv pair_uv boost_uv load_uv tail_uv in_eq_na
 if fail > 0
   echo "bench_error = 1"
 end

@@ -186,12 +186,13 @@ of the extra power.
 | `tia_rep` | xschem | ref vc vbp vdd vss | 1/8 dark replica of the TIA with a 1/8 ML branch |
 | `peakdet` | xschem, drawn | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
 | `ota5t` | xschem, drawn | inp inn out vbn vdd vss | five-transistor OTA |
-| `eq` | xschem | in outp outn vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair with Rs (446 Ohm) and Cs (356 pF), constant-gm tails |
+| `eq` | xschem | in outp outn vq vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair at 700 uA with Rs (422 Ohm) and Cs (377 pF) between two halves of RD (190 Ohm each), CE across each half, and CD in series with a triode MQ on `vq` in each half, constant-gm tails |
+| `eq_qbias` | xschem | vfix vbn vbp vdd vss | fixed-mode `vq`: a copy of the pair's source level and a diode of MQ's finger at 22 uA above it |
 | `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads and a clamp on their gate shift |
 | `la_dcoc` | xschem | sp sn op on vbn vdd vss | offset-loop low-pass and injector |
 | `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH (10 kOhm), C_LOOP, drive replica and rest clamp |
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
-| `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel |
+| `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel, with 40 fF on each equaliser output for the adaptive detectors |
 
 Leaf cells are xschem schematics, netlisted by `make netlist`, and cells that are not drawn carry
 wire loads from the kit's `cparasitic`. The photodiode (1 pF, 40% of its current behind a 1 MHz
@@ -243,8 +244,8 @@ largest input with M1 and MP in saturation. The datasheet gives its figures at e
 ## Planted faults
 
 `signoff run` plants three faults, each a patch in `tests/faults/` whose first lines say that it is
-a deliberate test bug: `eq_cd_tenth` gives the equaliser's CD a tenth of its area, so its HF zero
-moves up tenfold; `la_coupling_tenth` sizes the LA's coupling capacitors for 15 fF/um^2 MIM, so the
+a deliberate test bug: `eq_ce_tenth` gives the equaliser's fixed HF capacitors CE a tenth of their
+area, so the fixed part of its HF zero moves up tenfold; `la_coupling_tenth` sizes the LA's coupling capacitors for 15 fF/um^2 MIM, so the
 input corner moves to 10 MHz; and `ca_shield` draws a Metal4 shield at vss under the shunt's CA,
 265 fF in place of 39 fF on its lower node. The channel has no logic, so there is no logic fault.
 In the `.ci/run` of commit 234ff72 the faults check caught all three (277 s): `eq_cd_tenth`
