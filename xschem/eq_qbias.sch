@@ -11,7 +11,7 @@ C {iopin.sym} 0 -160 0 0 {name=p3 lab=vbp}
 C {iopin.sym} 0 -140 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=vss}
 T {The fixed point lies near MQA's threshold, where a triode replica at a V_DS that an amplifier can resolve} 0 -80 0 0 0.2 0.2 {}
-T {does not stand for MQA at V_DS = 0. A diode at a fixed density followed the needed V_GS within 6 mV over the five corners.} 0 -60 0 0 0.2 0.2 {}
+T {does not stand for MQA at V_DS = 0. A diode at a fixed density followed the needed V_GS within 6 mV of one offset over the five corners.} 0 -60 0 0 0.2 0.2 {}
 T {mirror diode, 2 uA/um} 120 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MP1 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -30 0 1 {name=l1 lab=vdd}
