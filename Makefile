@@ -1,15 +1,17 @@
 # Dauro receiver front end: netlists, benches, tests.
 
-CELLS := bias tia shunt tia_rep peakdet ota5t eq eq_qbias eq_adapt la_stage la_dcoc
+CELLS := bias tia shunt tia_rep peakdet ota5t eq eq_adapt la_stage la_dcoc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST_DIR := build/netlist
 PYTHON ?= python3
+comma := ,
 CONFIG := signoff/dauro.toml
 
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all setup netlist stimulus prbs test signoff datasheet crossings layout layout-png model-records clean
+.PHONY: all setup netlist stimulus prbs test signoff datasheet crossings layout layout-png model-records \
+  adapt-records clean
 
 all: setup netlist stimulus layout
 
@@ -42,13 +44,25 @@ datasheet: all layout-png
 	$(PYTHON) scripts/plots.py $(PLOTS)/main/spec $(PLOTS)/noise/spec doc/img
 	$(PYTHON) scripts/plots.py --ber $(PLOTS)/main/spec/model/tt/ber.csv doc/img
 
-# Records too long for CI: BER against input from the model at every corner, and the eye on
-# transistors at several levels at tt and ss_hot. The README keeps the results.
+# Records too long for CI: BER against input from the model at every corner, fixed and adapted
+# with each fibre, and the eye on transistors at several levels at tt and ss_hot. The README
+# keeps the results.
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 EYE_LEVELS := 10u,1m,1.5m,2m,3m
 model-records: all
-	signoff sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/model
-	for corner in tt ss_hot ss_cold ff_cold; do cp build/model/spec/model/$$corner/ber.csv build/model/ber_$$corner.csv; done
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 3 --out build/model
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  cp build/model/spec/model/$$corner/ber.csv build/model/ber_$$corner.csv; \
+	  cp build/model/spec/model/$$corner/ber_adapt.csv build/model/ber_adapt_$$corner.csv; done
 	signoff sim $(CONFIG) eye --corner tt,ss_hot --at eye_level=$(EYE_LEVELS) -j 2 --out build/records
+
+# The adaptive mode over three fibres (0 for none), four levels, the loop closed and held, at
+# every lock corner on the schematic: 120 runs of 2.3 us, several hours at seven at a time.
+ADAPT_LEVELS := 10u,50u,150u,1.5m
+adapt-records: all
+	signoff sim $(CONFIG) adapt_records --schematic --corner $(CORNERS) --at fibre=0,400,700 \
+	  --at adapt_level=$(ADAPT_LEVELS) --at adapt_on=0,1 -j 7 --out build/adapt_records
+	$(PYTHON) scripts/adapt_table.py build/adapt_records/spec >build/adapt_records/table.md
 
 # the specification's crossings, once outside CI; the README keeps the table
 CROSSINGS := ss_hot_rbcs,ss_cold_hv,sf_hot,sf_cold,fs_hot,fs_cold,ff_hot_lv

@@ -53,9 +53,17 @@ TRANSFER_TOP = 6e-3
 LEVELS = [round(k * COARSE_STEP, 7) for k in range(2, round(TRANSFER_TOP / COARSE_STEP) + 1)]
 ZERO_RUN = 8e-9
 
+# Adaptive equaliser: the fibres of the records, and the vq points at which the equaliser copy
+# gives the boost. The detectors balance when the power through eq_adapt's high-band path is
+# ADAPT_RATIO of the power through its whole-band path. That is the paths' ratio on the fixed
+# channel at tt, where the detectors balance on transistors (README, Adaptive equaliser).
+FIBRES = {"none": None, "f400": 400e6, "f700": 700e6}
+VQ_POINTS = [round(0.05 * k, 3) for k in range(23)]
+ADAPT_RATIO = 0.796
+
 # channel nodes read at the operating point
 NODES = {"v_in": "v(in)", "v_out": "v(xdut.out)", "v_vbp": "v(xdut.vbp)", "v_vbn": "v(xdut.vbn)",
-         "v_g": "v(xdut.g)"}
+         "v_g": "v(xdut.g)", "v_vq": "v(xdut.vq)"}
 # schematic devices of the channel read at the operating point (the LA is not drawn)
 LA_DEVICES = {"la1": "n.xdut.xla.x1.xmnp.nsg13_lv_nmos", "la1_dp": "n.xdut.xla.x1.xmdp.nsg13_lv_pmos",
               "la1_sp": "n.xdut.xla.x1.xmsp.nsg13_lv_pmos", "dcoc": "n.xdut.xla.xdc.xmip.nsg13_lv_nmos"}
@@ -236,6 +244,39 @@ def load_fit(frequency, admittance, taus=np.logspace(-9, -5, 81)):
         if best is None or error < best[0]:
             best = (error, *solution, tau)
     return best[1:]
+
+
+# adaptive equaliser
+
+def fibre(frequency, bandwidth):
+    """Gaussian low-pass with its -3 dB point at bandwidth; flat for no fibre."""
+    frequency = np.asarray(frequency, float)
+    if bandwidth is None:
+        return np.ones_like(frequency)
+    return np.exp(-math.log(2) / 2 * (frequency / bandwidth) ** 2)
+
+
+def on_lines(frequency, response, lines):
+    """A complex response interpolated on log frequency at the pattern's lines (above the sweep's first point)."""
+    log_f = np.log(np.maximum(lines, frequency[0]))
+    return np.interp(log_f, np.log(frequency), response.real) + 1j * np.interp(log_f, np.log(frequency), response.imag)
+
+
+def balance(vq, ratios, target):
+    """Where the loop comes to rest from the fixed mode at vq[0]; (vq, whether the detectors balance there).
+
+    The loop raises vq while the high band's share is below the target, so it stops at the first
+    upward crossing of the target, or at vq[0] if the share already exceeds it there, or at the top.
+    MQ's turn-on makes the share dip before it rises, so the share need not rise everywhere.
+    """
+    ratios = np.asarray(ratios, float)
+    if ratios[0] >= target:
+        return vq[0], False
+    above = np.nonzero(ratios >= target)[0]
+    if len(above) == 0:
+        return vq[-1], False
+    k = above[0]
+    return float(vq[k - 1] + (target - ratios[k - 1]) / (ratios[k] - ratios[k - 1]) * (vq[k] - vq[k - 1])), True
 
 
 # eye
@@ -463,14 +504,20 @@ def devices_deck(header, texts, sizes, point, source_resistance):
     # the equaliser fed like `out` and loaded with the LA
     lines += [f"veqs eqs 0 dc {point['v_out']:.6g} ac 1", f"reqs eqs eqi {source_resistance:.6g} noisy=0",
               f"veqbn eqbn 0 {point['v_vbn']:.6g}", f"veqbp eqbp 0 {point['v_vbp']:.6g}",
-              "xeq eqi eqp eqn eqvq eqbn vdd 0 eq", "xqb eqvq eqbn eqbp vdd 0 eq_qbias", "xcdp eqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1", "xcdn eqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1", "xla eqp eqn lap lan eqbn eqbp vdd 0 la", "cla lap lan 50f",
+              f"veqq eqq 0 {point['v_vq']:.6g}", "xeq eqi eqp eqn eqq eqbn vdd 0 eq",
+              "xad eqp eqn 0 adq eqbn eqbp vdd 0 eq_adapt", "xla eqp eqn lap lan eqbn eqbp vdd 0 la", "cla lap lan 50f",
               ".control", "set num_threads=1", "op",
               "print " + " ".join(f"@n.x{name}.n{sizes[name][0]}[{key}]" for name in copies for key in ("gm", "ids")),
               "print i(vrb)"]
     for name in copies:
         lines += [f"noise v({name}n) v{name}g dec 10 10k 1g", "setplot previous", f"wrdata model_{name}.txt onoise_spectrum"]
     lines += ["noise v(eqp, eqn) veqs dec 20 10k 20g", "setplot previous", "wrdata model_eq.txt inoise_spectrum",
-              ".endc", ".end"]
+              "ac dec 20 10k 20g", "wrdata model_boost_fixed.txt v(eqp) v(eqn)",
+              "let high = v(xad.ghp)/v(eqp)", "let whole = v(xad.gwp)/v(eqp)",
+              "wrdata model_paths.txt high whole"]
+    for index, vq in enumerate(VQ_POINTS):
+        lines += [f"alter veqq dc = {vq}", "ac dec 20 10k 20g", f"wrdata model_boost_{index}.txt v(eqp) v(eqn)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -655,7 +702,81 @@ def build(folder, root, header, texts, temperature):
     })
     levels = sensitivity * np.linspace(0.6, 1.4, 41)
     ber = bit_error_ratio((levels * opening / 2 - offset) / sigma)
-    records = {"ber": (levels, ber), "open_ended": open_ended}
+    records = {"ber": (levels, ber), "open_ended": open_ended, "offset": offset}
+
+    chain = {"front": photodiode() * tia * equaliser, "limiter": limiter, "parts": sum(parts.values()),
+             "to_decision": to_decision, "grid": grid, "offset": offset, "q": q}
+    adaptive_figures, records["adaptive"] = adaptive(folder, chain)
+    figures |= adaptive_figures
+    return figures, records
+
+
+def adaptive(folder, chain):
+    """The adapted vq, boost and sensitivity with each fibre, against the fixed mode.
+
+    The equaliser copy gives the boost as the ratio of its differential response at each vq to
+    its response at the fixed-mode vq, and each output's share of that differential signal. The
+    pair is driven from one side, so the outputs are unequal at high frequency, and each detector
+    squares both, so its power is the sum over the two outputs. The eq_adapt copy gives the two
+    paths from one output to its detector gates. With the pattern's lines through the photodiode,
+    fibre, TIA, equaliser and boost, the adapted vq is where the loop comes to rest from the
+    fixed mode. The noise at the decision point passes the boost too.
+    """
+    frequency, (fixed_p, fixed_n) = measure.read_complex(folder / "model_boost_fixed.txt", 2)
+    boosts, shares = [], []
+    for index in range(len(VQ_POINTS)):
+        _, (side_p, side_n) = measure.read_complex(folder / f"model_boost_{index}.txt", 2)
+        boosts.append((side_p - side_n) / (fixed_p - fixed_n))
+        shares.append((side_p / (side_p - side_n), side_n / (side_p - side_n)))
+    fixed_share = (fixed_p / (fixed_p - fixed_n), fixed_n / (fixed_p - fixed_n))
+    path_f, (high, whole) = measure.read_complex(folder / "model_paths.txt", 2)
+
+    samples = 64
+    bits = measure.prbs7(PATTERN_BITS)
+    wave = nrz_wave(bits, samples, max(1, round(EDGE * BIT_RATE * samples)))
+    spectrum = np.fft.rfft(wave)
+    lines = np.fft.rfftfreq(len(wave), 1 / (samples * BIT_RATE))
+    signal_lines = slice(1, None)
+    front = evaluate(chain["front"], lines)
+    limiter = evaluate(chain["limiter"], lines)
+    high_lines, whole_lines = on_lines(path_f, high, lines[signal_lines]), on_lines(path_f, whole, lines[signal_lines])
+    at_100, at_500 = (np.argmin(np.abs(frequency - f)) for f in (100e6, 500e6))
+
+    def detected(signal, share):
+        """High-band over whole-band power of a differential signal, summed over both outputs."""
+        sides = [signal[signal_lines] * on_lines(frequency, part, lines[signal_lines]) for part in share]
+        power = lambda path: sum(np.sum(np.abs(side * path) ** 2) for side in sides)
+        return float(power(high_lines) / power(whole_lines))
+
+    figures, records = {}, {}
+    for name, bandwidth in FIBRES.items():
+        light = front * fibre(lines, bandwidth)
+        ratios = [detected(spectrum * light * on_lines(frequency, boost, lines), share)
+                  for boost, share in zip(boosts, shares)]
+        vq, inside = balance(VQ_POINTS, ratios, ADAPT_RATIO)
+        if not inside:
+            print(f"note: with fibre {name} the detectors do not balance inside vq {VQ_POINTS[0]} to {VQ_POINTS[-1]} V")
+        upper = min(max(int(np.searchsorted(VQ_POINTS, vq)), 1), len(VQ_POINTS) - 1)
+        share = (vq - VQ_POINTS[upper - 1]) / (VQ_POINTS[upper] - VQ_POINTS[upper - 1])
+        adapted = (1 - share) * boosts[upper - 1] + share * boosts[upper]
+        figures[f"vq_{name}_v"] = vq
+        figures[f"boost_{name}_db"] = 20 * math.log10(abs(adapted[at_500]) / abs(adapted[at_100]))
+        figures[f"ratio_{name}_fixed"] = detected(spectrum * light, fixed_share)
+
+        curves = {}
+        for mode, boost in (("fixed", np.ones_like(frequency, complex)), ("adapt", adapted)):
+            response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
+            opening, separation, _ = eye_opening(response, bits, samples)
+            figures[f"closure_{name}_{mode}_pct"] = 100 * (1 - opening / separation)
+            if opening <= 0:
+                print(f"note: with fibre {name} the {mode} eye is closed")
+                continue
+            gain = np.abs(on_lines(frequency, boost, chain["grid"])) ** 2
+            sigma = integrated_rms(chain["grid"], chain["parts"] * chain["to_decision"] * gain, NOISE_LOW, DECISION_HIGH)
+            sensitivity = sensitivity_pp(sigma, chain["offset"], opening, chain["q"])
+            figures[f"sens_{name}_{mode}_ua"] = sensitivity * 1e6
+            curves[mode] = (sigma, opening)
+        records[name] = curves
     return figures, records
 
 
@@ -687,10 +808,20 @@ def main():
         out.write("input_ua_pp,log10_ber\n")
         for level, ratio in zip(levels, ber):
             out.write(f"{level * 1e6:.4f},{math.log10(max(ratio, 1e-300)):.4f}\n")
+    with open(folder / "ber_adapt.csv", "w") as out:
+        out.write("fibre,mode,input_ua_pp,log10_ber\n")
+        for name, curves in records["adaptive"].items():
+            for mode, (sigma, opening) in curves.items():
+                for level in figures[f"sens_{name}_{mode}_ua"] * 1e-6 * np.linspace(0.6, 1.4, 41):
+                    ratio = bit_error_ratio((level * opening / 2 - records["offset"]) / sigma)
+                    out.write(f"{name},{mode},{level * 1e6:.4f},{math.log10(max(ratio, 1e-300)):.4f}\n")
     if records["open_ended"]:
         print(f"note: the TIA keeps its margins up to the top of the sweeps, so largest_ma is a lower bound")
     for name in ORDER:
         print(f"{name} = {figures[name]:.4g}")
+    for name, value in figures.items():
+        if name not in ORDER:
+            print(f"{name} = {value:.4g}")
     return 0
 
 

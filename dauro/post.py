@@ -1,6 +1,6 @@
 """Figures of the transient benches, from the files their decks write in the run folder.
 
-    python3 -m dauro.post prbs|light_on|func|thd|dc|power_budget|eye [FOLDER]
+    python3 -m dauro.post prbs|light_on|func|thd|dc|power_budget|eye|adapt [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled record is an error (exit 1).
 """
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .stimulus import EYE_UNIT, PATTERNS, THD, UI
+from .stimulus import ADAPT_AT, ADAPT_UNIT, EYE_UNIT, PATTERNS, THD, UI
 
 # Two pattern periods are checked, ending this long before the threshold step so that any
 # latency up to the search limit still finds its sent bits.
@@ -112,7 +112,7 @@ def eye(folder):
     return figures
 
 
-BLOCKS = ("bias", "tia", "shunt", "rep", "agc", "eq", "la")
+BLOCKS = ("bias", "tia", "shunt", "rep", "agc", "eq", "la", "adapt")
 IBIAS = 100e-6
 
 
@@ -158,6 +158,78 @@ def thd(folder):
     figures = {"thd_dbc": measure.thd_dbc(time, output, THD.frequency, start, THD_PERIODS),
                "tia_margin_mv": tia_margin_mv(time, m1_margin, mp_margin, start, THD.stop)}
     figures.update(threshold_step(time, control, THD.stop, THD.end, 1 / THD.frequency))
+    return figures
+
+
+# The boost is settled once vq stays within this share of its final value.
+ADAPT_BAND = 0.02
+
+
+def boost_table(folder):
+    """(vq, boost in dB) from the probe's runs, the 500 MHz gain over the 100 MHz gain at each vq."""
+    points = []
+    for path in folder.glob("adapt_probe_*"):
+        frequency, (gain,) = measure.read_complex(path, 1)
+        ends = [np.nonzero(np.isclose(frequency, f, rtol=1e-6))[0] for f in (100e6, 500e6)]
+        if any(len(end) != 1 for end in ends):
+            raise measure.MeasureError(f"{path.name} does not hold 100 and 500 MHz")
+        low, high = (abs(gain[end[0]]) for end in ends)
+        points.append((float(path.name.removeprefix("adapt_probe_")), 20 * np.log10(high / low)))
+    if len(points) < 3:
+        raise measure.MeasureError("the boost probe left fewer than three points")
+    vq, boost = np.array(sorted(points)).T
+    return vq, boost
+
+
+# vq may sit a few mV outside the probe's sweep (the fixed mode's switch to vss, the transconductor's top)
+PROBE_MARGIN = 0.02
+
+
+def boost_at(table, vq):
+    vq_points, boost = table
+    if np.min(vq) < vq_points[0] - PROBE_MARGIN or np.max(vq) > vq_points[-1] + PROBE_MARGIN:
+        raise measure.MeasureError(f"vq left the probe's range {vq_points[0]:.3g} to {vq_points[-1]:.3g} V")
+    return np.interp(vq, vq_points, boost)
+
+
+def adapt_settle(time, vq, start, final, period=PRBS_PERIOD):
+    """Time after `start` when vq last leaves ADAPT_BAND of its final value; None while it still moves."""
+    earlier = (time >= time[-1] - 2 * period) & (time < time[-1] - period)
+    if abs(measure.time_mean(time[earlier], vq[earlier]) - final) > ADAPT_BAND * abs(final):
+        return None
+    outside = np.nonzero((time >= start) & (np.abs(vq - final) > ADAPT_BAND * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(time[min(outside[-1] + 1, len(time) - 1)] - start)
+
+
+def adapt(folder):
+    """The adaptive mode with a fibre: data, the adapted vq and boost, settling, ripple and the step's damping."""
+    pattern = ADAPT_UNIT
+    time, (difference, vq, detectors) = measure.read_wrdata(folder / "adapt.txt", 3)
+    if time[-1] < pattern.end - 1e-12:
+        raise measure.MeasureError(f"the record ends at {time[-1]:.4g} s, before {pattern.end:.4g} s")
+    table = boost_table(folder)
+    figures = data_figures(time, difference, pattern)
+    before = time <= pattern.stop
+    last = before & (time >= pattern.stop - PRBS_PERIOD)
+    fixed = measure.time_mean(time[time < ADAPT_AT], vq[time < ADAPT_AT])
+    final = measure.time_mean(time[last], vq[last])
+    ripple = np.ptp(boost_at(table, vq[last]))
+    figures.update(vq_fixed_v=fixed, vq_v=final, vq_moved_mv=(final - fixed) * 1e3,
+                   boost_fixed_db=float(boost_at(table, fixed)), boost_db=float(boost_at(table, final)),
+                   vq_ripple_mv=np.ptp(vq[last]) * 1e3, ripple_db=float(ripple),
+                   detectors_mv=measure.time_mean(time[last], detectors[last]) * 1e3)
+    settle = adapt_settle(time[before], vq[before], ADAPT_AT, final)
+    if settle is None:
+        print("note: vq is still moving at the end of the data check, so there is no settling time")
+    else:
+        figures["settle_us"] = settle * 1e6
+    try:
+        zeta, margin, step = measure.step_damping(time, vq, pattern.stop, PRBS_PERIOD, disturbance=True)
+        figures.update(step_zeta=zeta, step_pm_deg=margin, step_mv=step * 1e3)
+    except measure.MeasureError as error:
+        print(f"note: no margin from the vq step: {error}")
     return figures
 
 
@@ -275,7 +347,7 @@ def shunt_dark(log):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "light_on", "func", "thd", "dc", "power_budget", "eye"):
+    if len(argv) not in (2, 3) or argv[1] not in ("prbs", "light_on", "func", "thd", "dc", "power_budget", "eye", "adapt"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

@@ -1,5 +1,5 @@
 * Dauro receive channel, photodiode input to limited differential output
-.subckt dauro_rx in outp outn ibias ith vdd vss
+.subckt dauro_rx in outp outn ibias ith adapt vdd vss
 
 * bias
 xbias ibias vbn vbp vdd vss bias
@@ -13,11 +13,10 @@ xagc out ref vc ith vbn vbp vdd vss agc
 * equaliser and limiting amplifier
 * out falls with light, and the equaliser inverts, so outp rises with light
 xeq out eqp eqn vq vbn vdd vss eq
-xqb vq vbn vbp vdd vss eq_qbias
-
-* the adaptive detectors' inputs, 40 fF on each equaliser output
-xcdp eqp vss cap_cmim w=5.16e-6 l=5.16e-6 m=1
-xcdn eqn vss cap_cmim w=5.16e-6 l=5.16e-6 m=1
 xla eqp eqn outp outn vbn vbp vdd vss la
+
+
+* the boost's control: adapt low holds vq at vss, the fixed response; high closes the loop
+xad eqp eqn adapt vq vbn vbp vdd vss eq_adapt
 
 .ends dauro_rx

@@ -113,21 +113,21 @@ C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=ma}
 C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=11.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 750 0 0 {name=LRDBa lab=mb}
 C {lab_pin.sym} 1240 810 0 0 {name=LRDBb lab=sb}
-T {CE 0.76 pF across each half of RD, the part of the HF zero that stays with vq low} 1400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+T {CE 0.9 pF across each half of RD: with MQ off this is the fixed response, 706 MHz at ss_hot} 1400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=LCEAa lab=sa}
 C {lab_pin.sym} 1440 810 0 0 {name=LCEAb lab=ma}
-C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 750 0 0 {name=LCEBa lab=mb}
 C {lab_pin.sym} 1600 810 0 0 {name=LCEBb lab=sb}
-T {CD 1.35 pF in each half, in series with a triode: only the HF zero moves with vq} 160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CDA model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {CD 3.0 pF in each half, in series with a triode: only the HF zero moves with vq} 160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CDA model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1010 0 0 {name=l59 lab=sa}
 C {lab_pin.sym} 200 1070 0 0 {name=l60 lab=qa}
-C {sg13g2_pr/cap_cmim.sym} 280 1040 0 0 {name=CDB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 1040 0 0 {name=CDB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 1010 0 0 {name=LCDBa lab=sb}
 C {lab_pin.sym} 280 1070 0 0 {name=LCDBb lab=qb}
-T {MQ 40/0.13 um, near its threshold in the fixed mode. Sources on ma and mb, which CS ties to the network's quiet middle above 2 MHz, so the signal does not modulate V_GS} 160 1110 0 0 0.2 0.2 {}
+T {MQ 40/0.13 um, off in the fixed mode (vq at vss). Sources on ma and mb, which CS ties to the network's quiet middle above 2 MHz, so the signal does not modulate V_GS} 160 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MQA l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1150 0 1 {name=LMQAd lab=qa}
 C {lab_pin.sym} 180 1180 0 0 {name=LMQAg lab=vq}

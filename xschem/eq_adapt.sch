@@ -146,11 +146,11 @@ C {lab_pin.sym} 420 1330 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1270 0 0 {name=l89 lab=gwn}
 C {lab_pin.sym} 640 1330 0 0 {name=l90 lab=vdd}
-T {high-pass resistor, set for balance on the fixed channel} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {high-pass resistor: the detectors balance on the fixed channel at tt, 150 uA pp} 820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
 C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vgb}
-C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1270 0 0 {name=l93 lab=ghn}
 C {lab_pin.sym} 1080 1330 0 0 {name=l94 lab=vgb}
 T {gate bias 200 kOhm on every detector gate, so the gate loads match} 1260 1210 0 0 0.2 0.2 {}
@@ -262,8 +262,8 @@ C {lab_pin.sym} 1300 2370 0 0 {name=l164 lab=cp}
 C {sg13g2_pr/rppd.sym} 200 2600 0 0 {name=RCN w=0.5e-6 l=962e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2570 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 200 2630 0 0 {name=l166 lab=cn}
-T {tail, the output current limit} 380 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, six times MNT1: the output current limit, 7.5 uA} 380 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MT l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2570 0 1 {name=l167 lab=t1}
 C {lab_pin.sym} 400 2600 0 0 {name=l168 lab=tn}
 C {lab_pin.sym} 440 2630 0 1 {name=l169 lab=vss}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 1320 2830 0 1 {name=l207 lab=vq}
 C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=ny}
 C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
-T {hold 8 pF, 0.16 V/us at 1.25 uA} 160 3030 0 0 0.2 0.2 {}
+T {hold 8 pF, 0.94 V/us at 7.5 uA} 160 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3090 0 0 {name=l211 lab=vq}
 C {lab_pin.sym} 200 3150 0 0 {name=l212 lab=vss}
@@ -399,24 +399,12 @@ C {lab_pin.sym} 660 3610 0 1 {name=l263 lab=adapt_b}
 C {lab_pin.sym} 620 3640 0 0 {name=l264 lab=adapt}
 C {lab_pin.sym} 660 3670 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 660 3640 0 1 {name=l266 lab=vss}
-T {fixed-mode switch} 820 3550 0 0 0.2 0.2 {}
+T {fixed mode: vq to vss, MQ off, the equaliser's own fixed response} 820 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 3640 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 3610 0 1 {name=l267 lab=vq}
 C {lab_pin.sym} 840 3640 0 0 {name=l268 lab=adapt_b}
-C {lab_pin.sym} 880 3670 0 1 {name=l269 lab=vfix}
+C {lab_pin.sym} 880 3670 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 880 3640 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3640 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 3610 0 1 {name=l271 lab=vfix}
-C {lab_pin.sym} 1060 3640 0 0 {name=l272 lab=adapt}
-C {lab_pin.sym} 1100 3670 0 1 {name=l273 lab=vq}
-C {lab_pin.sym} 1100 3640 0 1 {name=l274 lab=vdd}
-T {stand-in for the fixed-mode bias, 0.7 V from the rails} 1260 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 3640 0 0 {name=RF1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 3610 0 0 {name=l275 lab=vdd}
-C {lab_pin.sym} 1300 3670 0 0 {name=l276 lab=vfix}
-C {sg13g2_pr/rppd.sym} 200 3900 0 0 {name=RF2 w=0.5e-6 l=269e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3870 0 0 {name=l277 lab=vfix}
-C {lab_pin.sym} 200 3930 0 0 {name=l278 lab=vss}
 T {wire loads} 380 3810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 3900 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 420 3870 0 0 {name=l279 lab=inp}

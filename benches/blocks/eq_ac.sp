@@ -4,7 +4,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/eq.spice
-.include ../../build/netlist/eq_qbias.spice
+.include ../../build/netlist/eq_adapt.spice
 .include ../../build/netlist/la_stage.spice
 .include ../../build/netlist/la_dcoc.spice
 .include ../../spice/la.spice
@@ -25,16 +25,13 @@ edk s0 0 dkf 0 1
 vac s1 s0 dc 0 ac 1
 rsrc s1 inn 200 noisy=0
 
-* own supplies so the currents can be read; vq from eq_qbias, the fixed mode
+* own supplies so the currents can be read; eq_adapt in the fixed mode holds vq at vss
 veq vdd vdde 0
-vqb vdd vddq 0
+vadp vdd vdda 0
 xeq inn eqp eqn vfix vbn vdde 0 eq
-xqb vfix vbn vbp vddq 0 eq_qbias
+xad eqp eqn 0 vfix vbn vbp vdda 0 eq_adapt
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
-* the detectors' inputs
-xcdp eqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
-xcdn eqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
 
 * a second equaliser with vq from a source, for the sweep, fed through its own 200 Ohm
 rsrcs s1 ins 200 noisy=0
@@ -42,12 +39,7 @@ vq vqs 0 0
 xeqs ins sqp sqn vqs vbn vdd 0 eq
 xlas sqp sqn sop son vbn vbp vdd 0 la
 cloads sop son 50f
-xcsp sqp 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
-xcsn sqn 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
-
-* one detector load alone
-vcd cdt 0 dc 0 ac 1
-xcdt cdt 0 cap_cmim w=5.16e-6 l=5.16e-6 m=1
+xads sqp sqn 0 vqa vbn vbp vdd 0 eq_adapt
 
 * photodiode shape alone, into 1 Ohm
 vlight light 0 dc 0 ac 1
@@ -66,10 +58,9 @@ let pair_gm_ms = @n.xeq.xm2.nsg13_lv_nmos[gm]*1000
 let pre_out_v = v(xeq.pb)
 let pair_src_v = v(xeq.sb)
 let vq_fix_v = v(vfix)
-let qbias_src_v = v(xqb.sr)
-let qbias_idd_ua = 1e6*i(vqb)
+let adapt_idd_ua = 1e6*i(vadp)
 print eq_idd_ma pre_gm_ms pre_gm_id pair_gm_ms pre_out_v pair_src_v
-print vq_fix_v qbias_src_v qbias_idd_ua
+print vq_fix_v adapt_idd_ua
 set vqfix = "$&vq_fix_v"
 let vq_hi_v = v(vdd)
 set vqhi = "$&vq_hi_v"
@@ -106,12 +97,6 @@ let g500m_rel_db_fix = g500m - g100m
 set fix500 = "$&g500m_rel_db_fix"
 print g2m_rel_db_fix g500m_rel_db_fix
 
-* one detector load: capacitance and its shunt reactance at 500 MHz
-let ccd = -imag(i(vcd))/(2*pi*frequency)
-meas ac cdet find ccd at=500meg
-let cdet_ff = cdet*1e15
-let cdet_shunt_ohm = 1/(2*pi*500e6*cdet)
-print cdet_ff cdet_shunt_ohm
 
 * the sweep copy at vq = vss, vdd and the fixed value
 let vq_lo_v = 0

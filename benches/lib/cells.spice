@@ -6,6 +6,6 @@
 .include $ROOT/build/netlist/peakdet.spice
 .include $ROOT/build/netlist/ota5t.spice
 .include $ROOT/build/netlist/eq.spice
-.include $ROOT/build/netlist/eq_qbias.spice
+.include $ROOT/build/netlist/eq_adapt.spice
 .include $ROOT/build/netlist/la_stage.spice
 .include $ROOT/build/netlist/la_dcoc.spice

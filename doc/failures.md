@@ -186,6 +186,67 @@ to 4.07 dB. The peaking hides it in the flatness row, but the cause is open.
 smaller RG (0.85 kOhm) brought it back to 47.6 degrees. A capacitor across Rf also raised the margin
 but cost 75 MHz or more of bandwidth at ss_hot.
 
+## Adaptive equaliser
+
+**A triode in series with the whole CD gave almost no range.** Holding today's response pins the
+HF zero near 300 MHz, and lowering R_q raises the zero with the pole, so at the fixed response the
+branch left only about +0.4 dB more boost at 500 MHz against 100 MHz. A fixed capacitor CE across
+each half of RD now carries the fixed response, and the triode branch CD adds to it.
+
+**A replica triode held against an rppd by an amplifier could not set the fixed vq.** The loop's
+mirrors gave a 9 to 12 mV offset, as large as the replica's 10 to 20 mV V_DS, and near threshold the
+replica at that V_DS did not behave like MQ at V_DS = 0. A diode of one MQ finger above a copy of
+the pair's source level tracked within 6 mV, but see the next entry.
+
+**The fixed mode with MQ near threshold cost dynamic range.** With vq from that tracking bias, MQ's
+channel resistance was comparable to RD, and with CD it put a small step into the response between
+5 and 100 MHz. Over PRBS7 that was ISI, and the model gave 49.83 dB at ss_hot against 50. The fixed
+mode now holds vq at vss, so MQ is off and the response is CE's alone, which needs no tracking. CE
+was sized for 706 MHz at ss_hot, where the channel's noise is 255 nA, and the tracking bias cell was
+dropped. The cost is a dead band: vq must first climb to MQ's threshold, about 0.7 V at tt.
+
+**The boost does not rise with vq at MQ's turn-on.** Near threshold the branch raises the 100 MHz gain
+before the 500 MHz gain, so the boost dips by about 0.15 dB at 0.8 V at tt before it rises. The
+loop crosses the dip upward, because there the detectors still ask for more boost, so it cannot
+rest in it. The model finds the loop's rest point by scanning up from the fixed mode for the same
+reason.
+
+**Passive detectors on the equaliser outputs were offset-limited.** A 200 kOhm rppd gate bias adds
+18 fF of its own, so the gate gain was only 0.3 to 0.5 and the 1-sigma offset about ten times the
+50 uA signal. Source followers now take the outputs, so the detectors can be 14 um^2 each with
+14.5 fF of load per output. The loop is still offset-limited (pending).
+
+**The detector bench stepped its own mean.** Starting the PRBS from dark put half the amplitude onto
+the mean, and the equaliser's 1 MHz shelf turned it into a 90 mV differential offset. The pattern
+now starts from its own mean, as the adaptive records do.
+
+**A filtered detector bias settled on a false operating point.** rppd's current saturates at high
+field, so a node fed only through a 50 kOhm filter resistor found a solution at 17.9 kV. The bias
+diode now drives the detector gates' bias directly.
+
+**The transconductor's preamplifier starved at ss_cold.** Its gates sat at 0.34 V. The detector loads
+went from 50 to 65 kOhm.
+
+**The presence comparator had a 13 mV systematic offset.** Its output rested at the mirror diode's
+0.72 V while the following inverter tripped near 0.5 V. A second stage copies the mirror diode, so
+the comparator trips within 1 mV of balance.
+
+**The transconductor rectified the pattern's ripple.** With 25 ns detector filters the ripple drove
+the saturating stages and gave a current of the wrong sign. The filters are 100 ns, and the first
+gain stage has 50 ns.
+
+**Tail currents from a copy of vbn drifted over the corners.** The copy itself moved from 6.7 to
+10.2 uA. A width-ratio mirror holds them to -35% and +23%.
+
+**The boost probe wrote one file and one frequency.** In `wrdata adapt_probe_$vq.txt` ngspice took
+`vq.txt` as the variable's name, and `ac lin 2` wrote one point. The files are named without a
+suffix, and the probe runs five points from 100 to 500 MHz.
+
+**The model's detector paths halved the ratio.** The pair is driven from one side, so at 1 GHz eqn
+carries 4.5 times eqp's signal, and each detector squares both outputs. Paths taken against the
+differential output gave a ratio of 0.495 on the fixed channel. The model now sums the power of the
+two outputs, each through its own path, which gives 0.796.
+
 ## Limiting amplifier
 
 **Shunt sources on vbp starved the diode loads at ss.** At 1.08 V the stage tails dropped into
