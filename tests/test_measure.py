@@ -543,7 +543,7 @@ def test_power_budget_splits_the_supply_by_block(tmp_path, capsys):
     assert float(figures["shunt_dark_mw"]) == pytest.approx(0.24, rel=1e-3)
     assert float(figures["shunt_extra_mw"]) == pytest.approx(1.56, rel=1e-3)
     assert float(figures["tia_extra_mw"]) == pytest.approx(0, abs=1e-6)
-    assert float(figures["prbs_mw"]) == pytest.approx(1.2 * 7.6, rel=1e-3)
+    assert float(figures["prbs_mw"]) == pytest.approx(1.2 * (len(post.BLOCKS) - 1 + 1.5 + 0.1), rel=1e-3)
     assert float(figures["ibias_mw"]) == pytest.approx(0.12, rel=1e-3)
 
 
@@ -577,3 +577,17 @@ def test_eye_inner_height_of_a_clean_and_a_dented_record():
     centre = 3.3 * UI + 100.5 * UI
     dented[np.abs(time - centre) < 0.2 * UI] *= 0.5
     assert measure.eye_inner(time, dented, UI, 20 * UI, 250 * UI) == pytest.approx(0.1, rel=1e-2)
+
+
+# adaptive record
+
+def test_adapt_settle_from_the_fixed_value():
+    time = np.arange(0, 1.9e-6, 1e-9)
+    vq = np.clip((time - 0.3e-6) * 0.9e6, 0, 0.9)
+    settle = post.adapt_settle(time, vq, 20e-9, 0.9)
+    assert settle == pytest.approx(0.3e-6 + 0.98 * 1e-6 - 20e-9, abs=3e-9)
+
+
+def test_adapt_settle_is_none_while_vq_moves():
+    time = np.arange(0, 1.9e-6, 1e-9)
+    assert post.adapt_settle(time, time * 0.5e6, 20e-9, 0.95) is None

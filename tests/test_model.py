@@ -255,3 +255,22 @@ def test_kit_mismatch_reads_the_library(tmp_path):
     (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
     with pytest.raises(MeasureError):
         model.kit_mismatch(header)
+
+
+# adaptive equaliser
+
+def test_balance_rests_at_the_first_upward_crossing_past_a_dip():
+    vq = [0.0, 0.5, 0.7, 0.8, 0.9, 1.0]
+    vq_rest, inside = model.balance(vq, [0.5, 0.5, 0.49, 0.45, 0.6, 0.9], 0.75)
+    assert inside and vq_rest == pytest.approx(0.95)
+
+
+def test_balance_stays_fixed_or_rails():
+    vq = [0.0, 0.5, 1.0]
+    assert model.balance(vq, [0.8, 0.9, 1.0], 0.7) == (0.0, False)
+    assert model.balance(vq, [0.2, 0.3, 0.4], 0.7) == (1.0, False)
+
+
+def test_fibre_is_half_power_at_its_bandwidth():
+    assert model.fibre([400e6], 400e6)[0] ** 2 == pytest.approx(0.5)
+    assert model.fibre([1e9], None)[0] == 1.0
