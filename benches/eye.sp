@@ -7,6 +7,8 @@ Dauro eye: light-on to a PRBS7 at 1 Gb/s of height eye_level, for the records (m
 .param eye_level=1.5m
 elight light 0 unit 0 {eye_level}
 
+.options klu
+
 .control
 set num_threads=1
 save outp outn

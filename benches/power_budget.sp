@@ -32,6 +32,8 @@ xpd vpd in light photodiode
 xdut in outp outn ibias ith adapt vdd 0 dauro_rx_split
 cload outp outn 50f
 
+.options klu
+
 .control
 set num_threads=1
 save vdd vsupply#branch v.xdut.vam_bias#branch v.xdut.vam_tia#branch v.xdut.vam_shunt#branch

@@ -13,6 +13,8 @@ isth ith 0 dc 10u pwl(0 0 0.3u 10u)
 rith ith 0 10meg
 vlight light 0 0
 
+.options klu
+
 .control
 set num_threads=1
 op

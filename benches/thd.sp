@@ -3,6 +3,8 @@ Dauro thd: 50 MHz 400 uA pp sine on 200 uA, TIA output after the loop settles, t
 .include $ROOT/benches/lib/tia_probe.spice
 .include $ROOT/build/stimulus/thd_400ua.spice
 
+.options klu
+
 .control
 set num_threads=1
 save xdut.out xdut.vc

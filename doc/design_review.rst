@@ -305,3 +305,30 @@ schematic) unless a schematic run or a block bench is named.
      - Both terms are divided by it, as the model does. The README compares the bound's terms
        with the ``budget`` bench at every corner and at the crossing.
      - README noise bound, ``model`` and ``budget`` figures
+   * - W1
+     - Without a divider the loop's gain follows the detected power, which spans about 40 dB from
+       50 uA to 1.5 mA pp, and ``stab`` sees no signal at steady light.
+     - serious
+     - The transconductor's tail, 7.5 uA into 8 pF, limits the current into ``vq``, so ``vq``
+       slews at 0.94 V/us at every level where the presence comparator lets it run. The margin
+       comes from the damping of ``vq`` after a short low pulse on ``adapt`` knocks it back.
+     - ``adapt`` rows ``adapt_settle``, ``adapt_ripple`` and ``adapt_step`` at tt;
+       ``make adapt-records`` at the levels and fibres
+   * - W2
+     - A triode beside RD moves the tail's shelf, and the pair of the fixed design gives no more
+       than 3.4 dB of boost.
+     - serious
+     - MQ sits in series with CD, beside a fixed CE that carries the fixed response, so RS and RD
+       set the shelf whatever ``vq`` is. gm RD/2 rose from 0.5 to 1.5 with the pair at 700 uA
+       and RS scaled to keep the 1/0.6 shelf. The fixed mode holds ``vq`` at vss, where MQ is off.
+       The range reaches +3.1 dB at 500 MHz against 100 MHz above the fixed response at tt, short
+       of the 6 dB asked for (``signoff/pending``).
+     - ``benches/blocks/eq_ac.sp`` with ``vq`` at both ends; the ``adapt`` bench's boost probe
+   * - W5
+     - The adaptive record needs at least 2.3 us and would have been CI's longest run.
+     - serious
+     - The record starts from the operating point with the compression settled and ``vq`` at its
+       fixed value, carries no threshold step and is listed first. Its light comes from a data
+       file through ngspice's filesource, so the fibre's corners are not breakpoints, and it and
+       the other transients use KLU.
+     - time of each bench in the fresh-clone CI run, in the README

@@ -2,10 +2,12 @@
 
     python3 scripts/plots.py RUN_FOLDER NOISE_RUN_FOLDER OUT_FOLDER
     python3 scripts/plots.py --ber BER_CSV OUT_FOLDER
+    python3 scripts/plots.py --boost MODEL_RUN_FOLDER OUT_FOLDER
 
 RUN_FOLDER is the `spec` folder of a `signoff sim` of the benches ac, transfer, prbs and func at
 tt, and NOISE_RUN_FOLDER that of the noise bench at tt. BER_CSV is the model's
-build/model/ber_tt.csv (make model-records).
+build/model/ber_tt.csv (make model-records). MODEL_RUN_FOLDER is the model's own run folder at
+tt (build/model/spec/model/tt after make model-records), which holds the equaliser copy's sweep of vq.
 """
 
 import csv
@@ -20,7 +22,7 @@ import numpy as np  # noqa: E402
 from matplotlib.collections import LineCollection  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dauro import measure, post  # noqa: E402
+from dauro import measure, model, post  # noqa: E402
 from dauro.stimulus import PATTERNS, UI  # noqa: E402
 
 SOFTWARE = "scripts/plots.py (make datasheet)"
@@ -159,7 +161,33 @@ def ber(path, out):
     save(figure, out / "ber_tt.png", f"Generated from the model's records {path} (make model-records)")
 
 
+def boost(folder, out, shown=(0.0, 0.8, 0.9, 1.0, 1.1)):
+    """The equaliser copy's gain against vq, relative to the fixed mode at 100 MHz."""
+    frequency, (fixed_p, fixed_n) = measure.read_complex(folder / "model_boost_fixed.txt", 2)
+    reference = np.interp(1e8, frequency, np.abs(fixed_p - fixed_n))
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for vq in shown:
+        index = model.VQ_POINTS.index(vq)
+        _, (side_p, side_n) = measure.read_complex(folder / f"model_boost_{index}.txt", 2)
+        label = f"vq {vq:.1f} V" + (" (fixed mode)" if vq == 0 else "")
+        axes.semilogx(frequency, 20 * np.log10(np.abs(side_p - side_n) / reference), label=label)
+    axes.set_xlim(1e6, 3e9)
+    axes.set_ylim(-8, 6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain over fixed mode at 100 MHz (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Equaliser gain against vq, tt, schematic", fontsize=9)
+    figure.tight_layout()
+    save(figure, out / "eq_boost_tt.png", f"Generated from the model's equaliser copy in {folder} (make model-records)")
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--boost":
+        out = Path(argv[3])
+        out.mkdir(parents=True, exist_ok=True)
+        boost(Path(argv[2]), out)
+        return 0
     if len(argv) == 4 and argv[1] == "--ber":
         out = Path(argv[3])
         out.mkdir(parents=True, exist_ok=True)
