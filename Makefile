@@ -43,6 +43,7 @@ datasheet: all layout-png
 	signoff sim $(CONFIG) noise --corner tt --out $(PLOTS)/noise || grep -q '^noise,tt,' $(PLOTS)/noise/spec/values.csv
 	$(PYTHON) scripts/plots.py $(PLOTS)/main/spec $(PLOTS)/noise/spec doc/img
 	$(PYTHON) scripts/plots.py --ber $(PLOTS)/main/spec/model/tt/ber.csv doc/img
+	$(PYTHON) scripts/plots.py --boost $(PLOTS)/main/spec/model/tt doc/img
 
 # Records too long for CI: BER against input from the model at every corner, fixed and adapted
 # with each fibre, and the eye on transistors at several levels at tt and ss_hot. The README

@@ -25,7 +25,7 @@ el2 l2 0 unit_none 0 {adapt_level * (fibre == 0)}
 .control
 set num_threads=1
 * boost of the probe against vq, 500 MHz over 100 MHz
-foreach vq 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+foreach vq 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
   alter @vprobe_vq[dc] = $vq
   ac lin 5 100meg 500meg
   wrdata adapt_probe_$vq v(probe_p)-v(probe_n)

@@ -328,7 +328,9 @@ schematic) unless a schematic run or a block bench is named.
      - The adaptive record needs at least 2.3 us and would have been CI's longest run.
      - serious
      - The record starts from the operating point with the compression settled and ``vq`` at its
-       fixed value, carries no threshold step and is listed first. Its light comes from a data
-       file through ngspice's filesource, so the fibre's corners are not breakpoints, and it and
-       the other transients use KLU.
+       fixed value and carries no threshold step. Its light comes from a data file through
+       ngspice's filesource, so the fibre's corners are not breakpoints, and it and the other
+       transients use KLU. Listing the bench first did not start it first: ``signoff run`` starts
+       a bench when the first row that needs it comes up, and the adaptive rows come after every
+       locked row. CI exceeded its 30 minutes (``signoff/pending``, ci_time).
      - time of each bench in the fresh-clone CI run, in the README

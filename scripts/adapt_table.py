@@ -51,7 +51,7 @@ def main(spec):
                 adapted = table.get((corner, fibre_key, level, 1))
                 if fixed is None and adapted is None:
                     continue
-                held, held_notes = figures(fixed) if fixed else ({}, ["no run"])
+                held, held_notes = figures(fixed) if fixed else ({}, [])
                 loop, loop_notes = figures(adapted) if adapted else ({}, ["no run"])
                 boost = (f"{loop['boost_db'] - loop['boost_fixed_db']:+.2f} dB"
                          if {"boost_db", "boost_fixed_db"} <= loop.keys() else "-")
@@ -60,8 +60,10 @@ def main(spec):
                       f"| {cell(loop, 'vq_v', '{:.3f} V')} | {boost} | {cell(loop, 'settle_us', '{:.2f} us')} "
                       f"| {cell(loop, 'ripple_db', '{:.2f} dB')} | {cell(loop, 'step_pm_deg', '{:.1f} deg')} "
                       f"| {cell(loop, 'errors', '{:.0f}')}, {cell(loop, 'pwd_pct', '{:.1f}%')} |")
-                for mode, items in (("fixed", held_notes), ("adapted", loop_notes)):
-                    notes += [f"{corner}, {FIBRES[fibre_key]}, {level}A, {mode}: {item}" for item in items]
+                # with adapt low vq never moves, so only a missing data figure is worth a note there
+                if fixed and not {"errors", "pwd_pct"} <= held.keys():
+                    notes += [f"{corner}, {FIBRES[fibre_key]}, {level}A, fixed: {item}" for item in held_notes]
+                notes += [f"{corner}, {FIBRES[fibre_key]}, {level}A, adapted: {item}" for item in loop_notes]
     if notes:
         print()
         for note in notes:

@@ -179,7 +179,7 @@ def boost(folder, out, shown=(0.0, 0.8, 0.9, 1.0, 1.1)):
     axes.legend(fontsize=7)
     axes.set_title("Equaliser gain against vq, tt, schematic", fontsize=9)
     figure.tight_layout()
-    save(figure, out / "eq_boost_tt.png", f"Generated from the model's equaliser copy in {folder} (make model-records)")
+    save(figure, out / "eq_boost_tt.png", f"Generated from the model bench's equaliser copy in {folder}")
 
 
 def main(argv):

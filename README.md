@@ -22,51 +22,61 @@ level `ref`, and the shunt MS is off. When the peak excursion of `out` below `re
 threshold I_TH R_TH (100 mV), the OTA pulls `vc` down, the drive opens MS and MS sinks the mean
 photocurrent and a linear share of its AC. The equaliser cancels the photodiode's diffusion tail
 (40% of the current behind a 1 MHz pole), and its output reaches the limiting amplifier through
-coupling capacitors, so the offset loop only corrects device offsets.
+coupling capacitors, so the offset loop only corrects device offsets. With the pin `adapt` high,
+`eq_adapt` compares the power in a high band of the equaliser's output with a fixed share of the
+whole band's and sets the boost through `vq`. With `adapt` low the boost is fixed, and every row of
+the specification is judged that way.
 
 ## Results
 
 Every figure below is from `signoff run signoff/dauro.toml` inside `.ci/run` on a fresh clone of
-commit 234ff72, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
-schematics, which the tool prints as "on the schematic". Two rows are the model's and the rest
-transistors. The noise row misses and stands in `signoff/pending` with its attempts.
+commit acab656, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
+schematics, which the tool prints as "on the schematic". Every row of the specification runs in the
+fixed mode (`adapt` low). Two rows are the model's and the adaptive rows run at tt only; the rest
+are transistors at every corner. The noise row misses at ss_hot and ff_hot, and the adaptive
+mode's distortion, settling and step rows miss at tt; they stand in `signoff/pending` with their
+attempts.
 
 | row | limit | worst | where | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth, photocurrent to equaliser output | at least 700 MHz | 703 MHz | ss_hot | 817 | 703 | 760 | 922 | 713 |
-| flatness, 1 to 500 MHz | at most 2.5 dB | 1.80 dB | ff_cold | 1.06 | 0.88 | 1.08 | 1.80 | 0.87 |
-| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **256.6 nA, unmet** | ff_hot | 251.8 | 256.6 | 208.9 | 242.6 | 256.6 |
+| bandwidth, photocurrent to equaliser output | at least 700 MHz | 705 MHz | ss_hot | 802 | 705 | 764 | 880 | 706 |
+| flatness, 1 to 500 MHz | at most 2.5 dB | 1.13 dB | ff_hot | 0.48 | 1.03 | 0.65 | 0.79 | 1.13 |
+| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **255.1 nA, unmet** | ss_hot | 244.5 | 255.1 | 206.8 | 229.7 | 252.4 |
 | compression loop settling after light-on | at most 1 us | 0.75 us | ff_hot | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 |
 | bit errors, 1.5 mA pp PRBS7, two patterns | 0 | 0 | every corner | 0 | 0 | 0 | 0 | 0 |
-| pulse-width distortion | at most 15% UI | 11.0 % | ss_cold | 2.5 | 6.3 | 11.0 | 2.8 | 4.0 |
-| output swing into 50 fF, differential pp | at least 300 mV | 1103 mV | ss_cold | 1175 | 1215 | 1103 | 1124 | 1174 |
-| TIA saturation margin over the checked PRBS | at least 0 mV | 44.6 mV | ss_hot | 173.5 | 44.6 | 115.4 | 190.3 | 55.1 |
+| pulse-width distortion | at most 15% UI | 12.8 % | ss_cold | 4.4 | 7.9 | 12.8 | 5.2 | 1.4 |
+| output swing into 50 fF, differential pp | at least 300 mV | 1104 mV | ss_cold | 1176 | 1214 | 1104 | 1124 | 1174 |
+| TIA saturation margin over the checked PRBS | at least 0 mV | 44.8 mV | ss_hot | 173.7 | 44.8 | 115.4 | 190.7 | 55.4 |
 | TIA output THD, 400 uA pp at 50 MHz | at most -30 dBc | -36.2 dBc | ff_cold | -39.2 | -43.2 | -38.7 | -36.2 | -38.0 |
-| supply power, the larger of dark and PRBS | at most 20 mW at tt | 17.70 mW | tt | 17.70 |  |  |  |  |
+| supply power, the larger of dark and PRBS | at most 20 mW at tt | 18.66 mW | tt | 18.66 |  |  |  |  |
 | bit errors, 10 uA pp PRBS7 | 0 | 0 | every corner | 0 | 0 | 0 | 0 | 0 |
-| TIA loop phase margin, dark to 1.5 mA | at least 45 deg | 50.5 deg | ss_cold | 55.5 | 57.2 | 50.5 | 54.0 | 59.9 |
+| TIA loop phase margin, dark to 1.5 mA | at least 45 deg | 50.5 deg | ss_cold | 55.6 | 57.2 | 50.5 | 54.1 | 60.0 |
 | compression loop phase margin | at least 45 deg | 85.3 deg | ff_cold | 87.5 | 91.5 | 90.8 | 85.3 | 86.2 |
 | offset loop phase margin | at least 45 deg | 75.6 deg | ss_cold | 81.5 | 85.3 | 75.6 | 77.8 | 85.9 |
-| dynamic range (model) | at least 50 dB | 50.15 dB | ss_hot | 54.77 | 50.15 | 53.75 | 57.31 | 51.22 |
-| model noise against transistors | at most 15% | 4.99 % | ff_hot | 0.98 | 1.10 | 0.95 | 0.83 | 4.99 |
+| dynamic range (model) | at least 50 dB | 50.32 dB | ss_hot | 54.93 | 50.32 | 53.73 | 57.93 | 51.38 |
+| model noise against transistors | at most 15% | 4.75 % | ff_hot | 0.79 | 0.98 | 0.80 | 0.58 | 4.75 |
 | MS in the dark, share of M1's current (project) | at most 1% | 0.0209 % | ff_hot | 0.0003 | 0.0007 | 0.0000 | 0.0001 | 0.0209 |
 | ML in the dark, share of M1's current (project) | at most 1% | 0.530 % | ff_hot | 0.027 | 0.022 | 0.000 | 0.047 | 0.530 |
 | load switch MA, V_GS - V_T in the dark (project) | at most -200 mV | -352 mV | ff_hot | -441 | -456 | -509 | -411 | -352 |
-| output swing at 10 uA pp (project) | at least 300 mV | 1123 mV | ff_hot | 1195 | 1200 | 1149 | 1154 | 1123 |
-| compression loop margin from its damping, PRBS (project) | at least 45 deg | 80.4 deg | ff_hot | 85.6 | 84.3 | 82.0 | 84.7 | 80.4 |
+| output swing at 10 uA pp (project) | at least 300 mV | 1110 mV | ff_hot | 1189 | 1198 | 1145 | 1146 | 1110 |
+| compression loop margin from its damping, PRBS (project) | at least 45 deg | 80.3 deg | ff_hot | 85.5 | 84.2 | 82.1 | 84.6 | 80.3 |
 | compression loop margin from its damping, THD (project) | at least 45 deg | 84.8 deg | ff_hot | 87.4 | 87.4 | 89.9 | 87.0 | 84.8 |
 | start-up, vc from rest after a 0.3 us ramp (project) | at most 60 mV | 0.18 mV | ss_hot | 0.05 | 0.18 | 0.15 | 0.01 | 0.18 |
 | start-up, out - ref from rest (project) | at most 30 mV | 0.004 mV | ff_hot | 0.002 | 0.000 | 0.001 | 0.000 | 0.004 |
+| adaptive, bit errors, 150 uA pp, 400 MHz fibre (project) | 0 | 0 | tt | 0 |  |  |  |  |
+| adaptive, pulse-width distortion (project) | at most 15% UI | **20.8 %, unmet** | tt | 20.8 |  |  |  |  |
+| adaptive, boost ripple over a pattern (project) | under 0.3 dB | 0.136 dB | tt | 0.136 |  |  |  |  |
+| adaptive, `vq` reached (project, printed) |  | 1.099 V | tt | 1.099 |  |  |  |  |
 | THD in ten mismatch samples at tt | at most -30 dBc | -35.7 | tt sample 6 | -41.6 to -35.7 | | | | |
 | bit errors at 10 uA pp, ten mismatch samples | 0 | 0 | every sample | 0 in every sample | | | | |
-| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1176 | tt sample 1 | 1176 to 1227 | | | | |
+| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1153 | tt sample 9 | 1153 to 1210 | | | | |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_cold (1.08 V, -40 C,
 wcs), ff_cold (1.32 V, -40 C, bcs) and ff_hot (1.08 V, 105 C, wcs). The stretch targets print too:
 the noise misses 180 nA at every corner, and the THD misses -40 dBc at 4 of the five
-corners. Against the targets of the plan, the TIA's saturation margin (44.6 mV at ss_hot against
-40 mV), the flatness (1.80 dB against 2.0 dB), the LA's swing at 10 uA pp and the power
-(17.70 mW against 19.5 mW) are reached. The dynamic range (50.15 dB at ss_hot against
+corners. Against the targets of the plan, the TIA's saturation margin (44.8 mV at ss_hot against
+40 mV), the flatness (1.13 dB against 2.0 dB), the LA's swing at 10 uA pp and the power
+(18.66 mW against 19.5 mW with the adaptive mode) are reached. The dynamic range (50.32 dB at ss_hot against
 51 dB) and the noise are not.
 
 The drawn blocks' own configurations run their one row each with only that block extracted, in
@@ -74,16 +84,162 @@ the same `.ci/run`, and each is clean in DRC (the kit's KLayout deck) and LVS (n
 
 | configuration | row | tt | ss_hot | ss_cold | ff_cold | ff_hot | area | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `signoff/tia.toml` | noise, at most 250 nA | **251.9** | **257.4** | 209.2 | 242.2 | **257.1** | 3131 um^2 | OPEN |
+| `signoff/tia.toml` | noise, at most 250 nA | 244.7 | **256.0** | 207.2 | 229.4 | **253.0** | 3131 um^2 | OPEN |
 | `signoff/shunt.toml` | TIA phase margin, at least 45 deg | 54.7 | 56.2 | 49.3 | 53.4 | 59.3 | 8954 um^2 | PASS |
 | `signoff/peakdet.toml` | settling, at most 1 us | 0.48 | 0.54 | 0.44 | 0.44 | 0.72 | 2972 um^2 | PASS |
 | `signoff/ota5t.toml` | compression loop margin, at least 45 deg | 87.8 | 91.7 | 91.1 | 85.7 | 86.4 | 1349 um^2 | PASS |
+
+## Adaptive equaliser
+
+The equaliser's high-frequency boost is fixed in the design above, and a real link adds the fibre's
+own low-pass. With `adapt` high the boost follows the output spectrum, as the thesis annexes on
+plastic-fibre equalisers describe (Design and implementation of a transimpedance amplifier and
+equalizer for broadband communications over plastic optical fibre, annex I, adaptive equalisation
+techniques). With `adapt` low the channel is the fixed design, and every locked row runs that way.
+
+### Boost control
+
+The pair's sources are joined by two halves of RD (190 Ohm each) with RS and CS between them, so
+RS, RD and CS set the 1/0.6 shelf. Across each half sits a fixed CE (0.9 pF), which gives the
+fixed response, and a branch of CD (3.0 pF) in series with a triode MQ (40/0.13 um) on `vq`. MQ's
+source is on the quiet side of RS and CS, so the signal does not modulate its V_GS. The pair runs
+at 700 uA a side for gm RD/2 = 1.5, with RS scaled to keep the shelf, and the loads are 332 Ohm so
+the 100 MHz gain stays as before. In the fixed mode `vq` is held at vss and MQ is off, so the fixed
+response needs no bias that tracks MQ's threshold.
+
+The block bench (`benches/blocks/eq_ac.sp`, schematic, commit acab656, each corner's libraries and
+supply) gives the gain at 2 MHz and at 500 MHz against the gain at 100 MHz, with `vq` at vss (the
+fixed mode) and at vdd:
+
+| corner | fixed mode, 2 MHz / 500 MHz | `vq` at vdd, 2 MHz / 500 MHz | boost over the fixed mode at 500 MHz |
+|---|---|---|---|
+| tt | -1.22 / +0.07 dB | -1.93 / +3.15 dB | +3.08 dB |
+| ss_hot | -0.86 / +0.24 dB | -1.80 / +2.74 dB | +2.50 dB |
+| ss_cold | -0.95 / +0.26 dB | -1.95 / +2.66 dB | +2.41 dB |
+| ff_cold | -1.68 / -0.11 dB | -2.18 / +3.19 dB | +3.30 dB |
+| ff_hot | -0.90 / +0.21 dB | -1.85 / +3.08 dB | +2.88 dB |
+
+The transconductor's output stops about 0.1 V below vdd, so the loop reaches a little less than
+the last column. The equaliser takes 2.86 mA at tt (2.27 mA before), and `eq_adapt` 0.20 mA.
+
+![Equaliser gain against vq](doc/img/eq_boost_tt.png)
+
+The range is short of the 6 dB above the fixed response that the plan asks for, and short of the
+4.5 dB the 400 MHz fibre needs. Below MQ's threshold (about 0.7 V at tt) `vq` does nothing, and
+near it the branch lifts the 100 MHz gain before the 500 MHz gain, so the boost dips by 0.15 dB
+before it rises.
+
+### Detectors and loop
+
+`eq_adapt` takes each equaliser output through a source follower (80 uA), which keeps the load at
+about 15 fF an output. Behind the followers a high band (five unit capacitors into 1.1 kOhm, a
+first-order high-pass near 380 MHz) and the whole band (two units in and three to vdd, k = 2/5)
+drive matched square-law detectors, PMOS pairs of 28/0.5 um at 5 uA in weak inversion on 65 kOhm
+loads with 100 ns filters. A no-signal replica with a load 5% higher is the presence threshold: a
+comparator lets the transconductor run only when the whole band clearly exceeds it. The
+transconductor is two resistor-loaded gain stages ahead of a symmetric OTA whose 7.5 uA tail is the
+output current limit, into 8 pF on `vq`, so `vq` slews at 0.94 V/us at every level where the loop
+runs (design review, case W1). With `adapt` low the tail is off and an NMOS holds `vq` at vss.
+
+The ratio is the one that random NRZ at 1 Gb/s gives through the right response, which we take to
+be the fixed channel at tt with no fibre. NRZ has the power spectrum S(f) = T sinc^2(fT). Each
+detector squares both equaliser outputs, and the pair is driven from one side, so the outputs are
+unequal at high frequency (at 1 GHz `eqn` carries 4.5 times `eqp`'s signal). The power each
+detector sees is therefore the sum over the two outputs of the integral of S(f) |H_out(f)|^2
+|H_path(f)|^2, with H_out the photocurrent-to-output response and H_path the detector's path. The
+model evaluates this on PRBS7's lines from its own runs of the equaliser and of `eq_adapt`: the
+high band over the whole band is 0.796 on the fixed channel at tt and 0.507 through
+the 400 MHz fibre. The high-pass resistor was set on transistors so the detectors balance on the
+fixed channel at tt at 150 uA pp (the records' run without fibre reads vh - vw = -0.35 mV there, against a whole-band rise of about 47 mV), and the model holds the same ratio, 0.796.
+
+### Results
+
+The `adapt` bench runs a PRBS7 of 150 uA pp through the 400 MHz fibre with `adapt` high, from the
+operating point with the compression settled and `vq` at vss. `adapt` rises at 20 ns, the data are
+checked over the two patterns before 1.9 us, and a 0.5 ns low pulse on `adapt` there knocks `vq`
+back for the step's damping. A copy of the equaliser on its own bias, swept in `vq` before the
+transient, converts `vq` into boost. CI runs it at tt on the extracted core:
+
+| figure | tt |
+|---|---|
+| bit errors, two patterns | 0 |
+| pulse-width distortion | 20.8% (limit 15%) |
+| `vq` before `adapt` rises, and at the end of the data check | 0.000 V, 1.099 V |
+| boost, 500 MHz over 100 MHz, fixed and adapted | 0.23 dB, 2.98 dB |
+| boost ripple over the last pattern period | 0.136 dB (limit 0.3 dB) |
+| detectors, vh - vw over the last pattern period | -7.19 mV |
+| settling of `vq` within 2% | none: vq is still moving at the end of the data check, so there is no settling time |
+| margin from the step's damping | none: no margin from the vq step: no second-order fit to the step (residual 0.00526 of a -0.0192 step) |
+
+The records come from `make adapt-records` (`benches/adapt_records.sp`, schematic, the design of
+commit acab656), run in part: 14 of its 120 runs. The table is `scripts/adapt_table.py`'s. Errors and
+pulse-width distortion are over the same two patterns as in the `adapt` bench, and the boost is
+the probe's 500 MHz over 100 MHz gain at the adapted `vq`, against the fixed mode's.
+
+| corner | fibre | light pp | fixed: errors, pwd | adapted vq | boost over fixed | settle | vq ripple | step margin | adapted: errors, pwd |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | none | 150uA | -, - | 0.236 V | -0.00 dB | - | 0.00 dB | 28.4 deg | 0, 5.1% |
+| tt | 400 MHz | 50uA | -, - | 0.000 V | +0.00 dB | 1.88 us | 0.00 dB | - | 0, 9.0% |
+| tt | 400 MHz | 150uA | 0, 12.0% | 1.082 V | +2.62 dB | - | 0.19 dB | - | 0, 19.2% |
+| tt | 400 MHz | 1.5mA | -, - | 1.165 V | +2.96 dB | 1.66 us | 0.05 dB | 14.5 deg | 0, 49.9% |
+| tt | 700 MHz | 150uA | -, - | 0.685 V | -0.00 dB | - | 0.01 dB | - | 0, 8.2% |
+| ss_hot | 400 MHz | 150uA | 0, 11.2% | 0.210 V | +0.00 dB | - | 0.00 dB | - | 0, 11.2% |
+| ss_cold | 400 MHz | 150uA | 0, 9.6% | 0.476 V | -0.00 dB | - | 0.00 dB | - | 0, 9.6% |
+| ff_cold | 400 MHz | 150uA | 0, 12.9% | - | - | - | - | - | -, - |
+| ff_hot | 400 MHz | 150uA | 0, 9.7% | 0.189 V | +0.00 dB | - | 0.00 dB | - | 0, 9.7% |
+
+- tt, none, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- tt, 400 MHz, 50uA, adapted: no margin from the vq step: no second-order fit to the step (residual 3.18e-06 of a -9.68e-06 step)
+- tt, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- tt, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.00618 of a -0.0205 step)
+- tt, 700 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- tt, 700 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.0224 of a 0.0489 step)
+- ss_hot, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- ss_hot, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.0054 of a 0.0091 step)
+- ss_cold, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- ss_cold, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.0174 of a 0.0447 step)
+- ff_cold, 400 MHz, 150uA, adapted: vq left the probe's range 0 to 1.2 V
+- ff_hot, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
+- ff_hot, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.00635 of a 0.0104 step)
+
+Adaptation as built does not help. At tt with the 400 MHz fibre at 150 uA pp the detectors ask for
+more boost than the range holds, `vq` runs to 1.08 V (+2.6 dB), and the pulse-width distortion
+rises from the fixed mode's 12.0% to 19.2%. At 1.5 mA pp the same fibre takes `vq` to 1.17 V and the
+distortion to 49.9% without errors (the fixed mode was not run at that level). The branch lifts the
+gain from about 50 MHz (see the plot), so its boost peaks the middle of the band more than it
+restores 500 MHz. At ss_hot, ss_cold and ff_hot the presence comparator lets the transconductor run
+only now and then at 150 uA pp, and `vq` stays below MQ's threshold, so those channels keep the
+fixed response. Without a fibre at tt `vq` creeps to 0.24 V, still below threshold, with the
+detectors 0.35 mV from balance, and with the 700 MHz fibre it reaches 0.68 V, MQ's threshold. At
+50 uA pp the loop holds `vq` at vss. The ff_cold adapted run printed no figures: `vq` went above
+the probe's sweep, which stopped at 1.2 V while that corner's supply is 1.32 V; the records deck
+now sweeps to 1.3 V. The settling and step figures of the other runs are missing for the reasons
+listed under the table. These results are in `signoff/pending` (adapt_boost_range,
+adapt_criterion, adapt_offsets, adapt_large_signal and adapt_records).
+
+The model (the `model` bench of the same CI run, at each corner) finds where the loop comes to rest
+and what that does to the small-signal eye and the sensitivity, against the fixed mode:
+
+| model (run of the CI) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| no fibre: rest `vq` | 0.00 V | 0.00 V | 0.00 V | 1.10 V | 0.00 V |
+| no fibre: sensitivity fixed / adapted | 6.31 / 6.31 uA | 5.60 / 5.60 uA | 4.70 / 4.70 uA | 6.25 / 8.27 uA | 6.39 / 6.39 uA |
+| 700 MHz: rest `vq` | 1.09 V | 0.81 V | 0.00 V | 1.10 V | 0.00 V |
+| 700 MHz: sensitivity fixed / adapted | 6.04 / 8.09 uA | 5.65 / 6.41 uA | 4.62 / 4.62 uA | 6.50 / 7.99 uA | 6.34 / 6.34 uA |
+| 400 MHz: rest `vq` | 1.10 V | 1.10 V | 1.10 V | 1.10 V | 1.10 V |
+| 400 MHz: eye closure fixed / adapted | 8.7 / 15.7% | 10.6 / 22.2% | 8.6 / 20.2% | 8.1 / 13.6% | 9.7 / 22.6% |
+| 400 MHz: sensitivity fixed / adapted | 6.30 / 8.56 uA | 6.24 / 8.59 uA | 5.01 / 6.83 uA | 6.55 / 8.27 uA | 6.89 / 9.86 uA |
+
+The model agrees with the transistors: wherever the loop moves, it goes to the top of the range,
+and the eye and the sensitivity there are worse than the fixed mode's. Its BER curves for both
+modes and each fibre are `ber_adapt.csv` in each model run folder.
 
 ## Crossings
 
 `make crossings` runs the short benches (`ac`, `noise`, `dc`, `stab`, `func`, `model`) once, outside
 CI, at the crossings of the specification's ranges (`benches/crossings/crossings.toml`, core
-extracted, design at commit c5871d8). Passives are typical unless named.
+extracted, design at commit c5871d8, before the adaptive mode's equaliser; they were not rerun with
+it). Passives are typical unless named.
 
 | case | bw, flat | noise | tia, agc, dcl margin | func swing | MA overdrive, ML dark | dr (model) | rows held |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +263,8 @@ These cases, and the noise above 250 nA, stand in `signoff/pending`.
 The noise row does not close. The TIA makes most of it: Rf's thermal noise counts 1/0.6 times,
 because only 60% of the photocurrent is fast and the equaliser restores the rest, and the f^2 noise
 of M1 and MP acts on the photodiode's 1 pF. The `budget` bench (`signoff sim
-benches/crossings/crossings.toml budget --schematic`, commit c5871d8, schematic) keeps each
+benches/crossings/crossings.toml budget --schematic`, commit c5871d8, before the adaptive mode's
+equaliser, schematic) keeps each
 device's integrated output noise from the noise bench's .noise, divides it by the 100 MHz
 transimpedance and adds the devices in quadrature into parts. It fails unless the parts add up to
 the total within 1%.
@@ -159,7 +316,8 @@ equaliser's input device and pair.
 ## Power budget
 
 The `power_budget` bench (`signoff sim signoff/dauro.toml power_budget --corner tt`, commit c5871d8,
-extracted core) gives each block's mean supply power in the dark and over the checked PRBS.
+before the adaptive mode, extracted core; not rerun since, so it has no line for `eq_adapt` and the
+equaliser's pair is at its earlier 400 uA) gives each block's mean supply power in the dark and over the checked PRBS.
 
 | block | dark (mW) | PRBS (mW) | extra under PRBS (mW) |
 |---|---|---|---|
@@ -187,13 +345,12 @@ of the extra power.
 | `peakdet` | xschem, drawn | sig pk vbn vbp vdd vss | level shift, minimum detector, hold capacitor, droop source |
 | `ota5t` | xschem, drawn | inp inn out vbn vdd vss | five-transistor OTA |
 | `eq` | xschem | in outp outn vq vbn vdd vss | AC-coupled cascoded pre-stage with a biased 1/8 reference side, degenerated pair at 700 uA with Rs (422 Ohm) and Cs (377 pF) between two halves of RD (190 Ohm each), CE across each half, and CD in series with a triode MQ on `vq` in each half, constant-gm tails |
-| `eq_qbias` | xschem | vfix vbn vbp vdd vss | fixed-mode `vq`: a copy of the pair's source level and a diode of MQ's finger at 22 uA above it |
 | `la_stage` | xschem | inp inn outp outn vbn vbp vdd vss | one gain stage with diode-connected PMOS loads and a clamp on their gate shift |
 | `la_dcoc` | xschem | sp sn op on vbn vdd vss | offset-loop low-pass and injector |
-| `eq_adapt` | xschem | inp inn adapt vq vbn vbp vdd vss | input followers, high-band and whole-band detectors, presence comparator, limited transconductor, 8 pF hold on `vq`, fixed-mode switch and a stand-in for its bias |
+| `eq_adapt` | xschem | inp inn adapt vq vbn vbp vdd vss | input followers, high-band and whole-band square-law detectors, presence comparator, transconductor with a 7.5 uA output limit, 8 pF hold on `vq`, the switch that holds `vq` at vss in the fixed mode |
 | `agc` | SPICE | out ref vc ith vbn vbp vdd vss | two `peakdet`, `ota5t`, R_TH (10 kOhm), C_LOOP, drive replica and rest clamp |
 | `la` | SPICE | inp inn outp outn vbn vbp vdd vss | coupling capacitors, four `la_stage`, `la_dcoc` |
-| `dauro_rx` | SPICE | in outp outn ibias ith vdd vss | the whole channel, with 40 fF on each equaliser output for the adaptive detectors |
+| `dauro_rx` | SPICE | in outp outn ibias ith adapt vdd vss | the whole channel; `adapt` high selects the adaptive equaliser |
 
 Leaf cells are xschem schematics, netlisted by `make netlist`, and cells that are not drawn carry
 wire loads from the kit's `cparasitic`. The photodiode (1 pF, 40% of its current behind a 1 MHz
@@ -220,59 +377,6 @@ between the output and gate means, and once it nears its threshold MSD and MSM s
 sink's reference. CSD (0.3 pF) makes the clamp loop slow. Each stage gains 8.6 dB at 100 MHz at tt
 and 7.8 dB at ff_hot (`benches/blocks/la_ac.sp` at commit 9c748f4, schematic).
 
-### Adaptive equaliser detectors
-
-`eq_adapt` is built and benched open loop on today's equaliser, which has no `vq` input yet, so
-its loop has not been closed. Two NMOS source followers (80 uA each) take `eqp` and `eqn`, which
-keeps the load on each output at 14.5 fF at 100 MHz (`benches/blocks/eq_adapt_ac.sp`). Each
-follower drives a high band, five unit MIM capacitors into a detector gate with about 1.1 kOhm to
-the detector bias, and a whole band, two units into a matched gate and three to vdd. The whole
-band is therefore scaled by k = 2/5, so at balance both detectors see about the same amplitude and
-run on the same law. Every detector gate also carries 200 kOhm to the bias, which sets the whole
-band's corner near 3 MHz and matches the gate loads.
-
-The detectors are PMOS pairs (28/0.5 um, 5 uA each, gm/Id 24 at tt) whose drains add both sides,
-so the rise of their common drain is close to square law at small amplitude. They balance when
-the high band carries k^2 = 0.16 of the whole band's power. `scripts/adapt_ratio.py` reads the
-channel's response and the cell's own two paths from the AC bench and gives that ratio for random
-NRZ; the first-order high-pass at 500 MHz gives 0.239 there. Through the 400 MHz and 700 MHz
-fibres the ratio falls by 1.7 and 0.6 dB. On the transistors of the whole channel at tt
-(`benches/blocks/eq_adapt_channel.sp`) the detectors read about 0.3 dB more high band than the
-power ratio says, so the high-pass resistor was set 0.3 dB below the power balance.
-
-The detectors' difference goes through two resistor-loaded gain stages into a symmetric OTA whose
-output current is limited by its tail, mirrored by width from `vbn`, into 8 pF. A replica detector
-without signal, with a load 5% higher, and a comparator decide whether the whole band carries
-signal, and without signal or with `adapt` low the OTA's tail is off. With `adapt` low `vq` is also
-switched to `vfix`, which a divider of the rails stands in for. The `eq_adapt_tran.sp` bench drives
-the equaliser through 200 Ohm with PRBS7 behind one pole at 1.3 GHz for the TIA and an RC for the
-fibre, and reads the detectors with `vq` held or left on its capacitor.
-
-At tt on the schematic (commit 7327086), the detector difference `vh - vw` and the output current
-into `vq` held at 0.7 V, averaged over two pattern periods, are as below. The whole band's rise
-sets the scale, and a positive difference asks for less boost.
-
-| equaliser input, pp | equaliser output, pp | whole-band rise | difference, no fibre / 700 MHz / 400 MHz | output current, no fibre / 700 MHz / 400 MHz |
-|---|---|---|---|---|
-| 8 mV | 41 mV | 0.27 mV | +0.04 / -0.01 / -0.04 mV | off |
-| 41 mV | 207 mV | 6.8 mV | +0.56 / -0.52 / -1.38 mV | off |
-| 123 mV | 499 mV | 34.4 mV | +1.43 / -1.57 / -6.32 mV | -947 / +248 / +422 nA |
-| 400 mV | 640 mV | 45.8 mV | +1.17 / +0.72 / -1.07 mV | -1371 / -1269 / -467 nA |
-
-On the whole channel the difference is -0.05 mV at 50 uA pp and +0.40 mV at 150 uA pp, against
-whole-band rises of 4.3 and 10.0 mV. `vq` slews at 0.179 V/us at the top level and 0.146 V/us at
-123 mV, where the presence gate is on for 91% of the time. Without signal the leakage into `vq`
-is 0.45 nA at tt and 25.5 nA at ff_hot, 0.007 and 0.41 mV per pattern period on 8 pF. The cell
-takes 213 uA at tt (256.6 uW in the transient) and 243 uA at ff_cold.
-
-Three things keep the loop from working as planned. The detectors' offsets, from the kit's
-Pelgrom figures, are 8.8 mV at `vh - vw` (1 sigma), about twice the whole-band rise at 50 uA pp
-and 1.9 dB of boost error at 123 mV, so the presence threshold sits at 3.2 sigma and the loop holds
-below about 0.5 V pp at the equaliser output. At 400 mV the equaliser limits, the fibre moves the
-difference by only 2.2 mV, and the 15 mV pp pattern ripple rectified by the saturating gain gives
-the wrong sign with the 400 MHz fibre. The high-pass corner is an absolute RC, so the power
-balance moves from -1.4 dB to +0.6 dB across the corners.
-
 ### Layout
 
 `layout/core.tcl` draws `tia`, `shunt`, `peakdet` and `ota5t` in Magic from the kit's device
@@ -295,6 +399,13 @@ corner), builds the channel as `control` transfer functions, and gives the noise
 closure of PRBS7, the sensitivity at a BER of 1e-12 with the untrimmed 3-sigma offset, and the
 largest input with M1 and MP in saturation. The datasheet gives its figures at each corner.
 
+The boost is the model's parameter too. A copy of the equaliser is run at 23 values of `vq`, and
+the ratio of its response to the fixed mode's is the boost. For each fibre (none, 700 MHz and
+400 MHz, Gaussian) the model finds where the loop comes to rest from the fixed mode: it scans up
+in `vq` until the detectors' power ratio on PRBS7's lines reaches the value at which they balance.
+It then gives the eye, the noise and the sensitivity there beside the fixed mode's, and writes the
+BER against input for both (`ber_adapt.csv` in its run folder, copied by `make model-records`).
+
 ## Planted faults
 
 `signoff run` plants three faults, each a patch in `tests/faults/` whose first lines say that it is
@@ -302,10 +413,10 @@ a deliberate test bug: `eq_ce_tenth` gives the equaliser's fixed HF capacitors C
 area, so the fixed part of its HF zero moves up tenfold; `la_coupling_tenth` sizes the LA's coupling capacitors for 15 fF/um^2 MIM, so the
 input corner moves to 10 MHz; and `ca_shield` draws a Metal4 shield at vss under the shunt's CA,
 265 fF in place of 39 fF on its lower node. The channel has no logic, so there is no logic fault.
-In the `.ci/run` of commit 234ff72 the faults check caught all three (277 s): `eq_cd_tenth`
-by the bandwidth (535.6 MHz at ff_hot), `la_coupling_tenth` by the dynamic range
-(47.6 dB at ss_hot) and `ca_shield` by the bandwidth after extraction
-(685.2 MHz at ss_hot). 
+In the `.ci/run` of commit acab656 the faults check caught all three (570 s): `eq_ce_tenth`
+by the bandwidth (589.2 MHz at ff_hot), `la_coupling_tenth` by the dynamic range
+(47.8 dB at ss_hot) and `ca_shield` by the bandwidth after extraction
+(685.6 MHz at ss_hot).
 
 ## Running it
 
@@ -321,7 +432,8 @@ make test       # the tests of the measurement code
 make signoff    # every row at every corner
 make crossings  # the crossings of the specification's ranges, outside CI
 make datasheet  # the plots of doc/datasheet.md from fresh runs at typical
-make model-records  # the model's BER against input at every corner, and eyes at several levels
+make model-records  # the model's BER against input at every corner, fixed and adapted with each fibre, and eyes
+make adapt-records  # the adaptive mode over fibres, levels and corners, fixed and adapted (several hours)
 ```
 
 CI (`.ci/run`) installs what it uses, builds everything from source, runs `signoff run` on each
@@ -333,18 +445,19 @@ packages (numpy, scipy, control, matplotlib, pytest) come from PyPI (`requiremen
 
 | bench | prints | what it does | runs in CI | run time in CI, sum (longest) |
 |---|---|---|---|---|
-| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.3 min (0.1) |
-| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet | 5 | 0.3 min (0.1) |
-| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 50 ps step cap | 5 | 68.3 min (14.9) |
-| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled | 1 | 7.6 min (7.6) |
-| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 33.5 min (2.8) |
-| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 24.3 min (2.1) |
-| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 3.5 min (0.8) |
-| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 9.1 min (2.0) |
-| `dc` | ms_dark_pct, ml_dark_pct, ma_overdrive_mv, margin_*_mv, tia_margin_*_mv | operating points dark, at 750 uA and at 1.5 mA; the shunt's dark state from its probe | 5 | 0.6 min (0.1) |
-| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 1.0 min (0.2) |
+| `adapt` | errors, pwd_pct, vq_v, boost_db, settle_us, ripple_db, step_pm_deg | at tt only: 150 uA pp PRBS7 through the 400 MHz fibre from the operating point with the compression settled, `adapt` high at 20 ns, data checked up to 1.9 us, then a 0.5 ns low pulse on `adapt` and 381 ns more; a copy of the equaliser swept in `vq` first converts `vq` into boost | 1 | 20.5 min (20.5) |
+| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.4 min (0.1) |
+| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet | 5 | 0.6 min (0.2) |
+| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 100 ps step cap | 5 | 92.1 min (20.0) |
+| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled; 100 ps step cap | 1 | 11.1 min (11.1) |
+| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 46.6 min (3.6) |
+| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 33.0 min (2.6) |
+| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 6.7 min (2.4) |
+| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 17.3 min (4.1) |
+| `dc` | ms_dark_pct, ml_dark_pct, ma_overdrive_mv, margin_*_mv, tia_margin_*_mv | operating points dark, at 750 uA and at 1.5 mA; the shunt's dark state from its probe | 5 | 1.2 min (0.3) |
+| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 1.7 min (0.4) |
 
-Outside CI, `transfer`, `eye`, `budget`, `power_budget` serve the plots, the records and the budgets.
+Outside CI, `transfer`, `adapt_records`, `eye`, `budget`, `power_budget` serve the plots, the records and the budgets.
 
 Errors compare the sent bits with the output sampled mid-UI over the last two pattern periods
 before the I_TH step, with a fixed polarity. settle_us ends when `vc` stays within 2% of its final
@@ -353,13 +466,16 @@ I_TH step. The measurement code is in `dauro/`, with its tests in `tests/`.
 
 ## Run time
 
-`.ci/run` on a fresh clone of commit 234ff72 with an empty home took 26 min 42 s on this machine's 8
-cores. The channel's spec check took 1300 s and its faults check 277 s. The drawn blocks'
-configurations ran beside it, two runs at a time: `peakdet` 685 s, `ota5t` 150 s, `shunt`
-100 s and `tia` 40 s, with DRC, LVS and extraction. The bench table gives each bench's
-runs and their summed time in that run, with nine simulations sharing the eight cores. The `prbs` runs
-are the longest and start first. `make crossings` takes about 20 minutes with four runs at a time,
-and the model records of `make model-records` should run alone.
+`.ci/run` on a fresh clone of commit acab656 with an empty home took 60 min 11 s on this machine's 8
+cores. The channel's spec check took 2994 s and its faults check 570 s. The drawn blocks'
+configurations ran beside it, two runs at a time: `peakdet` 1112 s, `ota5t` 254 s, `shunt`
+207 s and `tia` 55 s, with DRC, LVS and extraction. The bench table gives each bench's
+runs and their summed time in that run, with nine simulations sharing the eight cores. This is
+twice the 30 minutes that the architecture allows. The `adapt` run is the longest, but `signoff
+run` starts a bench when the first row that needs it comes up, and the adaptive rows follow every
+locked row, so it started near minute 27 and ran alone to the end. `eq_adapt` also adds to every
+transient. The item is in `signoff/pending` (ci_time). `make adapt-records` takes several hours at
+seven runs at a time, and `make crossings` about 20 minutes at four.
 
 ## Documents
 

@@ -32,12 +32,21 @@ so `ref` follows the TIA and the loop cannot latch.
 
 The photodiode delivers 40% of its current through a diffusion tail with a 1 MHz pole. The
 equaliser (`eq`) takes `out` through a coupling capacitor into a cascoded pre-stage and then a
-source-degenerated pair whose zero (Rs 446 Ohm, Cs 356 pF) cancels that tail. Its outputs `eqp`
+source-degenerated pair at 700 uA a side whose zero (Rs 422 Ohm, Cs 377 pF) cancels that tail. Two
+halves of RD (190 Ohm each), each with a fixed CE (0.9 pF) across it, set the fixed HF boost. Its outputs `eqp`
 and `eqn` reach the limiting amplifier (`la`) through 4 pF coupling capacitors with a 1 MHz corner,
 which remove the signal's mean. Four gain stages with diode-connected PMOS loads, whose gate shift
 is clamped on the loads' own threshold, limit the signal,
 and an RC offset loop (`la_dcoc`, 3.4 kHz pole) corrects device offsets only. The equaliser
 inverts, so `outp` - `outn` is positive with light. The bias cell mirrors every bias from IBIAS.
+
+With `adapt` high the boost adapts. Beside each CE a branch of CD (3.0 pF) in series with a triode
+MQ on `vq` adds boost as `vq` rises above MQ's threshold, about 0.7 V at tt. `eq_adapt` takes the
+equaliser outputs through source followers into a high-band and a whole-band square-law detector,
+and a transconductor whose output is limited to 7.5 uA integrates their difference on 8 pF into
+`vq`. A presence comparator holds `vq` when the whole band carries too little signal. With `adapt`
+low `vq` is held at vss, MQ is off and the response is the fixed one, which is how every row of the
+specification is judged.
 
 ## Block diagram
 
@@ -47,10 +56,15 @@ inverts, so `outp` - `outn` is positive with light. The bias cell mirrors every 
               photodiode
                    | in
         +----------+-----------+   out     +-----------+  eqp, eqn  +-----------+  outp, outn
-        | tia: M1, MP, Rf      |--------+->| eq        |----------->| la        |-----------> 50 fF
-        +----------+-----------+        |  | tail zero |            | 4 stages  |
-                   | in                 |  +-----------+            | la_dcoc   |
-        +----------+-----------+        |                           +-----------+
+        | tia: M1, MP, Rf      |--------+->| eq        |-----+----->| la        |-----------> 50 fF
+        +----------+-----------+        |  | tail zero |     |      | 4 stages  |
+                   | in                 |  +-----------+     |      | la_dcoc   |
+                   |                    |        ^ vq        |      +-----------+
+                   |                    |  +-----------------+--+
+                   |                    |  | eq_adapt: detectors |<-- adapt
+                   |                    |  | transconductor, hold|
+                   |                    |  +---------------------+
+        +----------+-----------+        |
         | shunt: MS, drive,    |<-------+ out
         | ML, switched RC load |<--------------------------+ vc
         +----------------------+                           |
@@ -63,7 +77,7 @@ inverts, so `outp` - `outn` is positive with light. The bias cell mirrors every 
 
 ## Pins
 
-The top cell is `dauro_rx in outp outn ibias ith vdd vss` (`spice/dauro_rx.spice`).
+The top cell is `dauro_rx in outp outn ibias ith adapt vdd vss` (`spice/dauro_rx.spice`).
 
 | pin | type | description |
 |---|---|---|
@@ -71,6 +85,7 @@ The top cell is `dauro_rx in outp outn ibias ith vdd vss` (`spice/dauro_rx.spice
 | `outp`, `outn` | analog output | limited differential NRZ for clock recovery, 50 fF differential load; `outp` is high with light |
 | `ibias` | bias input | IBIAS, 100 uA into the pin from a source at vdd |
 | `ith` | bias output | I_TH, 10 uA drawn from the pin to vss; sets the compression threshold I_TH R_TH below the dark level |
+| `adapt` | digital input | mode: low (vss) holds the fixed equaliser, high (vdd) lets the boost adapt; a CMOS input, driven through 1 kOhm in the testbenches |
 | `vdd` | supply | 1.2 V nominal |
 | `vss` | ground | |
 | VPD | photodiode supply | the photodiode's cathode, its own supply at vdd (10 Ohm and 1 nF in the testbench); its current is not counted as the receiver's power |
@@ -110,17 +125,20 @@ schematic", because five cells are not drawn yet.
 
 | key | run | design | netlist |
 |---|---|---|---|
-| S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench | commit 234ff72 | extracted core, and the model |
-| L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit 234ff72 | layout |
+| S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench, and the `adapt` bench at tt | commit acab656 | extracted core, and the model |
+| L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit acab656 | layout |
+| K | `benches/blocks/eq_ac.sp` at each corner's libraries and supply | commit acab656 | schematic |
+| A | `make adapt-records` in part (the README lists the 14 runs) | the design of commit acab656 | schematic |
 | D | `make datasheet`: `signoff sim signoff/dauro.toml ac transfer prbs func model --corner tt --samples 0` and `signoff sim signoff/dauro.toml noise --corner tt` | commit c5871d8 | extracted core, and the model for the BER curve |
 | B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit c5871d8 | extracted core |
 | X | `make crossings` | commit c5871d8 | extracted core, and the model |
 | E | `make model-records`: `signoff sim signoff/dauro.toml eye --at eye_level=...` at tt and ss_hot | commit a6849c0 | extracted core |
 
-The circuits of c5871d8 and 234ff72 are the same. Between them the `prbs` record went to a 50 ps
-and `func` to a 100 ps step cap, and the model's zero runs to a coarse search refined in 0.1 mA
-steps, which gives the same largest input. Run E is older: it predates the shunt's new switch reference, the LA's shift clamp,
-the bias cell's 400 uA diode and the filtered gate in the equaliser.
+Runs D, B, X and E predate the adaptive mode and were not rerun. Their equaliser had the pair at
+400 uA with a single RD and CD and no `eq_adapt` on its outputs, so their plots and figures show
+that earlier channel. The boost plot is from the model's equaliser copy in run S. Run E is older
+still: it predates the shunt's new switch reference, the LA's shift clamp, the bias cell's 400 uA
+diode and the filtered gate in the equaliser.
 
 ## Electrical characteristics
 
@@ -129,48 +147,52 @@ row with a limit at tt alone is judged at tt only. Every figure is from run S.
 
 | parameter | conditions | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth, -3 dB | photocurrent to equaliser output, dark, against the 100 MHz gain | at least 700 | 817 | 703 | 760 | 922 | 713 | MHz |
-| flatness | 1 to 500 MHz, tail present | at most 2.5 | 1.06 | 0.88 | 1.08 | 1.80 | 0.87 | dB |
-| input-referred noise | 10 kHz to 1 GHz at the equaliser output, over the 100 MHz transimpedance | at most 250 | **251.8** | **256.6** | 208.9 | 242.6 | **256.6** | nA rms |
+| bandwidth, -3 dB | photocurrent to equaliser output, dark, against the 100 MHz gain | at least 700 | 802 | 705 | 764 | 880 | 706 | MHz |
+| flatness | 1 to 500 MHz, tail present | at most 2.5 | 0.48 | 1.03 | 0.65 | 0.79 | 1.13 | dB |
+| input-referred noise | 10 kHz to 1 GHz at the equaliser output, over the 100 MHz transimpedance | at most 250 | 244.5 | **255.1** | 206.8 | 229.7 | **252.4** | nA rms |
 | compression loop settling | light-on to 1.5 mA pp PRBS7 | at most 1 | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 | us |
 | bit errors, 1.5 mA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | 0 | bits |
 | bit errors, 10 uA pp | PRBS7 at 1 Gb/s, two pattern periods | 0 | 0 | 0 | 0 | 0 | 0 | bits |
-| pulse-width distortion | 1.5 mA pp | at most 15 | 2.5 | 6.3 | 11.0 | 2.8 | 4.0 | % UI |
-| output swing, differential | 1.5 mA pp, into 50 fF | at least 300 | 1175 | 1215 | 1103 | 1124 | 1174 | mV pp |
-| output swing, differential | 10 uA pp, into 50 fF | at least 300 | 1195 | 1200 | 1149 | 1154 | 1123 | mV pp |
-| TIA saturation margin | lowest V_DS - V_DSsat of M1 and MP over the checked PRBS | at least 0 | 173.5 | 44.6 | 115.4 | 190.3 | 55.1 | mV |
+| pulse-width distortion | 1.5 mA pp | at most 15 | 4.4 | 7.9 | 12.8 | 5.2 | 1.4 | % UI |
+| output swing, differential | 1.5 mA pp, into 50 fF | at least 300 | 1176 | 1214 | 1104 | 1124 | 1174 | mV pp |
+| output swing, differential | 10 uA pp, into 50 fF | at least 300 | 1189 | 1198 | 1145 | 1146 | 1110 | mV pp |
+| TIA saturation margin | lowest V_DS - V_DSsat of M1 and MP over the checked PRBS | at least 0 | 173.7 | 44.8 | 115.4 | 190.7 | 55.4 | mV |
 | TIA output THD | 400 uA pp at 50 MHz on 200 uA, loop settled | at most -30 | -39.2 | -43.2 | -38.7 | -36.2 | -38.0 | dBc |
-| TIA loop phase margin | dark to 1.5 mA | at least 45 | 55.5 | 57.2 | 50.5 | 54.0 | 59.9 | deg |
+| TIA loop phase margin | dark to 1.5 mA | at least 45 | 55.6 | 57.2 | 50.5 | 54.1 | 60.0 | deg |
 | compression loop phase margin |  | at least 45 | 87.5 | 91.5 | 90.8 | 85.3 | 86.2 | deg |
 | offset loop phase margin |  | at least 45 | 81.5 | 85.3 | 75.6 | 77.8 | 85.9 | deg |
-| compression loop margin from its damping | 2 uA step of I_TH under 1.5 mA pp PRBS7 | at least 45 | 85.6 | 84.3 | 82.0 | 84.7 | 80.4 | deg |
+| compression loop margin from its damping | 2 uA step of I_TH under 1.5 mA pp PRBS7 | at least 45 | 85.5 | 84.2 | 82.1 | 84.6 | 80.3 | deg |
 | compression loop margin from its damping | 2 uA step of I_TH under the THD tone | at least 45 | 87.4 | 87.4 | 89.9 | 87.0 | 84.8 | deg |
 | load switch MA, V_GS - V_T | dark | at most -200 | -441 | -456 | -509 | -411 | -352 | mV |
 | ML current in the dark | share of M1's current | at most 1 | 0.027 | 0.022 | 0.000 | 0.047 | 0.530 | % |
 | start-up, `vc` from rest | 2.7 us after a 0.3 us supply ramp, dark | at most 60 | 0.05 | 0.18 | 0.15 | 0.01 | 0.18 | mV |
-| supply power | the larger of dark and PRBS | at most 20 at tt | 17.70 |  |  |  |  | mW |
-| dynamic range (model) | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.77 | 50.15 | 53.75 | 57.31 | 51.22 | dB |
-| model noise against transistors | integrated input noise, 10 kHz to 1 GHz | at most 15 | 0.98 | 1.10 | 0.95 | 0.83 | 4.99 | % |
+| supply power | the larger of dark and PRBS | at most 20 at tt | 18.66 |  |  |  |  | mW |
+| dynamic range (model) | 1e-12 sensitivity to the largest input received error-free | at least 50 | 54.93 | 50.32 | 53.73 | 57.93 | 51.38 | dB |
+| model noise against transistors | integrated input noise, 10 kHz to 1 GHz | at most 15 | 0.79 | 0.98 | 0.80 | 0.58 | 4.75 | % |
+| adaptive mode, bit errors | `adapt` high, 150 uA pp PRBS7 through the 400 MHz fibre | 0 | 0 |  |  |  |  | bits |
+| adaptive mode, pulse-width distortion | the same | at most 15 | **20.8** |  |  |  |  | % UI |
+| adaptive mode, boost ripple | 500 over 100 MHz gain, over the last pattern period | under 0.3 | 0.136 |  |  |  |  | dB |
+| adaptive mode, `vq` reached | the same, mean of the last pattern period |  | 1.099 |  |  |  |  | V |
 
-The input-referred noise is not met at tt, ss_hot and ff_hot, and the row stands in
+The input-referred noise is not met at ss_hot and ff_hot, and the row stands in
 `signoff/pending` with its attempts. Most of the noise is the TIA's. Rf's thermal noise counts
 1/0.6 times, because only the fast 60% of the photocurrent passes the TIA at full gain, and the f^2
 noise of M1 and MP acts on the photodiode's 1 pF. The README gives the budget by part and the
 TIA's own bound, which is 248 nA at ss_hot and 251 nA at ff_hot. The stretch targets are missed
 too: 180 nA of noise at every corner, and -40 dBc of THD at four corners.
 
-The dynamic range is met at every corner, with the least margin at ss_hot (50.15 dB), where the
-compression holds M1 and MP in saturation to 1.84 mA pp and the sensitivity is 5.71 uA pp.
+The dynamic range is met at every corner, with the least margin at ss_hot (50.32 dB), where the
+compression holds M1 and MP in saturation to 1.84 mA pp and the sensitivity is 5.60 uA pp.
 
 | model figure (run S) | tt | ss_hot | ss_cold | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| sensitivity at a BER of 1e-12 | 6.43 | 5.71 | 4.68 | 6.72 | 6.50 | uA pp |
+| sensitivity at a BER of 1e-12 | 6.31 | 5.60 | 4.70 | 6.25 | 6.39 | uA pp |
 | largest input, M1 and MP saturated | 3.52 | 1.84 | 2.28 | 4.93 | 2.37 | mA pp |
-| eye closure, PRBS7, small signal | 9.3 | 15.3 | 6.2 | 34.4 | 9.1 | % |
-| noise at the decision point, rms | 57.5 | 42.0 | 55.5 | 69.7 | 47.5 | mV |
-| Rf term of the input noise | 174.2 | 173.5 | 143.1 | 169.9 | 176.3 | nA |
-| equaliser's input noise | 66.1 | 75.2 | 58.2 | 58.2 | 70.9 | nA |
-| TIA, equaliser and LA fit errors | 1.20, 0.33, 0.15 | 1.17, 0.31, 0.11 | 1.02, 0.34, 0.13 | 1.25, 0.34, 0.19 | 1.90, 0.37, 0.18 | % |
+| eye closure, PRBS7, small signal | 9.8 | 8.1 | 5.2 | 30.5 | 2.8 | % |
+| noise at the decision point, rms | 54.7 | 42.4 | 54.5 | 62.3 | 45.9 | mV |
+| Rf term of the input noise | 168.1 | 170.7 | 140.0 | 160.6 | 171.5 | nA |
+| equaliser's input noise | 68.7 | 77.0 | 60.6 | 61.3 | 73.8 | nA |
+| TIA, equaliser and LA fit errors | 1.23, 0.17, 0.15 | 1.20, 0.13, 0.11 | 1.04, 0.15, 0.13 | 1.28, 0.20, 0.19 | 1.94, 0.14, 0.18 | % |
 
 ### Frequency response and noise
 
@@ -234,6 +256,32 @@ the benches check, with the mean zero crossing placed at 0, 1 and 2 ns. At 10 uA
 bench) the check window is 186 to 440 ns, with the pattern started at its own mean, and at
 1.5 mA pp (`prbs` bench) it is 1036 to 1290 ns, long after the loop has settled.
 
+### Adaptive mode
+
+The boost is set by `vq`, which the adaptive mode moves between vss and about 0.1 V below vdd,
+where the transconductor's output stops. Below MQ's threshold (about 0.7 V at tt) `vq` has no
+effect. The table is the equaliser's block bench (run K): the gain at 2 MHz and at 500 MHz against
+the gain at 100 MHz.
+
+| corner | fixed mode (`vq` at vss), 2 MHz / 500 MHz | `vq` at vdd, 2 MHz / 500 MHz | boost over the fixed mode at 500 MHz |
+|---|---|---|---|
+| tt | -1.22 / +0.07 dB | -1.93 / +3.15 dB | +3.08 dB |
+| ss_hot | -0.86 / +0.24 dB | -1.80 / +2.74 dB | +2.50 dB |
+| ss_cold | -0.95 / +0.26 dB | -1.95 / +2.66 dB | +2.41 dB |
+| ff_cold | -1.68 / -0.11 dB | -2.18 / +3.19 dB | +3.30 dB |
+| ff_hot | -0.90 / +0.21 dB | -1.85 / +3.08 dB | +2.88 dB |
+
+![Equaliser gain against vq](img/eq_boost_tt.png)
+
+In the adaptive mode with a 150 uA pp PRBS7 through a 400 MHz Gaussian fibre at tt (run S), the
+loop takes `vq` from vss to 1.10 V, where the boost is 2.98 dB against the fixed mode's 0.23 dB.
+It makes no errors, but the pulse-width distortion is 20.8%, worse than the fixed mode's 12.0% in
+the records (run A), and `vq` does not settle, because the detectors ask for more boost than the
+range holds. At ss_hot, ss_cold and ff_hot the presence comparator runs the loop only now and then
+at that level, and `vq` stays below MQ's threshold. Below about 150 uA pp the loop holds `vq`. The
+README's adaptive section gives the records and the model's figures. The adaptive mode is not
+recommended with this design; the open items are in `signoff/pending`.
+
 ## Untrimmed offsets and mismatch
 
 There is no trim, so every offset is quoted untrimmed. The function and THD rows run ten
@@ -249,7 +297,7 @@ fixed-seed mismatch samples at tt (run S).
 
 ## Power
 
-The channel takes 17.70 mW at tt, the larger of the dark state and the PRBS state (run S, `power`
+The channel takes 18.66 mW at tt, the larger of the dark state and the PRBS state (run S, `power`
 bench). The photodiode's current comes from VPD and is not counted. The split by block is from the
 `power_budget` bench, which feeds each block from its own ammeter.
 

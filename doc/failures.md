@@ -247,6 +247,22 @@ carries 4.5 times eqp's signal, and each detector squares both outputs. Paths ta
 differential output gave a ratio of 0.495 on the fixed channel. The model now sums the power of the
 two outputs, each through its own path, which gives 0.796.
 
+**The adaptive record was too slow for CI.** At tt a 100 ns slice took 85 s of CPU with the boost
+probe and 56 s without. The fibre's PWL corners, about 11 a nanosecond, were each a breakpoint, and
+with `eq_adapt` connected the sparse solver's factor time rose from 4 to 16 s. The light now comes
+from a data file through ngspice's filesource (37 s with KLU as well), and the transient decks solve
+with KLU; `prbs` at tt gave the same figures within 0.02% of pulse-width distortion and ran 36%
+faster. The boost probe is an equaliser copy with capacitive loads in place of a whole LA.
+
+**The transconductor's first limit could not reach the top in time.** With 1.25 uA into 8 pF
+(0.16 V/us) the 400 MHz fibre's record reached 1.03 V at 1.9 us, and with 5 uA 1.00 V at 1.8 us,
+because `vq` must first climb through MQ's dead band from vss. The limit is now 7.5 uA (0.94 V/us).
+
+**With the fibre the loop made the eye worse.** At tt, 150 uA pp and the 400 MHz fibre, `vq` ran to
+the top of the range and the pulse-width distortion went from 12.0% to 19.2%. The detectors compare
+power with the fixed response at tt, which the range cannot restore through this fibre, and the
+branch's boost starts near 50 MHz. This is open (`signoff/pending`).
+
 ## Limiting amplifier
 
 **Shunt sources on vbp starved the diode loads at ss.** At 1.08 V the stage tails dropped into
