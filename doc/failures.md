@@ -258,6 +258,11 @@ faster. The boost probe is an equaliser copy with capacitive loads in place of a
 (0.16 V/us) the 400 MHz fibre's record reached 1.03 V at 1.9 us, and with 5 uA 1.00 V at 1.8 us,
 because `vq` must first climb through MQ's dead band from vss. The limit is now 7.5 uA (0.94 V/us).
 
+**Listing the adaptive bench first did not start it first.** `signoff run` starts a bench when the
+first row that needs it comes up, and the adaptive rows follow every locked row. In the fresh-clone
+CI run of acab656 the `adapt` record started near minute 27 and took 20.5 min, most of it alone,
+and the run took 60 min 11 s. This is open (`signoff/pending`, ci_time).
+
 **With the fibre the loop made the eye worse.** At tt, 150 uA pp and the 400 MHz fibre, `vq` ran to
 the top of the range and the pulse-width distortion went from 12.0% to 19.2%. The detectors compare
 power with the fixed response at tt, which the range cannot restore through this fibre, and the
