@@ -410,8 +410,8 @@ BER against input for both (`ber_adapt.csv` in its run folder, copied by `make m
 
 `signoff run` plants three faults, each a patch in `tests/faults/` whose first lines say that it is
 a deliberate test bug: `eq_ce_tenth` gives the equaliser's fixed HF capacitors CE a tenth of their
-area, so the fixed part of its HF zero moves up tenfold; `la_coupling_tenth` sizes the LA's coupling capacitors for 15 fF/um^2 MIM, so the
-input corner moves to 10 MHz; and `ca_shield` draws a Metal4 shield at vss under the shunt's CA,
+area, so the fixed mode's HF zero moves up tenfold; `la_coupling_tenth` sizes the LA's coupling
+capacitors for 15 fF/um^2 MIM, so the input corner moves to 10 MHz; and `ca_shield` draws a Metal4 shield at vss under the shunt's CA,
 265 fF in place of 39 fF on its lower node. The channel has no logic, so there is no logic fault.
 In the `.ci/run` of commit acab656 the faults check caught all three (570 s): `eq_ce_tenth`
 by the bandwidth (589.2 MHz at ff_hot), `la_coupling_tenth` by the dynamic range
