@@ -172,17 +172,17 @@ transient, converts `vq` into boost. CI runs it at tt on the extracted core:
 | margin from the step's damping | none: no margin from the vq step: no second-order fit to the step (residual 0.00526 of a -0.0192 step) |
 
 The records come from `make adapt-records` (`benches/adapt_records.sp`, schematic, the design of
-commit acab656), run in part: 14 of its 120 runs. The table is `scripts/adapt_table.py`'s. Errors and
+commit acab656), run in part: 19 of its 120 runs. The table is `scripts/adapt_table.py`'s. Errors and
 pulse-width distortion are over the same two patterns as in the `adapt` bench, and the boost is
 the probe's 500 MHz over 100 MHz gain at the adapted `vq`, against the fixed mode's.
 
 | corner | fibre | light pp | fixed: errors, pwd | adapted vq | boost over fixed | settle | vq ripple | step margin | adapted: errors, pwd |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | none | 150uA | -, - | 0.236 V | -0.00 dB | - | 0.00 dB | 28.4 deg | 0, 5.1% |
-| tt | 400 MHz | 50uA | -, - | 0.000 V | +0.00 dB | 1.88 us | 0.00 dB | - | 0, 9.0% |
+| tt | none | 150uA | 0, 5.0% | 0.236 V | -0.00 dB | - | 0.00 dB | 28.4 deg | 0, 5.1% |
+| tt | 400 MHz | 50uA | 0, 9.0% | 0.000 V | +0.00 dB | 1.88 us | 0.00 dB | - | 0, 9.0% |
 | tt | 400 MHz | 150uA | 0, 12.0% | 1.082 V | +2.62 dB | - | 0.19 dB | - | 0, 19.2% |
-| tt | 400 MHz | 1.5mA | -, - | 1.165 V | +2.96 dB | 1.66 us | 0.05 dB | 14.5 deg | 0, 49.9% |
-| tt | 700 MHz | 150uA | -, - | 0.685 V | -0.00 dB | - | 0.01 dB | - | 0, 8.2% |
+| tt | 400 MHz | 1.5mA | 0, 46.5% | 1.165 V | +2.96 dB | 1.66 us | 0.05 dB | 14.5 deg | 0, 49.9% |
+| tt | 700 MHz | 150uA | 0, 8.0% | 0.685 V | -0.00 dB | - | 0.01 dB | - | 0, 8.2% |
 | ss_hot | 400 MHz | 150uA | 0, 11.2% | 0.210 V | +0.00 dB | - | 0.00 dB | - | 0, 11.2% |
 | ss_cold | 400 MHz | 150uA | 0, 9.6% | 0.476 V | -0.00 dB | - | 0.00 dB | - | 0, 9.6% |
 | ff_cold | 400 MHz | 150uA | 0, 12.9% | - | - | - | - | - | -, - |
@@ -198,22 +198,24 @@ the probe's 500 MHz over 100 MHz gain at the adapted `vq`, against the fixed mod
 - ss_hot, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.0054 of a 0.0091 step)
 - ss_cold, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
 - ss_cold, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.0174 of a 0.0447 step)
-- ff_cold, 400 MHz, 150uA, adapted: vq left the probe's range 0 to 1.2 V
+- ff_cold, 400 MHz, 150uA, adapted: vq left the probe's range 0 to 1.3 V
 - ff_hot, 400 MHz, 150uA, adapted: vq is still moving at the end of the data check, so there is no settling time
 - ff_hot, 400 MHz, 150uA, adapted: no margin from the vq step: no second-order fit to the step (residual 0.00635 of a 0.0104 step)
 
 Adaptation as built does not help. At tt with the 400 MHz fibre at 150 uA pp the detectors ask for
 more boost than the range holds, `vq` runs to 1.08 V (+2.6 dB), and the pulse-width distortion
 rises from the fixed mode's 12.0% to 19.2%. At 1.5 mA pp the same fibre takes `vq` to 1.17 V and the
-distortion to 49.9% without errors (the fixed mode was not run at that level). The branch lifts the
+distortion to 49.9% without errors, where the fixed mode gives 46.5%: at that level the fibre's
+ISI through the limiting equaliser sets the distortion in both modes. The branch lifts the
 gain from about 50 MHz (see the plot), so its boost peaks the middle of the band more than it
 restores 500 MHz. At ss_hot, ss_cold and ff_hot the presence comparator lets the transconductor run
 only now and then at 150 uA pp, and `vq` stays below MQ's threshold, so those channels keep the
 fixed response. Without a fibre at tt `vq` creeps to 0.24 V, still below threshold, with the
 detectors 0.35 mV from balance, and with the 700 MHz fibre it reaches 0.68 V, MQ's threshold. At
-50 uA pp the loop holds `vq` at vss. The ff_cold adapted run printed no figures: `vq` went above
-the probe's sweep, which stopped at 1.2 V while that corner's supply is 1.32 V; the records deck
-now sweeps to 1.3 V. The settling and step figures of the other runs are missing for the reasons
+50 uA pp the loop holds `vq` at vss. The ff_cold adapted run printed no figures, because `vq`
+reached that corner's 1.32 V supply, 0.7 mV beyond the probe's sweep to 1.3 V and its 20 mV margin.
+Read from its record with the post-processing's own data functions, it made no errors and 16.2%
+distortion, against the fixed mode's 12.9%. The settling and step figures of the other runs are missing for the reasons
 listed under the table. These results are in `signoff/pending` (adapt_boost_range,
 adapt_criterion, adapt_offsets, adapt_large_signal and adapt_records).
 
