@@ -128,7 +128,7 @@ schematic", because five cells are not drawn yet.
 | S | `.ci/run` on a fresh clone: `signoff run signoff/dauro.toml`, five corners and ten mismatch samples at tt, with the `model` bench, and the `adapt` bench at tt | commit acab656 | extracted core, and the model |
 | L | the same `.ci/run`: `signoff run signoff/CELL.toml` for each drawn cell | commit acab656 | layout |
 | K | `benches/blocks/eq_ac.sp` at each corner's libraries and supply | commit acab656 | schematic |
-| A | `make adapt-records` in part (the README lists the 14 runs) | the design of commit acab656 | schematic |
+| A | `make adapt-records` in part (the README lists the 19 runs) | the design of commit acab656 | schematic |
 | D | `make datasheet`: `signoff sim signoff/dauro.toml ac transfer prbs func model --corner tt --samples 0` and `signoff sim signoff/dauro.toml noise --corner tt` | commit c5871d8 | extracted core, and the model for the BER curve |
 | B | `signoff sim signoff/dauro.toml power_budget --corner tt` | commit c5871d8 | extracted core |
 | X | `make crossings` | commit c5871d8 | extracted core, and the model |
