@@ -33,11 +33,12 @@ xtia in out vbp vdd 0 tia
 xshunt in out vc g vbn vdd 0 shunt
 xrep ref vc vbp vdd 0 tia_rep
 xagc out ref vc ith vbn vbp vdd 0 agc
-xeq out eqp eqn vbn vdd 0 eq
+xeq out eqp eqn 0 vbn vdd 0 eq
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
 
-* detectors on the equaliser outputs, vq held at 0.7 V
+* detectors on the equaliser outputs, their vq held at 0.7 V apart from the equaliser's, which
+* stays at vss (the fixed response)
 vadapt adapt 0 {vdd}
 xad eqp eqn adapt vq vbn vbp vdd 0 eq_adapt
 vmeas vq vqs 0

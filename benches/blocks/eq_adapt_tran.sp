@@ -39,7 +39,8 @@ cfib s4 0 {cfib}
 efib s5 0 s4 0 1
 rsrc s5 inn 200
 
-xeq inn eqp eqn vbn vdd 0 eq
+* the equaliser in its fixed mode, vq at vss, whatever the detectors ask
+xeq inn eqp eqn 0 vbn vdd 0 eq
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
 
