@@ -19,6 +19,7 @@ from scipy import optimize, special
 
 from . import measure, stab
 from .measure import MeasureError
+from .stimulus import FIBRES
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -53,11 +54,10 @@ TRANSFER_TOP = 6e-3
 LEVELS = [round(k * COARSE_STEP, 7) for k in range(2, round(TRANSFER_TOP / COARSE_STEP) + 1)]
 ZERO_RUN = 8e-9
 
-# Adaptive equaliser: the fibres of the records, and the vq points at which the equaliser copy
-# gives the boost. The detectors balance when the power through eq_adapt's high-band path is
-# ADAPT_RATIO of the power through its whole-band path. That is the paths' ratio on the fixed
-# channel at tt, where the detectors balance on transistors (README, Adaptive equaliser).
-FIBRES = {"none": None, "f400": 400e6, "f700": 700e6}
+# Adaptive equaliser: the vq points at which the equaliser copy gives the boost, for the records'
+# fibres (stimulus.FIBRES). The detectors balance when the power through eq_adapt's high-band
+# path is ADAPT_RATIO of the power through its whole-band path. That is the paths' ratio on the
+# fixed channel at tt, where the detectors balance on transistors (README, Adaptive equaliser).
 VQ_POINTS = [round(0.05 * k, 3) for k in range(23)]
 ADAPT_RATIO = 0.796
 
@@ -757,8 +757,8 @@ def adaptive(folder, chain):
         if not inside:
             print(f"note: with fibre {name} the detectors do not balance inside vq {VQ_POINTS[0]} to {VQ_POINTS[-1]} V")
         upper = min(max(int(np.searchsorted(VQ_POINTS, vq)), 1), len(VQ_POINTS) - 1)
-        share = (vq - VQ_POINTS[upper - 1]) / (VQ_POINTS[upper] - VQ_POINTS[upper - 1])
-        adapted = (1 - share) * boosts[upper - 1] + share * boosts[upper]
+        weight = (vq - VQ_POINTS[upper - 1]) / (VQ_POINTS[upper] - VQ_POINTS[upper - 1])
+        adapted = (1 - weight) * boosts[upper - 1] + weight * boosts[upper]
         figures[f"vq_{name}_v"] = vq
         figures[f"boost_{name}_db"] = 20 * math.log10(abs(adapted[at_500]) / abs(adapted[at_100]))
         figures[f"ratio_{name}_fixed"] = detected(spectrum * light, fixed_share)
