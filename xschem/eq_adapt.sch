@@ -84,68 +84,26 @@ C {lab_pin.sym} 220 490 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 180 520 0 0 {name=l48 lab=vgb}
 C {lab_pin.sym} 220 550 0 1 {name=l49 lab=vr}
 C {lab_pin.sym} 220 520 0 1 {name=l50 lab=vdd}
-T {high band, five units in} 380 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 520 0 0 {name=CHP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+T {high band, five units in (m=5)} 380 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 520 0 0 {name=CHP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 0 {name=l51 lab=sp}
 C {lab_pin.sym} 420 550 0 0 {name=l52 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=CHP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 490 0 0 {name=l53 lab=sp}
-C {lab_pin.sym} 640 550 0 0 {name=l54 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 860 520 0 0 {name=CHP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 490 0 0 {name=l55 lab=sp}
-C {lab_pin.sym} 860 550 0 0 {name=l56 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 1080 520 0 0 {name=CHP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 490 0 0 {name=l57 lab=sp}
-C {lab_pin.sym} 1080 550 0 0 {name=l58 lab=ghp}
-C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CHP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 0 {name=l59 lab=sp}
-C {lab_pin.sym} 1300 550 0 0 {name=l60 lab=ghp}
-T {whole band, two units in and three to vdd: k = 2/5} 160 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CWP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+T {whole band, two units in and three to vdd (m=2, m=3): k = 2/5} 160 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CWP1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l61 lab=sp}
 C {lab_pin.sym} 200 810 0 0 {name=l62 lab=gwp}
-C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=CWP2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 750 0 0 {name=l63 lab=sp}
-C {lab_pin.sym} 420 810 0 0 {name=l64 lab=gwp}
-C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CWP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CWP3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l65 lab=gwp}
 C {lab_pin.sym} 640 810 0 0 {name=l66 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CWP4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 750 0 0 {name=l67 lab=gwp}
-C {lab_pin.sym} 860 810 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1080 780 0 0 {name=CWP5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 750 0 0 {name=l69 lab=gwp}
-C {lab_pin.sym} 1080 810 0 0 {name=l70 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CHN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CHN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 1300 810 0 0 {name=l72 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CHN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1010 0 0 {name=l73 lab=sn}
-C {lab_pin.sym} 200 1070 0 0 {name=l74 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CHN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 0 {name=l75 lab=sn}
-C {lab_pin.sym} 420 1070 0 0 {name=l76 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CHN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l77 lab=sn}
-C {lab_pin.sym} 640 1070 0 0 {name=l78 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 860 1040 0 0 {name=CHN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 1010 0 0 {name=l79 lab=sn}
-C {lab_pin.sym} 860 1070 0 0 {name=l80 lab=ghn}
-C {sg13g2_pr/cap_cmim.sym} 1080 1040 0 0 {name=CWN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1040 0 0 {name=CWN1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1080 1010 0 0 {name=l81 lab=sn}
 C {lab_pin.sym} 1080 1070 0 0 {name=l82 lab=gwn}
-C {sg13g2_pr/cap_cmim.sym} 1300 1040 0 0 {name=CWN2 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 0 {name=l83 lab=sn}
-C {lab_pin.sym} 1300 1070 0 0 {name=l84 lab=gwn}
-C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CWN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CWN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 200 1270 0 0 {name=l85 lab=gwn}
 C {lab_pin.sym} 200 1330 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=CWN4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 0 {name=l87 lab=gwn}
-C {lab_pin.sym} 420 1330 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 640 1300 0 0 {name=CWN5 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1270 0 0 {name=l89 lab=gwn}
-C {lab_pin.sym} 640 1330 0 0 {name=l90 lab=vdd}
 T {high-pass resistor: the detectors balance on the fixed channel at tt, 150 uA pp} 820 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=8.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
@@ -324,12 +282,9 @@ C {lab_pin.sym} 1280 2860 0 0 {name=l208 lab=ny}
 C {lab_pin.sym} 1320 2890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1320 2860 0 1 {name=l210 lab=vss}
 T {hold 8 pF, 0.94 V/us at 7.5 uA} 160 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 3120 0 0 {name=CHOLD1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 3090 0 0 {name=l211 lab=vq}
 C {lab_pin.sym} 200 3150 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 3120 0 0 {name=CHOLD2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 3090 0 0 {name=l213 lab=vq}
-C {lab_pin.sym} 420 3150 0 0 {name=l214 lab=vss}
 T {presence comparator tail} 600 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MCT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3090 0 1 {name=l215 lab=cs}

@@ -171,7 +171,7 @@ transient, converts `vq` into boost. CI runs it at tt on the extracted core:
 | settling of `vq` within 2% | none: vq is still moving at the end of the data check, so there is no settling time |
 | margin from the step's damping | none: no margin from the vq step: no second-order fit to the step (residual 0.00526 of a -0.0192 step) |
 
-The records come from `make adapt-records` (`benches/adapt_records.sp`, schematic, the design of
+The records come from `make adapt-records` (`benches/adapt.sp`, schematic, the design of
 commit acab656), run in part: 19 of its 120 runs. The table is `scripts/adapt_table.py`'s. Errors and
 pulse-width distortion are over the same two patterns as in the `adapt` bench, and the boost is
 the probe's 500 MHz over 100 MHz gain at the adapted `vq`, against the fixed mode's.
