@@ -86,74 +86,74 @@ C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp4}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
-T {pair, 700 uA, gm 7.9 mS, core density} 160 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, 960 uA, gm 11.5 mS at 8.7 uA/um; wider than the core density, so the sources sit higher and the tails keep 59 mV at ss_hot} 160 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 750 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 180 780 0 0 {name=l46 lab=paf}
 C {lab_pin.sym} 220 810 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} 220 780 0 1 {name=l48 lab=vss}
 T {pair, matched to M1} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M2 l=0.3u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=M2 l=0.3u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 400 780 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 440 810 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 440 780 0 1 {name=l52 lab=vss}
-T {Rs 422 Ohm, gm Rs/2 = 1.67 (1 + gm RD/2) keeps the 1/0.6 shelf} 600 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=12.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 475 Ohm, set on the bench for the 1/0.6 shelf (4.1 dB at tt)} 600 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=14.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l53 lab=ma}
 C {lab_pin.sym} 640 810 0 0 {name=l54 lab=mb}
-T {Cs 377 pF, Rs Cs = 159 ns, zero 1.0 MHz} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=118.1e-6 l=118.1e-6 m=18 spiceprefix=X}
+T {Cs 335 pF, Rs Cs = 159 ns, zero 1.0 MHz} 820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=111.26e-6 l=111.26e-6 m=18 spiceprefix=X}
 C {lab_pin.sym} 860 750 0 0 {name=l55 lab=ma}
 C {lab_pin.sym} 860 810 0 0 {name=l56 lab=mb}
-T {RD in two halves of 190 Ohm, gm RD/2 = 1.5} 1040 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RDA w=16e-6 l=11.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RD in two halves of 232 Ohm, gm RD/2 = 2.7, the boost's ceiling. More raises the noise at ss_hot by about 1 nA for each 0.4} 1040 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RDA w=16e-6 l=14.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 750 0 0 {name=l57 lab=sa}
 C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=ma}
-C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=11.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=14.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 750 0 0 {name=LRDBa lab=mb}
 C {lab_pin.sym} 1240 810 0 0 {name=LRDBb lab=sb}
-T {CE 0.9 pF across each half of RD: with MQ off this is the fixed response, 706 MHz at ss_hot} 1400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
+T {CE 0.66 pF across each half of RD: with MQ off this is the fixed response, 703 MHz at ff_hot, which is now the narrowest corner} 1400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=21.03e-6 l=21.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=LCEAa lab=sa}
 C {lab_pin.sym} 1440 810 0 0 {name=LCEAb lab=ma}
-C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=24.5e-6 l=24.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=21.03e-6 l=21.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 750 0 0 {name=LCEBa lab=mb}
 C {lab_pin.sym} 1600 810 0 0 {name=LCEBb lab=sb}
-T {CD 3.0 pF in each half, in series with a triode: only the HF zero moves with vq} 160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CDA model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {CD 3.5 pF in each half, in series with a triode: only the HF zero moves with vq. Larger CD moves the zero below 100 MHz and lowers the 500 MHz boost at ss_hot} 160 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1040 0 0 {name=CDA model=cap_cmim w=48.61e-6 l=48.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1010 0 0 {name=l59 lab=sa}
 C {lab_pin.sym} 200 1070 0 0 {name=l60 lab=qa}
-C {sg13g2_pr/cap_cmim.sym} 280 1040 0 0 {name=CDB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 1040 0 0 {name=CDB model=cap_cmim w=48.61e-6 l=48.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 1010 0 0 {name=LCDBa lab=sb}
 C {lab_pin.sym} 280 1070 0 0 {name=LCDBb lab=qb}
-T {MQ 40/0.13 um, off in the fixed mode (vq at vss). Sources on ma and mb, which CS ties to the network's quiet middle above 2 MHz, so the signal does not modulate V_GS} 160 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MQA l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MQ 160/0.13 um, 10 Ohm at vq = vdd at tt, off in the fixed mode (vq at vss). Sources on ma and mb, which CS ties to the network's quiet middle above 2 MHz, so the signal does not modulate V_GS} 160 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1180 0 0 {name=MQA l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1150 0 1 {name=LMQAd lab=qa}
 C {lab_pin.sym} 180 1180 0 0 {name=LMQAg lab=vq}
 C {lab_pin.sym} 220 1210 0 1 {name=LMQAs lab=ma}
 C {lab_pin.sym} 220 1180 0 1 {name=LMQAb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MQB l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1180 0 0 {name=MQB l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1150 0 1 {name=LMQBd lab=qb}
 C {lab_pin.sym} 280 1180 0 0 {name=LMQBg lab=vq}
 C {lab_pin.sym} 320 1210 0 1 {name=LMQBs lab=mb}
 C {lab_pin.sym} 320 1180 0 1 {name=LMQBb lab=vss}
-T {load 332 Ohm, gm RL/(1 + gm RD/2) = 1.05 as before} 380 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load 312 Ohm, gm RL/(1 + gm RD/2) = 1.0 as before} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1010 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 1070 0 0 {name=l62 lab=outp}
 T {matched to RLP} 600 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=outn}
-T {tail, 35x MT0, 700 uA} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MTA l=1u w=175u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 48x MT0, 960 uA} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1040 0 0 {name=MTA l=1u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1010 0 1 {name=l65 lab=sa}
 C {lab_pin.sym} 840 1040 0 0 {name=l66 lab=gt}
 C {lab_pin.sym} 880 1070 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 880 1040 0 1 {name=l68 lab=vss}
-T {tail, 35x MT0, 700 uA} 1040 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MTB l=1u w=175u ng=35 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 48x MT0, 960 uA} 1040 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MTB l=1u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l69 lab=sb}
 C {lab_pin.sym} 1060 1040 0 0 {name=l70 lab=gt}
 C {lab_pin.sym} 1100 1070 0 1 {name=l71 lab=vss}
@@ -222,7 +222,7 @@ C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=CW5 model=cparasitic C=15f spicep
 C {lab_pin.sym} 640 1790 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 640 1850 0 0 {name=l112 lab=vss}
 T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.81p spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.61p spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=mb}
 C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}
 T {MP4's gate filtered, 200 kOhm and 10 pF: the bias core's noise otherwise reaches pb through vcas and MC} 160 1990 0 0 0.2 0.2 {}

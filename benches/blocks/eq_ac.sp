@@ -121,6 +121,7 @@ let g2m_rel_db_hi = s2 - s100
 let g500m_rel_db_hi = s500 - s100
 let boost_over_fix_db_hi = g500m_rel_db_hi - $fix500
 print g2m_rel_db_hi g500m_rel_db_hi boost_over_fix_db_hi
+set boosthi = "$&boost_over_fix_db_hi"
 alter @vq[dc] = $vqfix
 ac dec 40 10k 20g
 let hs = db(v(sqp)-v(sqn))
@@ -132,11 +133,46 @@ let g500m_rel_db_fix = s500 - s100
 let boost_over_fix_db_fix = g500m_rel_db_fix - $fix500
 print g2m_rel_db_fix g500m_rel_db_fix boost_over_fix_db_fix
 echo "vq_hi_v = $vqhi"
+
 * the copy at vq_fix must give the fixed mode's figure
 if abs(boost_over_fix_db_fix) > 0.01
   let fail = 1
   echo "the sweep copy at vq_fix does not agree with the fixed mode"
 end
+
+* the vq at which the boost first reaches half of boost_over_fix_db_hi. Each ac opens a new
+* plot, so the sweep keeps its state in shell variables
+let half_db = $boosthi/2
+set halfdb = "$&half_db"
+set vqhalf = -1
+set vqprev = 0
+set bprev = 0
+foreach vqv 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0.44 0.46 0.48 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08 1.10 1.12 1.14 1.16 1.18 1.20 1.22 1.24 1.26 1.28 1.30 1.32
+  if $vqv <= $vqhi
+    alter @vq[dc] = $vqv
+    ac lin 5 100meg 500meg
+    let hq = db(v(sqp)-v(sqn))
+    meas ac q100 find hq at=100meg
+    meas ac q500 find hq at=500meg
+    let boost_vq = q500 - q100 - ($fix500)
+    echo "vq = $vqv boost_vq = $&boost_vq"
+    if $vqhalf < 0
+      if boost_vq >= $halfdb
+        let vqh = $vqprev + ($vqv - $vqprev)*($halfdb - ($bprev))/(boost_vq - ($bprev))
+        set vqhalf = "$&vqh"
+      end
+    end
+    set vqprev = $vqv
+    set bprev = "$&boost_vq"
+  end
+end
+let vq_half_v = $vqhalf
+print vq_half_v
+if vq_half_v < 0
+  let fail = 1
+  echo "the boost never reached half its range"
+end
+alter @vq[dc] = $vqfix
 
 noise v(eqp,eqn) vac dec 20 10k 1g 1000
 let vn_uv = inoise_total*1e6
