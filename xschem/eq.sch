@@ -86,7 +86,7 @@ C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=gp4}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=vcas}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=vdd}
-T {pair, 960 uA, gm 11.5 mS at 8.7 uA/um; wider than the core density, so the sources sit higher and the tails keep 59 mV at ss_hot} 160 690 0 0 0.2 0.2 {}
+T {pair, 960 uA, gm 11.4 mS at 8.7 uA/um; wider than the core density, so the sources sit higher and the tails keep 61 mV at ss_hot} 160 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=M1 l=0.3u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 750 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 180 780 0 0 {name=l46 lab=paf}
@@ -98,26 +98,26 @@ C {lab_pin.sym} 440 750 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 400 780 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 440 810 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 440 780 0 1 {name=l52 lab=vss}
-T {Rs 475 Ohm, set on the bench for the 1/0.6 shelf (4.1 dB at tt)} 600 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=14.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 400 Ohm, set on the bench for the 1/0.6 shelf (4.1 dB at tt)} 600 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RS w=8e-6 l=12.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l53 lab=ma}
 C {lab_pin.sym} 640 810 0 0 {name=l54 lab=mb}
-T {Cs 335 pF, Rs Cs = 159 ns, zero 1.0 MHz} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=111.26e-6 l=111.26e-6 m=18 spiceprefix=X}
+T {Cs 398 pF, Rs Cs = 159 ns, zero 1.0 MHz} 820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 780 0 0 {name=CS model=cap_cmim w=121.31e-6 l=121.31e-6 m=18 spiceprefix=X}
 C {lab_pin.sym} 860 750 0 0 {name=l55 lab=ma}
 C {lab_pin.sym} 860 810 0 0 {name=l56 lab=mb}
-T {RD in two halves of 232 Ohm, gm RD/2 = 2.7, the boost's ceiling. More raises the noise at ss_hot by about 1 nA for each 0.4} 1040 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RDA w=16e-6 l=14.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RD in two halves of 192 Ohm, gm RD/2 = 2.2, the boost's ceiling. More raises the noise at ss_hot, and the model's dynamic range there falls below 50.3 dB} 1040 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=RDA w=16e-6 l=11.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 750 0 0 {name=l57 lab=sa}
 C {lab_pin.sym} 1080 810 0 0 {name=l58 lab=ma}
-C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=14.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 780 0 0 {name=RDB w=16e-6 l=11.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 750 0 0 {name=LRDBa lab=mb}
 C {lab_pin.sym} 1240 810 0 0 {name=LRDBb lab=sb}
-T {CE 0.66 pF across each half of RD: with MQ off this is the fixed response, 703 MHz at ff_hot, which is now the narrowest corner} 1400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=21.03e-6 l=21.03e-6 m=1 spiceprefix=X}
+T {CE 0.78 pF across each half of RD: with MQ off this is the fixed response, 701 MHz at ff_hot, which is now the narrowest corner} 1400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CEA model=cap_cmim w=22.86e-6 l=22.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 0 {name=LCEAa lab=sa}
 C {lab_pin.sym} 1440 810 0 0 {name=LCEAb lab=ma}
-C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=21.03e-6 l=21.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=CEB model=cap_cmim w=22.86e-6 l=22.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 750 0 0 {name=LCEBa lab=mb}
 C {lab_pin.sym} 1600 810 0 0 {name=LCEBb lab=sb}
 T {CD 3.5 pF in each half, in series with a triode: only the HF zero moves with vq. Larger CD moves the zero below 100 MHz and lowers the 500 MHz boost at ss_hot} 160 950 0 0 0.2 0.2 {}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 320 1150 0 1 {name=LMQBd lab=qb}
 C {lab_pin.sym} 280 1180 0 0 {name=LMQBg lab=vq}
 C {lab_pin.sym} 320 1210 0 1 {name=LMQBs lab=mb}
 C {lab_pin.sym} 320 1180 0 1 {name=LMQBb lab=vss}
-T {load 312 Ohm, gm RL/(1 + gm RD/2) = 1.0 as before} 380 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=4.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load 272 Ohm, gm RL/(1 + gm RD/2) = 1.0 as before} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=RLP w=4e-6 l=3.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1010 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 420 1070 0 0 {name=l62 lab=outp}
 T {matched to RLP} 600 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=4.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1040 0 0 {name=RLN w=4e-6 l=3.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=outn}
 T {tail, 48x MT0, 960 uA} 820 950 0 0 0.2 0.2 {}
@@ -222,7 +222,7 @@ C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=CW5 model=cparasitic C=15f spicep
 C {lab_pin.sym} 640 1790 0 0 {name=l111 lab=outn}
 C {lab_pin.sym} 640 1850 0 0 {name=l112 lab=vss}
 T {Cs bottom plate, 0.48% of Cs} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.61p spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 860 1820 0 0 {name=CW6 model=cparasitic C=1.91p spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 0 {name=l113 lab=mb}
 C {lab_pin.sym} 860 1850 0 0 {name=l114 lab=vss}
 T {MP4's gate filtered, 200 kOhm and 10 pF: the bias core's noise otherwise reaches pb through vcas and MC} 160 1990 0 0 0.2 0.2 {}
