@@ -763,7 +763,14 @@ def adaptive(folder, chain):
         figures[f"boost_{name}_db"] = 20 * math.log10(abs(adapted[at_500]) / abs(adapted[at_100]))
         figures[f"ratio_{name}_fixed"] = detected(spectrum * light, fixed_share)
 
-        curves = {}
+        # the eye at every vq, whatever the loop chooses
+        sweep = []
+        for vq_point, boost in zip(VQ_POINTS, boosts):
+            response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
+            opening, separation, _ = eye_opening(response, bits, samples)
+            sweep.append((vq_point, 20 * math.log10(abs(boost[at_500]) / abs(boost[at_100])), 100 * (1 - opening / separation)))
+
+        curves = {"sweep": sweep}
         for mode, boost in (("fixed", np.ones_like(frequency, complex)), ("adapt", adapted)):
             response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
             opening, separation, _ = eye_opening(response, bits, samples)
@@ -811,10 +818,15 @@ def main():
     with open(folder / "ber_adapt.csv", "w") as out:
         out.write("fibre,mode,input_ua_pp,log10_ber\n")
         for name, curves in records["adaptive"].items():
-            for mode, (sigma, opening) in curves.items():
+            for mode, (sigma, opening) in ((mode, curve) for mode, curve in curves.items() if mode != "sweep"):
                 for level in figures[f"sens_{name}_{mode}_ua"] * 1e-6 * np.linspace(0.6, 1.4, 41):
                     ratio = bit_error_ratio((level * opening / 2 - records["offset"]) / sigma)
                     out.write(f"{name},{mode},{level * 1e6:.4f},{math.log10(max(ratio, 1e-300)):.4f}\n")
+    with open(folder / "closure_vq.csv", "w") as out:
+        out.write("fibre,vq_v,boost_db,closure_pct\n")
+        for name, curves in records["adaptive"].items():
+            for vq, boost, closure in curves["sweep"]:
+                out.write(f"{name},{vq:.3f},{boost:.4f},{closure:.3f}\n")
     if records["open_ended"]:
         print(f"note: the TIA keeps its margins up to the top of the sweeps, so largest_ma is a lower bound")
     for name in ORDER:

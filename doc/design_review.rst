@@ -7,7 +7,8 @@ could show. A second review of the plan added cases S1 to S6. Changes made to th
 entered as C1 to C3, each checked by the simulation that it names. The first channel was then
 reviewed on its netlists and waveforms (N1 to N5), and the revised plan by hand (V1 to V4). The drawn
 core was reviewed at corners outside the lock (P1 to P5), and revision 3 of the plan by hand (W3
-and W4; W1, W2 and W5 belong to the adaptive equaliser and enter with it). The table keeps each failing case,
+and W4; W1, W2 and W5 belong to the adaptive equaliser and enter with it). A fault of the adaptive
+plan found while designing it is entered as W6. The table keeps each failing case,
 its severity, what was done about it and the bench or run that covers it. Where a fix is not yet
 built or a case still fails, the status says so and the item stands in ``signoff/pending``. Figures
 are from the whole channel in the sign-off run named in the README (extracted core, the rest
@@ -330,7 +331,18 @@ schematic) unless a schematic run or a block bench is named.
      - The record starts from the operating point with the compression settled and ``vq`` at its
        fixed value and carries no threshold step. Its light comes from a data file through
        ngspice's filesource, so the fibre's corners are not breakpoints, and it and the other
-       transients use KLU. Listing the bench first did not start it first: ``signoff run`` starts
-       a bench when the first row that needs it comes up, and the adaptive rows come after every
-       locked row. CI exceeded its 30 minutes (``signoff/pending``, ci_time).
+       transients use KLU. ``signoff run`` starts a bench when the first row that needs it comes
+       up, and the locked rows come first, so the adaptive record has its own configuration,
+       ``signoff/dauro_adapt.toml``, which CI starts first on one core beside the channel's.
+       CI still exceeds its 30 minutes (``signoff/pending``, ci_time).
      - time of each bench in the fresh-clone CI run, in the README
+   * - W6
+     - The boost that a triode in series with CD gives starts below the 100 MHz reference: its
+       zero is at 1/(2 pi (RD + R_q) CD), below 100 MHz while MQ's resistance is high, and a
+       6 dB rise from 100 to 500 MHz needs a zero that low. Behind the 400 MHz fibre the model's
+       eye closes from 8.3% in the fixed mode to 13.6 to 20.1% at every ``vq`` above 0.8 V, so a
+       criterion that restores the spectrum drives the loop where the eye is worse.
+     - serious
+     - Not fixed. The boost element would have to move a zero above about 300 MHz, where a wide
+       500 MHz against 100 MHz range cannot be had. The rows stand in ``signoff/pending``.
+     - the model's ``closure_vq.csv`` at every ``vq`` and fibre; the ``adapt`` rows at tt

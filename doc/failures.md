@@ -261,7 +261,32 @@ because `vq` must first climb through MQ's dead band from vss. The limit is now 
 **Listing the adaptive bench first did not start it first.** `signoff run` starts a bench when the
 first row that needs it comes up, and the adaptive rows follow every locked row. In the fresh-clone
 CI run of acab656 the `adapt` record started near minute 27 and took 20.5 min, most of it alone,
-and the run took 60 min 11 s. This is open (`signoff/pending`, ci_time).
+and the run took 60 min 11 s. The adaptive rows now have their own configuration,
+`signoff/dauro_adapt.toml`, which CI starts first on one core. The time is still open
+(`signoff/pending`, ci_time).
+
+**The detectors' unit capacitors cost a tenth of every channel transient.** `eq_adapt` added 22% to
+a 0.3 us slice of `prbs` at tt (95.6 s against 78.6 s without it), and powering it down made it
+slower (110.8 s). Its 28 kit capacitors, each a series resistor and a capacitor, were most of
+that: the same units as kit multiples (m=5, m=2, m=3) gave 86.3 s with the same paths.
+
+**A wider pair bought range at the price of dynamic range.** gm RD/2 of 2.7 with the pair at
+960 uA gave +4.85 dB of boost over the fixed response at tt, but the equaliser's own noise above
+30 MHz grows with gm RD/2 (the tail's share most), and the model's dynamic range at ss_hot fell to
+50.25 dB. At 3.1 the ff_hot bandwidth fell to 697.4 MHz. gm RD/2 of 2.2 with RD 192 Ohm holds
+50.32 dB and gives +4.32 dB at tt and +3.85 dB at ss_hot. With MQ shorted, even 3.7 reaches only
++6.1 dB at tt and +4.6 dB at ss_hot, because the constant-gm core's gm falls 21% at ss_hot.
+
+**Boost from this branch closes the eye behind the fibres.** The model's linear eye of PRBS7 at
+every `vq` (`closure_vq.csv` of `signoff sim signoff/dauro.toml model --corner tt` on the design of
+commit b633059) gives 8.3% closure behind the 400 MHz fibre in the fixed mode and 13.6 to 20.1% at
+every `vq` from 0.8 to 1.1 V, and behind the 700 MHz fibre 6.6% against 9.6 to 25.7%. With no
+fibre the top of the range gives 5.7% against 8.5%, but the middle of the range 10 to 16%. The
+branch's zero sits at 1/(2 pi (RD + R_q) CD), below 100 MHz while MQ's resistance is high and
+near 140 MHz with MQ fully on, so the boost lifts the middle of the band and lengthens the pulse
+response. A 500 MHz against 100 MHz figure of 6 dB needs such a low zero. This is open
+(`signoff/pending`, adapt_criterion, and design review W6).
+
 
 **With the fibre the loop made the eye worse.** At tt, 150 uA pp and the 400 MHz fibre, `vq` ran to
 the top of the range and the pulse-width distortion went from 12.0% to 19.2%. The detectors compare
