@@ -1,5 +1,5 @@
 * eq_adapt: detector difference, transconductor current into a held vq, slew, droop and supply
-* on today's eq with the la as its load, PRBS7 at four levels behind three fibres, open loop
+* on today's eq with the la as its load, PRBS7 at four levels with and without the 400 MHz fibre
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -10,7 +10,7 @@
 .include ../../spice/la.spice
 .include ../../build/netlist/eq_adapt.spice
 .include ../../build/stimulus/eye_unit.spice
-.param vdd=1.2 amp=0.123 cfib=1e-18 rhold=1
+.param vdd=1.2 amp=0.123 cfib=1e-18
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -49,94 +49,109 @@ vadapt adapt 0 pwl(0 0 150n 0 150.1n {vdd})
 vsup vdd vdda 0
 xdut eqp eqn adapt vq vbn vbp vdda 0 eq_adapt
 
-* vq held at 0.7 V through 1 Ohm, or left on its hold capacitor through 1 TOhm
+* vq held at 1.0 V, then at 0.7 V from 460 ns, then released at 590 ns onto its hold capacitor. The
+* detectors' filters take until about 330 ns to settle, so nothing is read before then.
 vmeas vq vqm 0
-rhold vqm vqs {rhold}
-vqs vqs 0 0.7
+shold vqm vqs release 0 bench_switch
+.model bench_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
+vrelease release 0 pwl(0 1 590n 1 590.1n 0)
+vqs vqs 0 pwl(0 1.0 460n 1.0 460.1n 0.7)
 
 .control
 set num_threads=1
 let fail = 0
-save v(xdut.vh) v(xdut.vw) v(xdut.vr) v(xdut.pres) v(vq) i(vmeas) i(vsup) v(eqp) v(eqn) v(vdd)
+save v(xdut.vh) v(xdut.vw) v(xdut.vr) v(xdut.pres) v(vq) i(vmeas) i(vsup) v(eqp) v(eqn)
 
-* held vq: detector difference and output current, four levels behind each fibre
-foreach fibre 1e-18 216.5e-15 461e-15
-  foreach level 0.008 0.041 0.123 0.4
-    alterparam amp = $level
-    alterparam cfib = $fibre
-    alterparam rhold = 1
-    reset
-    tran 10p 460n 0 100p
-    let d = 1000*(v(xdut.vh)-v(xdut.vw))
-    let rise = 1000*(v(xdut.vw)-v(xdut.vw)[0])
-    let margin = 1000*(v(xdut.vr)-v(xdut.vw))
-    let guard = 1e30
-    let dmean = guard
-    let wrise = guard
-    let pmargin = guard
-    let dmax = guard
-    let dmin = guard
-    let iout = guard
-    let pmean = guard
-    let isup = guard
-    let eqpp = guard
-    meas tran dmean avg d from=200n to=454n
-    meas tran wrise avg rise from=200n to=454n
-    meas tran pmargin avg margin from=200n to=454n
-    meas tran dmax max d from=200n to=454n
-    meas tran dmin min d from=200n to=454n
-    meas tran iout avg i(vmeas) from=200n to=454n
-    meas tran pmean avg v(xdut.pres) from=200n to=454n
-    meas tran isup avg i(vsup) from=200n to=454n
-    let eqd = v(eqp)-v(eqn)
-    meas tran eqmax max eqd from=200n to=454n
-    meas tran eqmin min eqd from=200n to=454n
-    if wrise > 1e29 or pmargin > 1e29
-      let fail = 1
-    end
-    if dmean > 1e29 or dmax > 1e29 or dmin > 1e29 or iout > 1e29 or pmean > 1e29 or isup > 1e29
-      let fail = 1
-    end
-    let diff_mv = dmean
-    let ripple_mv = dmax - dmin
-    let iout_na = 1e9*iout
-    let pres_v = pmean
-    let power_uw = 1e6*v(vdd)[0]*isup
-    let eq_pp_mv = 1000*(eqmax - eqmin)
-    echo "held amp $level cfib $fibre: diff_mv $&diff_mv ripple_mv $&ripple_mv vw_rise_mv $&wrise vr_minus_vw_mv $&pmargin iout_na $&iout_na pres_v $&pres_v power_uw $&power_uw eq_pp_mv $&eq_pp_mv"
-  end
-end
-
-* free vq: slew without fibre at 150 uA and 1.5 mA pp, droop at 10 uA pp
-foreach case 1 2 3
+* levels and fibres
+foreach case 1 2 3 4 5 6 7
   if $case = 1
-    alterparam amp = 0.4
-    alterparam cfib = 1e-18
+    set level = 0.008
+    set fibre = 1e-18
   end
   if $case = 2
-    alterparam amp = 0.123
-    alterparam cfib = 1e-18
+    set level = 0.041
+    set fibre = 461e-15
   end
   if $case = 3
-    alterparam amp = 0.008
-    alterparam cfib = 1e-18
+    set level = 0.123
+    set fibre = 461e-15
   end
-  alterparam rhold = 1e12
+  if $case = 4
+    set level = 0.4
+    set fibre = 461e-15
+  end
+  if $case = 5
+    set level = 0.041
+    set fibre = 1e-18
+  end
+  if $case = 6
+    set level = 0.123
+    set fibre = 1e-18
+  end
+  if $case = 7
+    set level = 0.4
+    set fibre = 1e-18
+  end
+  alterparam amp = $level
+  alterparam cfib = $fibre
   reset
-  tran 10p 460n 0 100p
-  let v0 = 1e30
-  let v1 = 1e30
-  let v2 = 1e30
-  meas tran v0 find v(vq) at=250n
-  meas tran v1 find v(vq) at=377n
-  meas tran v2 find v(vq) at=450n
-  if v0 > 1e29 or v1 > 1e29 or v2 > 1e29
+  tran 10p 730n 0 100p
+
+  let d = 1000*(v(xdut.vh)-v(xdut.vw))
+  let rise = 1000*(v(xdut.vw)-v(xdut.vw)[0])
+  let margin = 1000*(v(xdut.vr)-v(xdut.vw))
+  let eqd = v(eqp)-v(eqn)
+  let guard = 1e30
+  let dmean = guard
+  let dmax = guard
+  let dmin = guard
+  let wrise = guard
+  let pmargin = guard
+  let pmean = guard
+  let i10 = guard
+  let i07 = guard
+  let isup = guard
+  let eqmax = guard
+  let eqmin = guard
+  let v0 = guard
+  let v1 = guard
+  let v2 = guard
+  let v3 = guard
+  meas tran dmean avg d from=333n to=587n
+  meas tran dmax max d from=333n to=587n
+  meas tran dmin min d from=333n to=587n
+  meas tran wrise avg rise from=333n to=587n
+  meas tran pmargin avg margin from=333n to=587n
+  meas tran pmean avg v(xdut.pres) from=333n to=717n
+  meas tran i10 avg i(vmeas) from=333n to=460n
+  meas tran i07 avg i(vmeas) from=463n to=590n
+  meas tran isup avg i(vsup) from=333n to=587n
+  meas tran eqmax max eqd from=333n to=587n
+  meas tran eqmin min eqd from=333n to=587n
+  meas tran v0 find v(vq) at=590.2n
+  meas tran v1 find v(vq) at=600n
+  meas tran v2 find v(vq) at=717.2n
+  meas tran v3 find v(vq) at=720n
+  if dmean > 1e29 or dmax > 1e29 or dmin > 1e29 or wrise > 1e29 or pmargin > 1e29 or pmean > 1e29
     let fail = 1
   end
-  let slew_v_per_us = (v2 - v0)/0.2
-  let droop_mv_per_pattern = 1000*(v1 - v0)
-  let vq_start = v0
-  echo "free case $case: vq_start $&vq_start slew_v_per_us $&slew_v_per_us droop_mv_per_pattern $&droop_mv_per_pattern"
+  if i10 > 1e29 or i07 > 1e29 or isup > 1e29 or eqmax > 1e29 or eqmin > 1e29
+    let fail = 1
+  end
+  if v0 > 1e29 or v1 > 1e29 or v2 > 1e29 or v3 > 1e29
+    let fail = 1
+  end
+
+  let diff_mv = dmean
+  let ripple_mv = dmax - dmin
+  let pres_v = pmean
+  let iout_1v0_na = 1e9*i10
+  let iout_0v7_na = 1e9*i07
+  let slew_v_per_us = (v3 - v1)/0.12
+  let droop_mv_per_pattern = 1000*(v2 - v0)
+  let supply_ua = 1e6*isup
+  let eq_pp_mv = 1000*(eqmax - eqmin)
+  echo "amp $level cfib $fibre: diff_mv $&diff_mv ripple_mv $&ripple_mv vw_rise_mv $&wrise vr_minus_vw_mv $&pmargin pres_v $&pres_v iout_1v0_na $&iout_1v0_na iout_0v7_na $&iout_0v7_na slew_v_per_us $&slew_v_per_us droop_mv_per_pattern $&droop_mv_per_pattern supply_ua $&supply_ua eq_pp_mv $&eq_pp_mv"
 end
 
 if fail > 0
