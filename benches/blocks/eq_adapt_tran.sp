@@ -103,6 +103,9 @@ foreach case 1 2 3 4 5 6 7
   let eqd = v(eqp)-v(eqn)
   let guard = 1e30
   let dmean = guard
+  let d10 = guard
+  let d07 = guard
+  let dfree = guard
   let dmax = guard
   let dmin = guard
   let wrise = guard
@@ -118,6 +121,9 @@ foreach case 1 2 3 4 5 6 7
   let v2 = guard
   let v3 = guard
   meas tran dmean avg d from=333n to=587n
+  meas tran d10 avg d from=333n to=460n
+  meas tran d07 avg d from=463n to=590n
+  meas tran dfree avg d from=600n to=720n
   meas tran dmax max d from=333n to=587n
   meas tran dmin min d from=333n to=587n
   meas tran wrise avg rise from=333n to=587n
@@ -132,6 +138,9 @@ foreach case 1 2 3 4 5 6 7
   meas tran v1 find v(vq) at=600n
   meas tran v2 find v(vq) at=717.2n
   meas tran v3 find v(vq) at=720n
+  if d10 > 1e29 or d07 > 1e29 or dfree > 1e29
+    let fail = 1
+  end
   if dmean > 1e29 or dmax > 1e29 or dmin > 1e29 or wrise > 1e29 or pmargin > 1e29 or pmean > 1e29
     let fail = 1
   end
@@ -143,6 +152,9 @@ foreach case 1 2 3 4 5 6 7
   end
 
   let diff_mv = dmean
+  let diff_1v0_mv = d10
+  let diff_0v7_mv = d07
+  let diff_free_mv = dfree
   let ripple_mv = dmax - dmin
   let pres_v = pmean
   let iout_1v0_na = 1e9*i10
@@ -151,7 +163,7 @@ foreach case 1 2 3 4 5 6 7
   let droop_mv_per_pattern = 1000*(v2 - v0)
   let supply_ua = 1e6*isup
   let eq_pp_mv = 1000*(eqmax - eqmin)
-  echo "amp $level cfib $fibre: diff_mv $&diff_mv ripple_mv $&ripple_mv vw_rise_mv $&wrise vr_minus_vw_mv $&pmargin pres_v $&pres_v iout_1v0_na $&iout_1v0_na iout_0v7_na $&iout_0v7_na slew_v_per_us $&slew_v_per_us droop_mv_per_pattern $&droop_mv_per_pattern supply_ua $&supply_ua eq_pp_mv $&eq_pp_mv"
+  echo "amp $level cfib $fibre: diff_mv $&diff_mv ripple_mv $&ripple_mv vw_rise_mv $&wrise vr_minus_vw_mv $&pmargin pres_v $&pres_v diff_1v0_mv $&diff_1v0_mv iout_1v0_na $&iout_1v0_na diff_0v7_mv $&diff_0v7_mv iout_0v7_na $&iout_0v7_na diff_free_mv $&diff_free_mv slew_v_per_us $&slew_v_per_us droop_mv_per_pattern $&droop_mv_per_pattern supply_ua $&supply_ua eq_pp_mv $&eq_pp_mv"
 end
 
 if fail > 0
