@@ -44,7 +44,11 @@ xeq inn eqp eqn 0 vbn vdd 0 eq
 xla eqp eqn outp outn vbn vbp vdd 0 la
 cload outp outn 50f
 
-* adapt rises at 150 ns, after the detectors' filters have settled
+* The dark op at ss_cold does not converge without a guess at the la's outputs, and the failed op
+* leaves the eq unbalanced (eqp 1.06 V, eqn 0.79 V) for the whole transient.
+.nodeset v(outp)=0.8 v(outn)=0.8
+
+* adapt rises at 150 ns, with vq still held
 vadapt adapt 0 pwl(0 0 150n 0 150.1n {vdd})
 vsup vdd vdda 0
 xdut eqp eqn adapt vq vbn vbp vdda 0 eq_adapt
