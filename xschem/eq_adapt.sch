@@ -98,11 +98,11 @@ C {lab_pin.sym} 1080 1070 0 0 {name=l82 lab=gwn}
 C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CWN3 model=cap_cmim w=3.9e-6 l=3.9e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 200 1270 0 0 {name=l85 lab=gwn}
 C {lab_pin.sym} 200 1330 0 0 {name=l86 lab=vdd}
-T {high-pass resistor, trimmed so the detectors balance behind the 700 MHz fibre at tt, 150 uA pp} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {high-pass resistor, trimmed so the detectors balance on the fixed channel behind the 400 MHz fibre at tt, 150 uA pp, where its eye is widest} 820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 1300 0 0 {name=RHP w=2e-6 l=10.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 1270 0 0 {name=l91 lab=ghp}
 C {lab_pin.sym} 860 1330 0 0 {name=l92 lab=vgb}
-C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 1300 0 0 {name=RHN w=2e-6 l=10.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1270 0 0 {name=l93 lab=ghn}
 C {lab_pin.sym} 1080 1330 0 0 {name=l94 lab=vgb}
 T {gate bias 200 kOhm on every detector gate, so the gate loads match} 1260 1210 0 0 0.2 0.2 {}

@@ -99,35 +99,37 @@ techniques). With `adapt` low the channel is the fixed design, and every locked 
 
 ### Boost control
 
-The pair's sources are joined by two halves of RD (190 Ohm each) with RS and CS between them, so
-RS, RD and CS set the 1/0.6 shelf. Across each half sits a fixed CE (0.9 pF), which gives the
-fixed response, and a branch of CD (3.0 pF) in series with a triode MQ (40/0.13 um) on `vq`. MQ's
-source is on the quiet side of RS and CS, so the signal does not modulate its V_GS. The pair runs
-at 700 uA a side for gm RD/2 = 1.5, with RS scaled to keep the shelf, and the loads are 332 Ohm so
-the 100 MHz gain stays as before. In the fixed mode `vq` is held at vss and MQ is off, so the fixed
-response needs no bias that tracks MQ's threshold.
+The pair's sources are joined by two halves of RD (192 Ohm each) with RS (400 Ohm) and CS (398 pF)
+between them, so RS, RD and CS set the 1/0.6 shelf. Across each half sits a fixed CE (0.78 pF),
+which gives the fixed response, and a branch of CD (3.5 pF) in series with a triode MQ
+(160/0.13 um, about 10 Ohm at `vq` = vdd) on `vq`. MQ's source is on the quiet side of RS and CS,
+so the signal does not modulate its V_GS. The pair (110/0.3 um) runs at 960 uA a side for
+gm RD/2 = 2.2, and the loads are 272 Ohm, so the 100 MHz gain is 0.2 dB below the fixed design's.
+In the fixed mode `vq` is held at vss and MQ is off, and its overlap capacitance in series with CD
+acts as part of CE, which was sized with it for 700 MHz at ff_hot, the narrowest corner.
 
-The block bench (`benches/blocks/eq_ac.sp`, schematic, commit acab656, each corner's libraries and
+The block bench (`benches/blocks/eq_ac.sp`, schematic, commit b633059, each corner's libraries and
 supply) gives the gain at 2 MHz and at 500 MHz against the gain at 100 MHz, with `vq` at vss (the
-fixed mode) and at vdd:
+fixed mode) and at vdd, and the `vq` at which the boost first reaches half its range:
 
-| corner | fixed mode, 2 MHz / 500 MHz | `vq` at vdd, 2 MHz / 500 MHz | boost over the fixed mode at 500 MHz |
-|---|---|---|---|
-| tt | -1.22 / +0.07 dB | -1.93 / +3.15 dB | +3.08 dB |
-| ss_hot | -0.86 / +0.24 dB | -1.80 / +2.74 dB | +2.50 dB |
-| ss_cold | -0.95 / +0.26 dB | -1.95 / +2.66 dB | +2.41 dB |
-| ff_cold | -1.68 / -0.11 dB | -2.18 / +3.19 dB | +3.30 dB |
-| ff_hot | -0.90 / +0.21 dB | -1.85 / +3.08 dB | +2.88 dB |
+| corner | fixed mode, 2 MHz / 500 MHz | `vq` at vdd, 2 MHz / 500 MHz | boost over the fixed mode at 500 MHz | half the boost at | equaliser current |
+|---|---|---|---|---|---|
+| tt | -1.28 / +0.06 dB | -2.10 / +4.38 dB | +4.32 dB | 0.893 V | 3.38 mA |
+| ss_hot | -0.91 / +0.23 dB | -2.03 / +4.08 dB | +3.85 dB | 0.786 V | 3.02 mA |
+| ss_cold | -1.00 / +0.25 dB | -2.15 / +4.28 dB | +4.03 dB | 0.909 V | 2.18 mA |
+| ff_cold | -1.73 / -0.12 dB | -2.31 / +4.21 dB | +4.33 dB | 0.989 V | 3.93 mA |
+| ff_hot | -0.94 / +0.15 dB | -2.07 / +4.34 dB | +4.18 dB | 0.706 V | 3.53 mA |
 
-The transconductor's output stops about 0.1 V below vdd, so the loop reaches a little less than
-the last column. The equaliser takes 2.86 mA at tt (2.27 mA before), and `eq_adapt` 0.20 mA.
+The range is short of the 6 dB above the fixed response that the plan asks for. The equaliser's
+own noise above 30 MHz grows with gm RD/2, and at 2.2 the model's dynamic range at ss_hot is
+50.32 dB, where a larger gm RD/2 takes it below 50.3 dB. A 6 dB rise from 100 to 500 MHz also needs
+the branch's zero below 100 MHz, and such a boost closes the eye behind the fibres (design review,
+case W6, and below).
 
 ![Equaliser gain against vq](doc/img/eq_boost_tt.png)
 
-The range is short of the 6 dB above the fixed response that the plan asks for, and short of the
-4.5 dB the 400 MHz fibre needs. Below MQ's threshold (about 0.7 V at tt) `vq` does nothing, and
-near it the branch lifts the 100 MHz gain before the 500 MHz gain, so the boost dips by 0.15 dB
-before it rises.
+Below MQ's threshold (about 0.7 V at tt) `vq` does nothing, and near it the branch lifts the
+100 MHz gain before the 500 MHz gain, so the boost dips by 0.13 dB at 0.8 V before it rises.
 
 ### Detectors and loop
 
