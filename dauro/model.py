@@ -57,9 +57,10 @@ ZERO_RUN = 8e-9
 # Adaptive equaliser: the vq points at which the equaliser copy gives the boost, for the records'
 # fibres (stimulus.FIBRES). The detectors balance when the power through eq_adapt's high-band
 # path is ADAPT_RATIO of the power through its whole-band path. That is the paths' ratio on the
-# fixed channel at tt, where the detectors balance on transistors (README, Adaptive equaliser).
+# fixed channel behind the 400 MHz fibre at tt, where the detectors balance on transistors
+# (README, Adaptive equaliser).
 VQ_POINTS = [round(0.05 * k, 3) for k in range(23)]
-ADAPT_RATIO = 0.796
+ADAPT_RATIO = 0.766
 
 # channel nodes read at the operating point
 NODES = {"v_in": "v(in)", "v_out": "v(xdut.out)", "v_vbp": "v(xdut.vbp)", "v_vbn": "v(xdut.vbn)",

@@ -29,8 +29,8 @@ the specification is judged that way.
 
 ## Results
 
-Every figure below is from `signoff run signoff/dauro.toml` inside `.ci/run` on a fresh clone of
-commit acab656, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
+Every figure below is from `signoff run signoff/dauro.toml` and `signoff run
+signoff/dauro_adapt.toml` inside `.ci/run` on a fresh clone of commit acc931a, with `tia`, `shunt`, `peakdet` and `ota5t` extracted and the other cells as
 schematics, which the tool prints as "on the schematic". Every row of the specification runs in the
 fixed mode (`adapt` low). Two rows are the model's and the adaptive rows run at tt only; the rest
 are transistors at every corner. The noise row misses at ss_hot and ff_hot, and the adaptive
@@ -39,44 +39,44 @@ attempts.
 
 | row | limit | worst | where | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth, photocurrent to equaliser output | at least 700 MHz | 705 MHz | ss_hot | 802 | 705 | 764 | 880 | 706 |
-| flatness, 1 to 500 MHz | at most 2.5 dB | 1.13 dB | ff_hot | 0.48 | 1.03 | 0.65 | 0.79 | 1.13 |
-| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **255.1 nA, unmet** | ss_hot | 244.5 | 255.1 | 206.8 | 229.7 | 252.4 |
+| bandwidth, photocurrent to equaliser output | at least 700 MHz | 700 MHz | ff_hot | 798 | 704 | 763 | 874 | 700 |
+| flatness, 1 to 500 MHz | at most 2.5 dB | 1.10 dB | ff_hot | 0.48 | 0.94 | 0.56 | 0.85 | 1.10 |
+| input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **254.6 nA, unmet** | ss_hot | 243.8 | 254.6 | 206.6 | 229.1 | 250.8 |
 | compression loop settling after light-on | at most 1 us | 0.75 us | ff_hot | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 |
 | bit errors, 1.5 mA pp PRBS7, two patterns | 0 | 0 | every corner | 0 | 0 | 0 | 0 | 0 |
-| pulse-width distortion | at most 15% UI | 12.8 % | ss_cold | 4.4 | 7.9 | 12.8 | 5.2 | 1.4 |
+| pulse-width distortion | at most 15% UI | 13.2 % | ss_cold | 5.4 | 8.4 | 13.2 | 6.8 | 2.6 |
 | output swing into 50 fF, differential pp | at least 300 mV | 1104 mV | ss_cold | 1176 | 1214 | 1104 | 1124 | 1174 |
-| TIA saturation margin over the checked PRBS | at least 0 mV | 44.8 mV | ss_hot | 173.7 | 44.8 | 115.4 | 190.7 | 55.4 |
+| TIA saturation margin over the checked PRBS | at least 0 mV | 45.0 mV | ss_hot | 173.8 | 45.0 | 115.4 | 190.7 | 55.4 |
 | TIA output THD, 400 uA pp at 50 MHz | at most -30 dBc | -36.2 dBc | ff_cold | -39.2 | -43.2 | -38.7 | -36.2 | -38.0 |
-| supply power, the larger of dark and PRBS | at most 20 mW at tt | 18.66 mW | tt | 18.66 |  |  |  |  |
+| supply power, the larger of dark and PRBS | at most 20 mW at tt | 19.27 mW | tt | 19.27 |  |  |  |  |
 | bit errors, 10 uA pp PRBS7 | 0 | 0 | every corner | 0 | 0 | 0 | 0 | 0 |
 | TIA loop phase margin, dark to 1.5 mA | at least 45 deg | 50.5 deg | ss_cold | 55.6 | 57.2 | 50.5 | 54.1 | 60.0 |
 | compression loop phase margin | at least 45 deg | 85.3 deg | ff_cold | 87.5 | 91.5 | 90.8 | 85.3 | 86.2 |
 | offset loop phase margin | at least 45 deg | 75.6 deg | ss_cold | 81.5 | 85.3 | 75.6 | 77.8 | 85.9 |
-| dynamic range (model) | at least 50 dB | 50.32 dB | ss_hot | 54.93 | 50.32 | 53.73 | 57.93 | 51.38 |
-| model noise against transistors | at most 15% | 4.75 % | ff_hot | 0.79 | 0.98 | 0.80 | 0.58 | 4.75 |
+| dynamic range (model) | at least 50 dB | 50.32 dB | ss_hot | 54.98 | 50.32 | 53.74 | 57.96 | 51.43 |
+| model noise against transistors | at most 15% | 4.84 % | ff_hot | 0.82 | 1.02 | 0.84 | 0.62 | 4.84 |
 | MS in the dark, share of M1's current (project) | at most 1% | 0.0209 % | ff_hot | 0.0003 | 0.0007 | 0.0000 | 0.0001 | 0.0209 |
 | ML in the dark, share of M1's current (project) | at most 1% | 0.530 % | ff_hot | 0.027 | 0.022 | 0.000 | 0.047 | 0.530 |
 | load switch MA, V_GS - V_T in the dark (project) | at most -200 mV | -352 mV | ff_hot | -441 | -456 | -509 | -411 | -352 |
-| output swing at 10 uA pp (project) | at least 300 mV | 1110 mV | ff_hot | 1189 | 1198 | 1145 | 1146 | 1110 |
-| compression loop margin from its damping, PRBS (project) | at least 45 deg | 80.3 deg | ff_hot | 85.5 | 84.2 | 82.1 | 84.6 | 80.3 |
+| output swing at 10 uA pp (project) | at least 300 mV | 1104 mV | ff_hot | 1187 | 1196 | 1145 | 1145 | 1104 |
+| compression loop margin from its damping, PRBS (project) | at least 45 deg | 80.3 deg | ff_hot | 85.5 | 84.2 | 80.7 | 84.7 | 80.3 |
 | compression loop margin from its damping, THD (project) | at least 45 deg | 84.8 deg | ff_hot | 87.4 | 87.4 | 89.9 | 87.0 | 84.8 |
 | start-up, vc from rest after a 0.3 us ramp (project) | at most 60 mV | 0.18 mV | ss_hot | 0.05 | 0.18 | 0.15 | 0.01 | 0.18 |
 | start-up, out - ref from rest (project) | at most 30 mV | 0.004 mV | ff_hot | 0.002 | 0.000 | 0.001 | 0.000 | 0.004 |
 | adaptive, bit errors, 150 uA pp, 400 MHz fibre (project) | 0 | 0 | tt | 0 |  |  |  |  |
-| adaptive, pulse-width distortion (project) | at most 15% UI | **20.8 %, unmet** | tt | 20.8 |  |  |  |  |
-| adaptive, boost ripple over a pattern (project) | under 0.3 dB | 0.136 dB | tt | 0.136 |  |  |  |  |
-| adaptive, `vq` reached (project, printed) |  | 1.099 V | tt | 1.099 |  |  |  |  |
+| adaptive, pulse-width distortion (project) | at most 15% UI | **21.9 %, unmet** | tt | 21.9 |  |  |  |  |
+| adaptive, boost ripple over a pattern (project) | under 0.3 dB | 0.012 dB | tt | 0.012 |  |  |  |  |
+| adaptive, `vq` reached (project, printed) |  | 0.653 V | tt | 0.653 |  |  |  |  |
 | THD in ten mismatch samples at tt | at most -30 dBc | -35.7 | tt sample 6 | -41.6 to -35.7 | | | | |
 | bit errors at 10 uA pp, ten mismatch samples | 0 | 0 | every sample | 0 in every sample | | | | |
-| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1153 | tt sample 9 | 1153 to 1210 | | | | |
+| output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1151 | tt sample 9 | 1151 to 1208 | | | | |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_cold (1.08 V, -40 C,
 wcs), ff_cold (1.32 V, -40 C, bcs) and ff_hot (1.08 V, 105 C, wcs). The stretch targets print too:
 the noise misses 180 nA at every corner, and the THD misses -40 dBc at 4 of the five
-corners. Against the targets of the plan, the TIA's saturation margin (44.8 mV at ss_hot against
-40 mV), the flatness (1.13 dB against 2.0 dB), the LA's swing at 10 uA pp and the power
-(18.66 mW against 19.5 mW with the adaptive mode) are reached. The dynamic range (50.32 dB at ss_hot against
+corners. Against the targets of the plan, the TIA's saturation margin (45.0 mV at ss_hot against
+40 mV), the flatness (1.10 dB against 2.0 dB), the LA's swing at 10 uA pp and the power
+(19.27 mW against 19.5 mW with the adaptive mode) are reached. The dynamic range (50.32 dB at ss_hot against
 51 dB) and the noise are not.
 
 The drawn blocks' own configurations run their one row each with only that block extracted, in
@@ -134,25 +134,41 @@ Below MQ's threshold (about 0.7 V at tt) `vq` does nothing, and near it the bran
 ### Detectors and loop
 
 `eq_adapt` takes each equaliser output through a source follower (80 uA), which keeps the load at
-about 15 fF an output. Behind the followers a high band (five unit capacitors into 1.1 kOhm, a
-first-order high-pass near 380 MHz) and the whole band (two units in and three to vdd, k = 2/5)
-drive matched square-law detectors, PMOS pairs of 28/0.5 um at 5 uA in weak inversion on 65 kOhm
-loads with 100 ns filters. A no-signal replica with a load 5% higher is the presence threshold: a
-comparator lets the transconductor run only when the whole band clearly exceeds it. The
-transconductor is two resistor-loaded gain stages ahead of a symmetric OTA whose 7.5 uA tail is the
-output current limit, into 8 pF on `vq`, so `vq` slews at 0.94 V/us at every level where the loop
-runs (design review, case W1). With `adapt` low the tail is off and an NMOS holds `vq` at vss.
+about 15 fF an output. Behind the followers a high band (five unit capacitors into RHP, 10.7 um
+of rppd, a first-order high-pass near 300 MHz) and the whole band (two units in and three to vdd,
+k = 2/5) drive matched square-law detectors, PMOS pairs of 28/0.5 um at 5 uA in weak inversion on
+65 kOhm loads with 100 ns filters. Their bias comes from ten units of the bias block's diode in
+series, so it follows the bias block's 50 uA at every corner. A no-signal replica with a load 0.2%
+higher is the presence threshold (about 1.2 mV at tt, between the whole band's rise at 10 uA pp
+and at 50 uA pp), and a comparator with no built-in offset lets the transconductor run only above
+it. Four equal gain stages on 300 kOhm loads come ahead of a symmetric OTA whose tail (7.5 uA at
+tt) is the output current limit into 8 pF on `vq`, so 1 mV of detector difference steers the
+whole current and `vq` slews at 0.92 V/us at tt (0.61 to 1.17 V/us over the corners, block bench,
+schematic) at every level where the loop runs (design review, case W1). With `adapt` low the tail
+is off and an NMOS holds `vq` at vss. `eq_adapt` takes 0.21 mA at tt.
 
-The ratio is the one that random NRZ at 1 Gb/s gives through the right response, which we take to
-be the fixed channel at tt with no fibre. NRZ has the power spectrum S(f) = T sinc^2(fT). Each
-detector squares both equaliser outputs, and the pair is driven from one side, so the outputs are
-unequal at high frequency (at 1 GHz `eqn` carries 4.5 times `eqp`'s signal). The power each
-detector sees is therefore the sum over the two outputs of the integral of S(f) |H_out(f)|^2
-|H_path(f)|^2, with H_out the photocurrent-to-output response and H_path the detector's path. The
-model evaluates this on PRBS7's lines from its own runs of the equaliser and of `eq_adapt`: the
-high band over the whole band is 0.796 on the fixed channel at tt and 0.507 through
-the 400 MHz fibre. The high-pass resistor was set on transistors so the detectors balance on the
-fixed channel at tt at 150 uA pp (the records' run without fibre reads vh - vw = -0.35 mV there, against a whole-band rise of about 47 mV), and the model holds the same ratio, 0.796.
+The ratio is the one that random NRZ at 1 Gb/s gives through the right response, which we take
+to be the response with the widest eye behind the bench's 400 MHz fibre. NRZ has the power
+spectrum S(f) = T sinc^2(fT). Each detector squares both equaliser outputs, and the pair is driven
+from one side, so the outputs are unequal at high frequency (at 1 GHz `eqn` carries 4.5 times
+`eqp`'s signal). The power each detector sees is therefore the sum over the two outputs of the
+integral of S(f) |H_out(f)|^2 |H_path(f)|^2, with H_out the photocurrent-to-output response and
+H_path the detector's path. The model evaluates this on PRBS7's lines from its own runs of the
+equaliser and of `eq_adapt`, and its linear eye of PRBS7 at every `vq` (`closure_vq.csv`) shows
+where the boost leaves the eye. At tt (design of commit b633059) the fixed response gives the
+widest eye behind both fibres: 8.3% closure behind the 400 MHz fibre against 13.6 to 20.1% at
+every `vq` from 0.8 to 1.1 V, and 6.6% behind the 700 MHz fibre against 9.6 to 25.7%. With no
+fibre the top of the range gives 5.7% against 8.5%, but the middle of the range 10 to 16%. The
+branch's zero sits at 1/(2 pi (RD + R_q) CD), below 100 MHz while MQ's resistance is high, so the
+boost lifts the middle of the band and lengthens the pulse response (design review, case W6).
+
+The high-pass resistor was therefore set on transistors so the detectors balance on the fixed
+channel behind the 400 MHz fibre at tt, 150 uA pp (`benches/blocks/eq_adapt_channel.sp`,
+schematic, commit acc931a): vh - vw reads +0.39 mV there and the transconductor sinks 7.4 uA,
+while behind the 700 MHz fibre and with no fibre the detectors read +10.7 and +17.8 mV. With the
+three fibres at tt the loop therefore holds `vq` at vss, the fixed response, and the mode adds
+boost only for a link slower than the 400 MHz fibre. No power ratio can steer this boost to a wider
+eye, because with no fibre, where the high band is strongest, the eye wants the most boost.
 
 ### Results
 
@@ -165,13 +181,19 @@ transient, converts `vq` into boost. CI runs it at tt on the extracted core:
 | figure | tt |
 |---|---|
 | bit errors, two patterns | 0 |
-| pulse-width distortion | 20.8% (limit 15%) |
-| `vq` before `adapt` rises, and at the end of the data check | 0.000 V, 1.099 V |
-| boost, 500 MHz over 100 MHz, fixed and adapted | 0.23 dB, 2.98 dB |
-| boost ripple over the last pattern period | 0.136 dB (limit 0.3 dB) |
-| detectors, vh - vw over the last pattern period | -7.19 mV |
-| settling of `vq` within 2% | none: vq is still moving at the end of the data check, so there is no settling time |
-| margin from the step's damping | none: no margin from the vq step: no second-order fit to the step (residual 0.00526 of a -0.0192 step) |
+| pulse-width distortion | 21.9% (limit 15%) |
+| `vq` before `adapt` rises, and at the end of the data check | -0.001 V, 0.653 V |
+| boost, 500 MHz over 100 MHz, fixed and adapted | 0.20 dB, 0.19 dB |
+| boost ripple over the last pattern period | 0.012 dB (limit 0.3 dB) |
+| detectors, vh - vw over the last pattern period | -0.27 mV |
+| settling of `vq` within 2% | none: vq is still moving at the end of the data check |
+| margin from the step's damping | none: no second-order fit to the step (residual 0.0302 of a -0.0877 step) |
+
+On the extracted core the detectors sit within 0.3 mV of balance, so `vq` creeps into MQ's dead
+band (0.65 V at 1.9 us) instead of resting at vss as the schematic block bench reads. The boost at
+500 MHz does not move, but the distortion rises from the fixed mode's 12.0% to 21.9%: with MQ near
+threshold its resistance and CD put a slow step into the response below 100 MHz, which over PRBS7
+is ISI (Design failures, Adaptive equaliser). This is open in `signoff/pending`.
 
 The records come from `make adapt-records` (`benches/adapt.sp`, schematic, the design of
 commit acab656), run in part: 19 of its 120 runs. The table is `scripts/adapt_table.py`'s. Errors and
@@ -470,16 +492,14 @@ I_TH step. The measurement code is in `dauro/`, with its tests in `tests/`.
 
 ## Run time
 
-`.ci/run` on a fresh clone of commit acab656 with an empty home took 60 min 11 s on this machine's 8
-cores. The channel's spec check took 2994 s and its faults check 570 s. The drawn blocks'
-configurations ran beside it, two runs at a time: `peakdet` 1112 s, `ota5t` 254 s, `shunt`
-207 s and `tia` 55 s, with DRC, LVS and extraction. The bench table gives each bench's
-runs and their summed time in that run, with nine simulations sharing the eight cores. This is
-twice the 30 minutes that the architecture allows. The `adapt` run is the longest, but `signoff
-run` starts a bench when the first row that needs it comes up, and the adaptive rows follow every
-locked row, so it started near minute 27 and ran alone to the end. `eq_adapt` also adds to every
-transient. The item is in `signoff/pending` (ci_time). `make adapt-records` takes several hours at
-seven runs at a time, and `make crossings` about 20 minutes at four.
+`.ci/run` on a fresh clone of commit acc931a with an empty home took 38 min 17 s on this machine's 8
+cores. The adaptive record runs in its own configuration, which CI starts first on one core, and
+took 1692 s. The channel's spec check took 1792 s at seven runs at a time and its faults check
+475 s. The drawn blocks' configurations ran beside them, two runs at a time: `peakdet` 1024 s,
+`ota5t` 203 s, `shunt` 150 s and `tia` 32 s, with DRC, LVS and extraction. This is over the 30
+minutes that the architecture allows, and the item is in `signoff/pending` (ci_time). The bench
+table's sums are from the earlier run of acab656. `make adapt-records` takes several hours at seven
+runs at a time, and `make crossings` about 20 minutes at four.
 
 ## Documents
 

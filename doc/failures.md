@@ -287,6 +287,13 @@ near 140 MHz with MQ fully on, so the boost lifts the middle of the band and len
 response. A 500 MHz against 100 MHz figure of 6 dB needs such a low zero. This is open
 (`signoff/pending`, adapt_criterion, and design review W6).
 
+**Balanced detectors let vq creep into MQ's dead band.** With the detectors trimmed to balance on
+the fixed channel behind the 400 MHz fibre, the schematic block bench read +0.39 mV and a sinking
+transconductor, but on the extracted core in the CI of acc931a the detectors sat at -0.27 mV and
+`vq` crept to 0.65 V by 1.9 us. The 500 MHz boost did not move, yet the distortion rose to 21.9%
+against 12.0% in the fixed mode, because MQ near threshold with CD puts a slow step below 100 MHz
+into the response. This is open (`signoff/pending`, adapt_pwd).
+
 
 **With the fibre the loop made the eye worse.** At tt, 150 uA pp and the 400 MHz fibre, `vq` ran to
 the top of the range and the pulse-width distortion went from 12.0% to 19.2%. The detectors compare
