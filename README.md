@@ -126,7 +126,7 @@ own noise above 30 MHz grows with gm RD/2, and at 2.2 the model's dynamic range 
 the branch's zero below 100 MHz, and such a boost closes the eye behind the fibres (design review,
 case W6, and below).
 
-![Equaliser gain against vq](doc/img/eq_boost_tt.png)
+![Equaliser gain against vq, the design of commit acab656 (gm RD/2 = 1.5), not yet redrawn for the present pair](doc/img/eq_boost_tt.png)
 
 Below MQ's threshold (about 0.7 V at tt) `vq` does nothing, and near it the branch lifts the
 100 MHz gain before the 500 MHz gain, so the boost dips by 0.13 dB at 0.8 V before it rises.
