@@ -743,13 +743,21 @@ def adaptive(folder, chain):
     high_lines, whole_lines = on_lines(path_f, high, lines[signal_lines]), on_lines(path_f, whole, lines[signal_lines])
     at_100, at_500 = (np.argmin(np.abs(frequency - f)) for f in (100e6, 500e6))
 
+    def eye(light, boost):
+        """(opening, separation) of the pattern through the light's path, the boost and the LA."""
+        response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
+        return eye_opening(response, bits, samples)[:2]
+
+    def boost_db(boost):
+        return 20 * math.log10(abs(boost[at_500]) / abs(boost[at_100]))
+
     def detected(signal, share):
         """High-band over whole-band power of a differential signal, summed over both outputs."""
         sides = [signal[signal_lines] * on_lines(frequency, part, lines[signal_lines]) for part in share]
         power = lambda path: sum(np.sum(np.abs(side * path) ** 2) for side in sides)
         return float(power(high_lines) / power(whole_lines))
 
-    figures, records = {}, {}
+    figures, records = {}, {"curves": {}, "sweep": {}}
     for name, bandwidth in FIBRES.items():
         light = front * fibre(lines, bandwidth)
         ratios = [detected(spectrum * light * on_lines(frequency, boost, lines), share)
@@ -761,20 +769,18 @@ def adaptive(folder, chain):
         weight = (vq - VQ_POINTS[upper - 1]) / (VQ_POINTS[upper] - VQ_POINTS[upper - 1])
         adapted = (1 - weight) * boosts[upper - 1] + weight * boosts[upper]
         figures[f"vq_{name}_v"] = vq
-        figures[f"boost_{name}_db"] = 20 * math.log10(abs(adapted[at_500]) / abs(adapted[at_100]))
+        figures[f"boost_{name}_db"] = boost_db(adapted)
         figures[f"ratio_{name}_fixed"] = detected(spectrum * light, fixed_share)
 
         # the eye at every vq, whatever the loop chooses
-        sweep = []
+        records["sweep"][name] = []
         for vq_point, boost in zip(VQ_POINTS, boosts):
-            response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
-            opening, separation, _ = eye_opening(response, bits, samples)
-            sweep.append((vq_point, 20 * math.log10(abs(boost[at_500]) / abs(boost[at_100])), 100 * (1 - opening / separation)))
+            opening, separation = eye(light, boost)
+            records["sweep"][name].append((vq_point, boost_db(boost), 100 * (1 - opening / separation)))
 
-        curves = {"sweep": sweep}
+        curves = {}
         for mode, boost in (("fixed", np.ones_like(frequency, complex)), ("adapt", adapted)):
-            response = np.fft.irfft(spectrum * light * limiter * on_lines(frequency, boost, lines), len(wave))
-            opening, separation, _ = eye_opening(response, bits, samples)
+            opening, separation = eye(light, boost)
             figures[f"closure_{name}_{mode}_pct"] = 100 * (1 - opening / separation)
             if opening <= 0:
                 print(f"note: with fibre {name} the {mode} eye is closed")
@@ -784,7 +790,7 @@ def adaptive(folder, chain):
             sensitivity = sensitivity_pp(sigma, chain["offset"], opening, chain["q"])
             figures[f"sens_{name}_{mode}_ua"] = sensitivity * 1e6
             curves[mode] = (sigma, opening)
-        records[name] = curves
+        records["curves"][name] = curves
     return figures, records
 
 
@@ -818,15 +824,15 @@ def main():
             out.write(f"{level * 1e6:.4f},{math.log10(max(ratio, 1e-300)):.4f}\n")
     with open(folder / "ber_adapt.csv", "w") as out:
         out.write("fibre,mode,input_ua_pp,log10_ber\n")
-        for name, curves in records["adaptive"].items():
-            for mode, (sigma, opening) in ((mode, curve) for mode, curve in curves.items() if mode != "sweep"):
+        for name, curves in records["adaptive"]["curves"].items():
+            for mode, (sigma, opening) in curves.items():
                 for level in figures[f"sens_{name}_{mode}_ua"] * 1e-6 * np.linspace(0.6, 1.4, 41):
                     ratio = bit_error_ratio((level * opening / 2 - records["offset"]) / sigma)
                     out.write(f"{name},{mode},{level * 1e6:.4f},{math.log10(max(ratio, 1e-300)):.4f}\n")
     with open(folder / "closure_vq.csv", "w") as out:
         out.write("fibre,vq_v,boost_db,closure_pct\n")
-        for name, curves in records["adaptive"].items():
-            for vq, boost, closure in curves["sweep"]:
+        for name, sweep in records["adaptive"]["sweep"].items():
+            for vq, boost, closure in sweep:
                 out.write(f"{name},{vq:.3f},{boost:.4f},{closure:.3f}\n")
     if records["open_ended"]:
         print(f"note: the TIA keeps its margins up to the top of the sweeps, so largest_ma is a lower bound")
