@@ -42,7 +42,7 @@ attempts.
 | bandwidth, photocurrent to equaliser output | at least 700 MHz | 700 MHz | ff_hot | 798 | 704 | 763 | 874 | 700 |
 | flatness, 1 to 500 MHz | at most 2.5 dB | 1.10 dB | ff_hot | 0.48 | 0.94 | 0.56 | 0.85 | 1.10 |
 | input-referred noise, 10 kHz to 1 GHz | at most 250 nA | **254.6 nA, unmet** | ss_hot | 243.8 | 254.6 | 206.6 | 229.1 | 250.8 |
-| compression loop settling after light-on | at most 1 us | 0.75 us | ff_hot | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 |
+| compression loop settling, light-on to 1.5 mA pp PRBS7 | at most 1 us | 0.75 us | ff_hot | 0.49 | 0.54 | 0.57 | 0.44 | 0.75 |
 | bit errors, 1.5 mA pp PRBS7, two patterns | 0 | 0 | every corner | 0 | 0 | 0 | 0 | 0 |
 | pulse-width distortion | at most 15% UI | 13.2 % | ss_cold | 5.4 | 8.4 | 13.2 | 6.8 | 2.6 |
 | output swing into 50 fF, differential pp | at least 300 mV | 1104 mV | ss_cold | 1176 | 1214 | 1104 | 1124 | 1174 |
@@ -70,6 +70,10 @@ attempts.
 | THD in ten mismatch samples at tt | at most -30 dBc | -35.7 | tt sample 6 | -41.6 to -35.7 | | | | |
 | bit errors at 10 uA pp, ten mismatch samples | 0 | 0 | every sample | 0 in every sample | | | | |
 | output swing at 10 uA pp, ten mismatch samples (project) | at least 300 mV | 1151 | tt sample 9 | 1151 to 1208 | | | | |
+
+The settling time is for light-on from dark. After a fast fall in light from a compressed level,
+for example from 1.5 mA pp to 10 uA pp, the equaliser's input coupling holds the channel off its
+operating point, and data are lost for some microseconds until it recovers.
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, passives wcs), ss_cold (1.08 V, -40 C,
 wcs), ff_cold (1.32 V, -40 C, bcs) and ff_hot (1.08 V, 105 C, wcs). The stretch targets print too:
@@ -282,6 +286,7 @@ With slow NMOS (ss with bcs passives, fs) M1 leaves saturation at 1.73 to 1.78 m
 light and in the zero runs, because the loop holds `out` low while M1's V_DSsat is high at 105 C.
 With slow PMOS (sf) MP leaves it at 1.77 mA pp in the zero runs, where `out` rises toward the
 1.08 V supply. The sensitivity there is 6.3 to 6.5 uA pp, because the noise is 273 to 294 nA.
+The noise row also misses at 105 C with the 1.32 V supply, with fast and with slow MOS.
 These cases, and the noise above 250 nA, stand in `signoff/pending`.
 
 ## Noise

@@ -22,7 +22,10 @@ drive in `shunt` opens MS, which sinks the mean photocurrent and, through a sour
 drive, a linear share of its AC. For example, at 1.5 mA pp the loop settles in about half a
 microsecond and `out` then swings within about 120 to 140 mV below the dark level, where the TIA
 alone would be driven into its rails. In the dark a rest clamp holds `vc` just above the point
-where MS turns on, so light-on finds no dead travel.
+where MS turns on, so light-on finds no dead travel. The settling time is for light-on from dark.
+After a fast fall in light from a compressed level, for example from 1.5 mA pp to 10 uA pp, the
+equaliser's input coupling holds the channel off its operating point, and data are lost for some
+microseconds until it recovers.
 
 Under compression the shunt raises the TIA's loop gain, so two parts of `shunt` follow `vc`. The
 ML branch steers current away from M1, and a series RC load (5.4 pF and 100 Ohm, switched by MA)
@@ -247,6 +250,10 @@ and MP over the check:
 | ss_hot | 2.0 | 0 | 7.5 | 487 | **-17.9** |
 | ss_hot | 3.0 | 0 | 33.1 | 483 | **-313.3** |
 
+Between about 0.1 and 0.4 mA pp, where the compression sets in, the pulse-width distortion is
+larger than at 1.5 mA pp and exceeds 15% at the slow corners, and at 0.1 mA pp the loop takes
+longer than 1 us to settle within 2%.
+
 No level gives a bit error in the checked bits. The TIA stays in saturation to 1.5 mA pp at ss_hot
 and to 3 mA pp at tt, where it is 2.2 mV from leaving it; at ss_hot and 3 mA pp it is 313 mV into
 triode and the pwd is 33%.
@@ -343,7 +350,8 @@ The picture shows the drawn core (`make layout-png`, from `layout/core.tcl`).
 temperature ends; fast and hot at 1.08 V with typical passives). Every row holds in the cold cases.
 In the four hot cases at 1.08 V the noise is 273 to 294 nA, and at the slow MOS, bcs case and at sf
 and fs the dynamic range is 48.7 to 48.9 dB, where M1 (slow NMOS) or MP (slow PMOS) leaves
-saturation at 1.73 to 1.78 mA pp.
+saturation at 1.73 to 1.78 mA pp. The noise row also misses at 105 C with the 1.32 V supply, with
+fast and with slow MOS.
 The shunt is off in the dark in every case (MA at least 352 mV below its threshold), and the LA
 swings at least 1042 mV at 10 uA pp. The README gives the table, and the misses stand in
 `signoff/pending`.
