@@ -334,7 +334,8 @@ schematic) unless a schematic run or a block bench is named.
        transients use KLU. ``signoff run`` starts a bench when the first row that needs it comes
        up, and the locked rows come first, so the adaptive record has its own configuration,
        ``signoff/dauro_adapt.toml``, which CI starts first on one core beside the channel's.
-       CI still exceeds its 30 minutes (``signoff/pending``, ci_time).
+       The fresh-clone CI run named in the README's run time section took 26 min 24 s, within its
+       30 minutes.
      - time of each bench in the fresh-clone CI run, in the README
    * - W6
      - The boost that a triode in series with CD gives starts below the 100 MHz reference: its

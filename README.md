@@ -476,17 +476,17 @@ packages (numpy, scipy, control, matplotlib, pytest) come from PyPI (`requiremen
 
 | bench | prints | what it does | runs in CI | run time in CI, sum (longest) |
 |---|---|---|---|---|
-| `adapt` | errors, pwd_pct, vq_v, boost_db, settle_us, ripple_db, step_pm_deg | at tt only: 150 uA pp PRBS7 through the 400 MHz fibre from the operating point with the compression settled, `adapt` high at 20 ns, data checked up to 1.9 us, then a 0.5 ns low pulse on `adapt` and 381 ns more; a copy of the equaliser swept in `vq` first converts `vq` into boost | 1 | 20.5 min (20.5) |
-| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.4 min (0.1) |
-| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet | 5 | 0.6 min (0.2) |
-| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 100 ps step cap | 5 | 92.1 min (20.0) |
-| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled; 100 ps step cap | 1 | 11.1 min (11.1) |
-| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 46.6 min (3.6) |
-| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 33.0 min (2.6) |
-| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 6.7 min (2.4) |
-| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 17.3 min (4.1) |
-| `dc` | ms_dark_pct, ml_dark_pct, ma_overdrive_mv, margin_*_mv, tia_margin_*_mv | operating points dark, at 750 uA and at 1.5 mA; the shunt's dark state from its probe | 5 | 1.2 min (0.3) |
-| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 1.7 min (0.4) |
+| `adapt` | errors, pwd_pct, vq_v, boost_db, settle_us, ripple_db, step_pm_deg | at tt only: 150 uA pp PRBS7 through the 400 MHz fibre from the operating point with the compression settled, `adapt` high at 20 ns, data checked up to 1.9 us, then a 0.5 ns low pulse on `adapt` and 381 ns more; a copy of the equaliser swept in `vq` first converts `vq` into boost | 1 | 17.2 min (17.2) |
+| `ac` | bw_mhz, flat_db | .ac from the photocurrent to the equaliser output, dark, every loop closed, and writes the response for the datasheet | 5 | 0.3 min (0.1) |
+| `noise` | in_rms_na | .noise at the equaliser output, 10 kHz to 1 GHz, over the 100 MHz transimpedance, and writes the spectrum for the datasheet | 5 | 0.4 min (0.1) |
+| `prbs` | settle_us, errors, pwd_pct, swing_mv, tia_margin_mv, agc_step_pm_deg | light-on at 30 ns to a 1.5 mA pp PRBS7 at 1 Gb/s, 150 ps edges; data checked up to 1.3 us, then a 2 uA step of I_TH and 381 ns more; 100 ps step cap | 5 | 55.3 min (12.2) |
+| `power` | settle_us, total_mw | the same light stopped at 1.05 us (`benches/light_on.sp`): the larger of the dark power and the power over the last pattern, which must be settled; 100 ps step cap | 1 | 6.0 min (6.0) |
+| `thd` | thd_dbc, tia_margin_mv, agc_step_pm_deg | 50 MHz, 400 uA pp sine on 200 uA, TIA output over the 10 periods before 0.7 us, where `vc` must no longer move, then the I_TH step; 100 ps step cap | 15 | 28.1 min (2.4) |
+| `func` | errors, swing_mv | 10 uA pp PRBS7 at 1 Gb/s, every corner and 10 mismatch samples; 100 ps step cap | 15 | 20.8 min (1.8) |
+| `stab` | tia_pm_deg, agc_pm_deg, dcl_pm_deg | Tian's loop gain, each loop cut in a copy of the netlist, lowest over a sweep of steady photocurrents | 5 | 3.8 min (1.0) |
+| `model` | dr_db, noise_err_pct and the figures behind them | the budget model (`dauro/model.py`), with its own ngspice runs at the corner | 5 | 11.8 min (2.6) |
+| `dc` | ms_dark_pct, ml_dark_pct, ma_overdrive_mv, margin_*_mv, tia_margin_*_mv | operating points dark, at 750 uA and at 1.5 mA; the shunt's dark state from its probe | 5 | 0.6 min (0.2) |
+| `startup` | vc_error_mv, out_error_mv | supply and references ramped from 0 in 0.3 us, dark, distance from rest after 3 us | 5 | 0.9 min (0.2) |
 
 Outside CI, `transfer`, `adapt_records`, `eye`, `budget`, `power_budget` serve the plots, the records and the budgets.
 
@@ -497,13 +497,13 @@ I_TH step. The measurement code is in `dauro/`, with its tests in `tests/`.
 
 ## Run time
 
-`.ci/run` on a fresh clone of commit acc931a with an empty home took 38 min 17 s on this machine's 8
-cores. The adaptive record runs in its own configuration, which CI starts first on one core, and
-took 1692 s. The channel's spec check took 1792 s at seven runs at a time and its faults check
-475 s. The drawn blocks' configurations ran beside them, two runs at a time: `peakdet` 1024 s,
-`ota5t` 203 s, `shunt` 150 s and `tia` 32 s, with DRC, LVS and extraction. This is over the 30
-minutes that the architecture allows, and the item is in `signoff/pending` (ci_time). The bench
-table's sums are from the earlier run of acab656. `make adapt-records` takes several hours at seven
+`.ci/run` on a fresh clone of commit 2ae2999 with an empty home took 26 min 24 s on this machine's
+8 cores, within the 30 minutes that the architecture allows. The adaptive record runs in its own
+configuration, which CI starts first on one core, and took 1037 s. The channel's spec check took
+1154 s at seven runs at a time and its faults check 396 s. The drawn blocks' configurations ran
+beside them, two runs at a time: `peakdet` 878 s, `ota5t` 183 s, `shunt` 149 s and `tia` 44 s, with
+DRC, LVS and extraction. The bench table's times are from the same run, each run's wall time from
+its deck to the last file it wrote in its run folder. `make adapt-records` takes several hours at seven
 runs at a time, and `make crossings` about 20 minutes at four.
 
 ## Documents

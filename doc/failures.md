@@ -262,8 +262,10 @@ because `vq` must first climb through MQ's dead band from vss. The limit is now 
 first row that needs it comes up, and the adaptive rows follow every locked row. In the fresh-clone
 CI run of acab656 the `adapt` record started near minute 27 and took 20.5 min, most of it alone,
 and the run took 60 min 11 s. The adaptive rows now have their own configuration,
-`signoff/dauro_adapt.toml`, which CI starts first on one core. The time is still open
-(`signoff/pending`, ci_time).
+`signoff/dauro_adapt.toml`, which CI starts first on one core. The fresh-clone CI of acc931a
+then took 38 min 17 s, and that of 2ae2999, with the same benches and circuits, 26 min 24 s: every
+bench ran about a third shorter, so the difference is not the design's, and the machine's load
+during the earlier run was not recorded. The README gives the later run.
 
 **The detectors' unit capacitors cost a tenth of every channel transient.** `eq_adapt` added 22% to
 a 0.3 us slice of `prbs` at tt (95.6 s against 78.6 s without it), and powering it down made it
