@@ -83,12 +83,13 @@ corners. Against the targets of the plan, the TIA's saturation margin (45.0 mV a
 (19.27 mW against 19.5 mW with the adaptive mode) are reached. The dynamic range (50.32 dB at ss_hot against
 51 dB) and the noise are not.
 
-The drawn blocks' own configurations run their one row each with only that block extracted, in
-the same `.ci/run`, and each is clean in DRC (the kit's KLayout deck) and LVS (netgen):
+The drawn blocks' own configurations run their one row each with only that block extracted, and
+each is clean in DRC (the kit's KLayout deck) and LVS (netgen). This table is from the fresh-clone
+`.ci/run` of commit 2ae2999 (the run of the run time section), whose circuits are those of acc931a:
 
 | configuration | row | tt | ss_hot | ss_cold | ff_cold | ff_hot | area | verdict |
 |---|---|---|---|---|---|---|---|---|
-| `signoff/tia.toml` | noise, at most 250 nA | 244.7 | **256.0** | 207.2 | 229.4 | **253.0** | 3131 um^2 | OPEN |
+| `signoff/tia.toml` | noise, at most 250 nA | 243.9 | **255.4** | 207.0 | 228.7 | **251.4** | 3131 um^2 | OPEN |
 | `signoff/shunt.toml` | TIA phase margin, at least 45 deg | 54.7 | 56.2 | 49.3 | 53.4 | 59.3 | 8954 um^2 | PASS |
 | `signoff/peakdet.toml` | settling, at most 1 us | 0.48 | 0.54 | 0.44 | 0.44 | 0.72 | 2972 um^2 | PASS |
 | `signoff/ota5t.toml` | compression loop margin, at least 45 deg | 87.8 | 91.7 | 91.1 | 85.7 | 86.4 | 1349 um^2 | PASS |
